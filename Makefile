@@ -1,0 +1,55 @@
+# CRUMB build and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+CRUMB := $(VENV)/bin/crumb
+GDS := build/gds
+SOURCES := $(shell find src -name '*.py')
+
+# cell:n:finger width:fingers:style
+STACKS := \
+	stack1_merged:1:4:8:merged \
+	stack1_contacted:1:4:8:contacted \
+	casc2_merged:2:4:8:merged \
+	casc2_contacted:2:4:8:contacted \
+	stack3_merged:3:4:8:merged \
+	stack3_contacted:3:4:8:contacted \
+	stack4_merged:4:4:8:merged \
+	stack4_contacted:4:4:8:contacted \
+	stack3_merged_f1:3:4:1:merged \
+	stack3_merged_f2:3:4:2:merged
+
+field = $(word $(2),$(subst :, ,$(1)))
+STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
+
+.PHONY: all layouts signoff test clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -e '.[test]'
+	touch $@
+
+$(GDS):
+	mkdir -p $@
+
+define stack_rule
+$(GDS)/$(call field,$(1),1).gds: $(VENV)/installed $(SOURCES) | $(GDS)
+	$(CRUMB) prim stack --n $(call field,$(1),2) --w $(call field,$(1),3) \
+		--fingers $(call field,$(1),4) --$(call field,$(1),5) -o $$@
+endef
+$(foreach s,$(STACKS),$(eval $(call stack_rule,$(s))))
+
+layouts: $(STACK_GDS)
+
+signoff: layouts
+	signoff run signoff/prims.toml
+
+test: $(VENV)/installed
+	$(VENV)/bin/pytest -q
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,99 @@
+"""crumb command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from crumb import tech as kit
+from crumb.layout import inspect
+from crumb.layout.common import write_atomic
+from crumb.layout.stack import CONTACTED, MERGED, ParamError, StackParams, check_params, draw_stack, netlist
+
+EXIT_REFUSED = 2
+
+
+class Refused(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """Argument parser whose errors are one line and exit 2."""
+
+    def error(self, message):
+        raise Refused(message)
+
+
+def output_path(text, suffix=".gds"):
+    path = Path(text)
+    if path.suffix != suffix:
+        raise Refused(f"-o: output must end in {suffix}, got {text}")
+    if not path.parent.is_dir():
+        raise Refused(f"-o: output folder {path.parent} does not exist")
+    return path
+
+
+def run_stack(args):
+    style = MERGED if args.merged else CONTACTED
+    params = StackParams(n=args.n, w=args.w, fingers=args.fingers, style=style, l=args.l)
+    out = output_path(args.output)
+    tech = kit.load()
+    try:
+        check_params(params, tech)
+    except ParamError as error:
+        raise Refused(str(error)) from None
+
+    cell_name = out.stem
+    layout, _, _ = draw_stack(params, tech, cell_name)
+
+    # check the drawn cell before anything is written
+    staging = out.parent / f".{out.name}.check.gds"
+    try:
+        layout.write(str(staging))
+        bare = inspect.uncontacted_terminals(staging, tech)
+    finally:
+        staging.unlink(missing_ok=True)
+    if bare:
+        raise Refused(f"--w: {len(bare)} source or drain region(s) drawn without a contact")
+
+    spice = netlist(params, cell_name)
+    spice_path = out.with_suffix(".spice")
+    write_atomic(out, lambda path: layout.write(path))
+    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    print(f"crumb prim stack: wrote {out} and {spice_path} ({params.n} x {params.fingers} finger(s), {style})")
+
+
+def build_parser():
+    parser = Parser(prog="crumb", description="CRUMB layout primitives for IHP SG13G2")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+    prim = commands.add_parser("prim", help="draw a layout primitive")
+    prims = prim.add_subparsers(dest="primitive", required=True, parser_class=Parser)
+
+    stack = prims.add_parser("stack", help="stack of 1 to 4 sg13_lv_nmos in series")
+    stack.add_argument("--n", type=int, required=True, help="devices in series, 1 to 4")
+    stack.add_argument("--w", type=float, required=True, help="width of one finger, um")
+    stack.add_argument("--fingers", type=int, required=True, help="series chains in parallel")
+    stack.add_argument("--l", type=float, default=0.13, help="gate length, um (default 0.13)")
+    style = stack.add_mutually_exclusive_group(required=True)
+    style.add_argument("--merged", action="store_true", help="internal nodes as bare diffusion")
+    style.add_argument("--contacted", action="store_true", help="internal nodes contacted and strapped")
+    stack.add_argument("-o", dest="output", required=True, help="output GDS; the netlist goes beside it")
+    stack.set_defaults(run=run_stack)
+    return parser
+
+
+def main(argv=None):
+    parser = build_parser()
+    try:
+        args = parser.parse_args(argv)
+        args.run(args)
+    except Refused as error:
+        print(f"crumb: {error}", file=sys.stderr)
+        return EXIT_REFUSED
+    except (kit.KitError, inspect.LayoutError) as error:
+        print(f"crumb: {error}", file=sys.stderr)
+        return EXIT_REFUSED
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
