@@ -22,7 +22,7 @@ STACKS := \
 field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all layouts signoff test clean
+.PHONY: all layouts signoff test sizes clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -50,6 +50,20 @@ signoff: layouts
 test: $(VENV)/installed
 	$(VENV)/bin/pytest -q
 	$(MAKE) signoff
+
+# every n, style, finger count and a spread of widths, DRC and LVS only
+SIZES := build/sizes
+sizes: $(VENV)/installed
+	rm -rf $(SIZES) && mkdir -p $(SIZES)
+	cells=; for n in 1 2 3 4; do for style in merged contacted; do for f in 1 2 8; do \
+		for w in 0.15 0.16 0.3 0.5 4; do \
+			cell=s$${n}_$${style}_f$${f}_w$$(echo $$w | tr . p); \
+			$(CRUMB) prim stack --n $$n --w $$w --fingers $$f --$$style -o $(SIZES)/$$cell.gds >/dev/null || exit 1; \
+			cells="$$cells \"$$cell\","; \
+		done; done; done; done; \
+	printf 'include = "signoff/prims.limits.toml"\nname = "sizes"\n[library]\ncells = [%s]\nlayout = "$(SIZES)/{cell}.gds"\nschematic = "$(SIZES)/{cell}.spice"\n' \
+		"$${cells%,}" > $(SIZES)/sizes.toml
+	signoff run $(SIZES)/sizes.toml --only drc,lvs
 
 clean:
 	rm -rf build

@@ -1,0 +1,13 @@
+Run times
+=========
+
+The times below are wall-clock times on this project's development machine, with the work held to two cores by ``taskset -c 0,1`` as on the smallest CI machine.
+
+================================================================ ========== ========
+run                                                              commit     wall time
+================================================================ ========== ========
+``bash .ci/run`` on a clean clone with an empty HOME             1c5712d    54 s
+``crumb prim stack --n 3 --w 4 --fingers 8 --merged``            1c5712d    0.32 to 0.39 s (three runs)
+================================================================ ========== ========
+
+The .ci/run time covers the Debian package step, the virtual environment, 61 unit tests, ten stack layouts and ``signoff run signoff/prims.toml`` (DRC, LVS and extraction of the ten cells). No bench runs in CI yet. The plan holds the whole .ci/run at or below 45 minutes under ``taskset -c 0,1``, and the time is measured again after each step that adds a bench.

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases was raised later from the plan and the specification alone. Each finding is kept here with its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A near-threshold stack biased at 0.5 V on a 3.3 V supply compresses only near 1.9 V of swing per side, where the drain peaks at 5.0 to 5.2 V and the worst device sees 1.05 to 1.3 times its 1.65 V rating. The three drain-source voltages add up at the crest, so no gate-capacitor division helps above 4.95 V of drain.
+     - high
+     - Study two ways on the schematic before layout: a dropping resistor to a stack supply near 2.75 V, and a bias high in class AB that compresses by cut-off. Budget: drain peak at most 4.7 V and every gated pair at most 1.6 V at the first 0.5 dB step past P1dB, at all five corners.
+     - Not built yet (step 5): pout with stress on the schematic at all five corners, a unit test of the stress script on a one-device case, and the 0.5 V bias stack kept in tests/cases as a case whose stress figure must exceed 1. Pending as crumb:review:R1.
+   * - R2
+     - A ladder holding the M1 gate at 0.5 V draws 2.9 to 3.1 times the tt current at ff_hot, 45 to 49 mA against the 25 mA row, and loses about 8 dB of gain at ss_cold.
+     - high
+     - Bias M1 from a diode-connected replica fed from VDD through rppd. Budget: at most 17 mA at tt and 1.4 times that at ff_hot.
+     - Not built yet (step 5): op bench at all five corners, a test holding Iq(ff_hot)/Iq(tt) at or below 1.4, and the crossings ss_cold at 3.0 V and ff_hot at 3.6 V. Pending as crumb:review:R2.
+   * - R3
+     - All devices share the substrate, so M3 needs about 0.63 V of VGS at 2.07 V of VSB. Evenly spaced taps give a DC split of 1.02, 1.05 and 1.24 V, and M3 peaks at 1.74 V.
+     - high
+     - Take the tap ratios from a typical-corner operating-point sweep with body effect. Every device's VDS must lie within 50 mV of its target at every corner.
+     - Not built yet (step 5): the op bench prints every VDS and a test holds each within 50 mV at all five corners. Pending as crumb:review:R3.
+   * - R4
+     - A merged stack written as three devices with ng = 8 on two internal nets fails LVS, because each uncontacted island touches only its own finger's gates and extraction finds 24 devices on 16 internal nets.
+     - high
+     - Write every stack, merged and contacted, as one series chain per finger with ng = 1, instances repeated and no multiplier, with internal nets named per finger.
+     - ``signoff run signoff/prims.toml``: stack3_merged at 1, 2 and 8 fingers and every n from 1 to 4 in both styles are clean in LVS. tests/test_stack.py, test_islands_match_netlist: for n 1 to 4, fingers 1, 2 and 8 and both styles, the islands at each internal position equal the internal nets of that position in the netlist.
+   * - R5
+     - Compared island by island against the strapped contacted node, the capacitance ratio is about 0.07 and the merged_contact fault moves it only to 0.13. Summed over fingers the clean ratio is 0.55 to 0.57, one contact on one island moves it by at most 0.05, and a contact dropped into the 0.18 um gap fails DRC instead of the row.
+     - high
+     - Drive all copies of a position together and compare the sums. Draw the contacted reference at minimum rules and never wider. merged_contact contacts every copy of one position with the gap widened. Keep the one-island variant as a second case, listed as a miss while uncaught. Hold a hand calculation to 10%.
+     - Not built yet (step 2): the merged_contact fault with fails = "spec:cint_ratio", the one-island entry, and the hand-formula test. The contacted gap at minimum rules is held by test_contacted_gap_is_contact_and_two_spacings. Pending as crumb:review:R5.
+   * - R6
+     - The SG13_dev nmos PCell draws fingers of 0.155, 0.205 or 0.295 um without contacts, so a stack at such a width would exit 0 with floating sources and drains.
+     - medium
+     - Refuse widths off the 5 nm grid and fingers under 0.3 um that are not multiples of 10 nm, with exit 2 and no output file, and refuse any drawn cell with a source or drain region that holds no contact.
+     - tests/test_stack.py: test_narrow_widths (0.15, 0.155, 0.16, 0.205, 0.295 and 0.30 um at 1 and 8 fingers) and test_drawn_cell_without_contact_is_refused.
+   * - R7
+     - At low frequency equations 11 and 18 of the linearity paper reduce to a1/a3 terms, so a swapped Cpar pair, f in place of omega or a wrong stack index still gives 24.53 and 28.05 dBm.
+     - medium
+     - Add the 44 GHz point of the paper's table 1 (i = 1): 20.78 dBm for the cascode cell and 23.03 dBm for the triple cell. Scale Cpar per um of width to the cell evaluated.
+     - Not built yet (step 7): pytest cases at 0 Hz and 44 GHz within 0.1 dB, and a deliberate-bug patch that swaps the Cpar pair and must fail the 44 GHz case. Pending as crumb:review:R7.
+   * - R8
+     - The plan's bench budgets add up to about 62 minutes of single-thread simulation before DRC, LVS and extraction, and a 760 um driver costs about 1.8 s per 2.4 GHz period.
+     - medium
+     - Share one transient between pout and stress, cap each transient near 300 periods per corner and the extracted driver near 300 instances, and keep the budget in instance-periods.
+     - The whole .ci/run is timed under ``taskset -c 0,1`` and logged in doc/benchmark.rst. The hold at 45 minutes starts with the first bench. Pending as crumb:review:R8.
+   * - R9
+     - At ss_cold the near-threshold stack first expands by 5.3 dB and compresses about 9 dB above the tt drive, so a sweep range set at tt ends first and its last step would be reported as P1dB.
+     - medium
+     - Take P1dB against each corner's small-signal gain, sweep each corner until compression within a fixed count of steps, and fail the bench when the sweep never compresses.
+     - Not built yet (step 5): a unit test of the pout post script on a waveform set that expands and never compresses, which must fail. Pending as crumb:review:R9.
+   * - C1
+     - Mismatch runs only at tt, where the current row has 47% of slack. With the budget of 17 mA at tt and 23.8 mA at ff_hot, a 6 mV replica offset raises the current by about 6%: the sample reads 18.0 mA at tt and passes, while the same die at ff_hot draws 25.2 mA. Every row is green and the block misses its current limit. Gain has the same gap at its weakest corner.
+     - high
+     - Run the 40 op samples at ff_hot as well, and the 40 ac samples at the corner of lowest nominal gain, against the same limits, through signoff where it can select the corner and through ``make mc`` where it cannot.
+     - Not built yet (steps 5 and 6): the mismatch rows of signoff/driver.toml at ff_hot and at the lowest-gain corner. Pending as crumb:review:C1.

@@ -1,0 +1,85 @@
+CRUMB user guide
+================
+
+Stacked NMOS
+------------
+
+``crumb prim stack`` draws n sg13_lv_nmos devices in series, repeated over a number of fingers, and writes the layout and its subcircuit from the same parameters.
+
+::
+
+    crumb prim stack --n N --w W --fingers F (--merged | --contacted) [--l L] -o OUT.gds
+
+Every finger is one series chain from S to D. The fingers lie side by side on one diffusion row and are mirrored in turn, so neighbouring fingers share their source or drain column. Gate positions 1 and 3 are contacted above the row and positions 2 and 4 below it, each position joined by its own Metal1 bus. The source bus runs under the row and the drain bus over it, both in Metal1, with the gate poly passing beneath them. A substrate tap strip under the cell ties the bulk.
+
+In a merged stack the internal nodes are bare diffusion at the kit's minimum gate spacing (Gat.b), with no contact or metal. In a contacted stack each internal node holds a contact column at minimum rules, so the gap is the contact size plus twice the contact-to-gate spacing (Cnt.a + 2 Cnt.f), and the column is strapped in Metal1. The strap is local to its finger, so both styles have the same nets and the same transistors. Fingers narrower than Cnt.a + 2 Cnt.c get widened diffusion round each contact, and their contacts move to Cnt.c + Gat.d from the gate, as in the kit's own PCell.
+
+All rules and layers are read from the kit at run time: the design rules from the SG13_dev PCell library's technology file and the layer numbers from the kit's KLayout layer properties.
+
+Options
+~~~~~~~
+
+============== ======================================================== =========================================
+option         meaning                                                  accepted
+============== ======================================================== =========================================
+``--n``        devices in series                                        1 to 4
+``--w``        width of one finger, um                                  at least the kit's minimum (0.15 um), on the 5 nm grid; below 0.3 um a multiple of 10 nm
+``--fingers``  series chains in parallel                                1 or more
+``--l``        gate length, um (default 0.13)                           at least the kit's minimum, on the 5 nm grid
+``--merged``   internal nodes as bare diffusion                         exactly one of the two styles
+``--contacted`` internal nodes contacted and strapped                   exactly one of the two styles
+``-o``         output GDS; the netlist is written beside it as .spice   an existing folder, name ending in .gds
+============== ======================================================== =========================================
+
+A refused command prints one line that names the parameter and exits with status 2. The kit's PCell draws fingers below 0.3 um that are not a multiple of 10 nm without contacts, so those widths are refused. After drawing, the cell is inspected, and a cell with a source or drain region that holds no contact is refused too. Outputs are written under a temporary name and renamed, so a refused command leaves no file and an existing file of the same name is untouched.
+
+Ports
+~~~~~
+
+======== ============================================================
+port     net
+======== ============================================================
+D        drain of the top device of every finger (Metal1 bus above the row)
+G1 to Gn gate of position 1 (bottom) to n (top), one Metal1 bus each
+S        source of the bottom device of every finger (Metal1 bus below the row)
+B        substrate, through the tap strip
+======== ============================================================
+
+Every port is a Metal1 pin shape with a text label in the top cell. Each internal island also carries its net name as a text on the Activ drawing layer, so extraction keeps the names n1_0, n2_0 and so on, and benches can probe them.
+
+Netlist
+~~~~~~~
+
+The subcircuit holds one instance per device and finger, named XMj_k for position j of finger k, with w equal to the finger width and ng = 1. Instances are repeated and carry no multiplier. The internal nets of finger k are n1_k to n(n-1)_k.
+
+::
+
+    .subckt stack3_merged D G1 G2 G3 S B
+    XM1_0 n1_0 G1 S B sg13_lv_nmos w=4u l=0.13u ng=1
+    XM2_0 n2_0 G2 n1_0 B sg13_lv_nmos w=4u l=0.13u ng=1
+    XM3_0 D G3 n2_0 B sg13_lv_nmos w=4u l=0.13u ng=1
+    ...
+
+Signed-off cells
+~~~~~~~~~~~~~~~~
+
+signoff/prims.toml lists the stack cells below, built by ``make`` from the table in the Makefile. Each one is clean in the kit's DRC deck, matches its netlist in LVS and extracts. The areas are the figures of ``signoff run signoff/prims.toml`` at commit 1c5712d.
+
+================== === ======== ======= ========= =========
+cell               n   w (um)   fingers style     area (um2)
+================== === ======== ======= ========= =========
+stack1_merged      1   4        8       merged    30.30
+stack1_contacted   1   4        8       contacted 30.30
+casc2_merged       2   4        8       merged    49.48
+casc2_contacted    2   4        8       contacted 60.30
+stack3_merged      3   4        8       merged    70.95
+stack3_contacted   3   4        8       contacted 94.12
+stack4_merged      4   4        8       merged    94.80
+stack4_contacted   4   4        8       contacted 131.86
+stack3_merged_f1   3   4        1       merged    13.68
+stack3_merged_f2   3   4        2       merged    21.87
+================== === ======== ======= ========= =========
+
+With one device there is no internal node, so stack1_merged and stack1_contacted are the same layout.
+
+The row cint_ratio of the specification, the merged stack's internal-node capacitance over the contacted one's, is still open: its bench comes with the next step and the row stays in signoff/pending until then.

@@ -1,0 +1,35 @@
+# CRUMB
+
+CRUMB (Compact RF Unit-cell and Matching Blocks) is a Python library of layout primitives for the IHP SG13G2 process: stacked transistors, pairs, mirrors, rppd ladders, cap_cmim columns and guard rings, each drawn with klayout.db together with the SPICE subcircuit of the same devices. The library is being built towards the smallest 2.4 GHz differential triple-cascode stacked driver that can be assembled from these primitives and signed off after extraction over corners and mismatch.
+
+The first primitive is the stacked NMOS, in two diffusion styles. A merged stack leaves its internal nodes as bare diffusion at minimum gate spacing, and a contacted stack contacts and straps every internal node at minimum rules. Both are written as one series chain of sg13_lv_nmos per finger, so the two styles hold identical transistors.
+
+## Set-up
+
+On a fresh machine with the tools listed below, run from the repository root:
+
+| command | what it does |
+|---|---|
+| `make` | creates the virtual environment in .venv, builds every layout and netlist into build/, and runs `signoff run` on every configuration |
+| `make test` | the same, with the unit tests first |
+
+CI runs `bash .ci/run`, which installs the Debian packages it needs and then calls `make test`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| Python 3.11 | the package and its tests; PyPI packages klayout, numpy, scipy, jinja2, spicelib and pytest |
+| the IHP SG13G2 kit under `$PDK_ROOT` | rules, layers and device models, read at run time |
+| Magic, netgen, KLayout, ngspice | called by `signoff` |
+
+## Drawing a stack
+
+    crumb prim stack --n 3 --w 4 --fingers 8 --merged -o build/gds/stack3_merged.gds
+
+This writes stack3_merged.gds and stack3_merged.spice. The cell and subcircuit are named after the output file. The user guide in doc/user_guide.rst gives the options, ports and limits.
+
+## Open items
+
+signoff/pending lists every specification row that is not met yet and every part of the plan that is not built yet, each with its reason. CI prints it after every run.
