@@ -80,6 +80,8 @@ stack3_merged_f1   3   4        1       merged    13.68
 stack3_merged_f2   3   4        2       merged    21.87
 ================== === ======== ======= ========= =========
 
+Outside CI, ``make sizes`` draws every n from 1 to 4 in both styles at 1, 2 and 8 fingers and finger widths of 0.15, 0.16, 0.3, 0.5 and 4 um, 120 cells in all, and runs ``signoff run --only drc,lvs`` on them. At commit 4882f5a all 120 were clean in DRC and LVS.
+
 With one device there is no internal node, so stack1_merged and stack1_contacted are the same layout.
 
 The row cint_ratio of the specification, the merged stack's internal-node capacitance over the contacted one's, is still open: its bench comes with the next step and the row stays in signoff/pending until then.
