@@ -2,7 +2,9 @@
 
 PYTHON ?= python3
 VENV := .venv
-CRUMB := $(VENV)/bin/crumb
+# run the package from this tree's src, so that a patched copy of the project runs its own code
+export PYTHONPATH := $(CURDIR)/src
+CRUMB := $(VENV)/bin/python -m crumb.cli
 GDS := build/gds
 SOURCES := $(shell find src -name '*.py')
 

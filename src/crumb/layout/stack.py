@@ -27,6 +27,7 @@ class StackParams:
     fingers: int
     style: str
     l: float = 0.13
+    tap: bool = True
 
 
 def check_params(params, tech):
@@ -268,7 +269,8 @@ def draw_stack(params, tech, cell_name):
         if column["kind"] in ("merged", "internal"):
             drawing.text("Activ.drawing", column["net"], (column["x0"] + column["x1"]) // 2, w_nm // 2)
 
-    draw_tap(drawing, rules, tech, lowest, row_end)
+    if params.tap:
+        draw_tap(drawing, rules, tech, lowest, row_end)
     return drawing.layout, drawing.cell, columns
 
 
