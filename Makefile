@@ -24,7 +24,7 @@ STACKS := \
 field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all layouts signoff test sizes clean
+.PHONY: all layouts benches signoff test sizes clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -46,7 +46,22 @@ $(foreach s,$(STACKS),$(eval $(call stack_rule,$(s))))
 
 layouts: $(STACK_GDS)
 
-signoff: layouts
+# bench decks netlisted from xschem; the committed copy in benches/ must equal the built one
+BENCHES := cint
+BENCH_DECKS := $(foreach b,$(BENCHES),build/benches/$(b).sp)
+
+build/benches/%.sp: xschem/%_tb.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	mkdir -p build/benches $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/benches -N $*.sp.raw $<
+	sed -e '1s|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
+		-e '1a ** netlisted from xschem/$*_tb.sch by make benches; edit the schematic, not this file' \
+		build/benches/$*.sp.raw > $@
+	rm -f build/benches/$*.sp.raw
+
+benches: $(BENCH_DECKS)
+	cp $(BENCH_DECKS) benches/
+
+signoff: layouts $(BENCH_DECKS)
 	signoff run signoff/prims.toml
 
 test: $(VENV)/installed
