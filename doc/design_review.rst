@@ -36,7 +36,7 @@ The plan was reviewed before any design work, and a second set of cases was rais
      - Compared island by island against the strapped contacted node, the capacitance ratio is about 0.07 and the merged_contact fault moves it only to 0.13. Summed over fingers the clean ratio is 0.55 to 0.57, one contact on one island moves it by at most 0.05, and a contact dropped into the 0.18 um gap fails DRC instead of the row.
      - high
      - Drive all copies of a position together and compare the sums. Draw the contacted reference at minimum rules and never wider. merged_contact contacts every copy of one position with the gap widened. Keep the one-island variant as a second case, listed as a miss while uncaught. Hold a hand calculation to 10%.
-     - Not built yet (step 2): the merged_contact fault with fails = "spec:cint_ratio", the one-island entry, and the hand-formula test. The contacted gap at minimum rules is held by test_contacted_gap_is_contact_and_two_spacings. Pending as crumb:review:R5.
+     - The cint bench (benches/cint.sp) drives all fingers of a position together and the row cint_ratio passes at every corner in ``signoff run signoff/prims.toml``. The [[fault]] entries merged_contact and merged_contact_island of signoff/prims.toml both fail the row (the one-island case by less than 0.01). tests/test_cint.py: test_hand_calculation_matches_bench holds the hand figures to 10% of the bench at tt, and test_swapped_pair_is_caught fails a swapped pair. test_contacted_gap_is_contact_and_two_spacings holds the contacted gap at minimum rules.
    * - R6
      - The SG13_dev nmos PCell draws fingers of 0.155, 0.205 or 0.295 um without contacts, so a stack at such a width would exit 0 with floating sources and drains.
      - medium

@@ -19,17 +19,34 @@ All rules and layers are read from the kit at run time: the design rules from th
 Options
 ~~~~~~~
 
-============== ======================================================== =========================================
-option         meaning                                                  accepted
-============== ======================================================== =========================================
-``--n``        devices in series                                        1 to 4
-``--w``        width of one finger, um                                  at least the kit's minimum (0.15 um), on the 5 nm grid; below 0.3 um a multiple of 10 nm
-``--fingers``  series chains in parallel                                1 or more
-``--l``        gate length, um (default 0.13)                           at least the kit's minimum, on the 5 nm grid
-``--merged``   internal nodes as bare diffusion                         exactly one of the two styles
-``--contacted`` internal nodes contacted and strapped                   exactly one of the two styles
-``-o``         output GDS; the netlist is written beside it as .spice   an existing folder, name ending in .gds
-============== ======================================================== =========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - option
+     - meaning
+     - accepted
+   * - ``--n``
+     - devices in series
+     - 1 to 4
+   * - ``--w``
+     - width of one finger, um
+     - at least the kit's minimum (0.15 um), on the 5 nm grid; below 0.3 um a multiple of 10 nm
+   * - ``--fingers``
+     - series chains in parallel
+     - 1 or more
+   * - ``--l``
+     - gate length, um (default 0.13)
+     - at least the kit's minimum, on the 5 nm grid
+   * - ``--merged``
+     - internal nodes as bare diffusion
+     - exactly one of the two styles
+   * - ``--contacted``
+     - internal nodes contacted and strapped
+     - exactly one of the two styles
+   * - ``-o``
+     - output GDS; the netlist is written beside it as .spice
+     - an existing folder, name ending in .gds
 
 A refused command prints one line that names the parameter and exits with status 2. The kit's PCell draws fingers below 0.3 um that are not a multiple of 10 nm without contacts, so those widths are refused. After drawing, the cell is inspected, and a cell with a source or drain region that holds no contact is refused too. Outputs are written under a temporary name and renamed, so a refused command leaves no file and an existing file of the same name is untouched.
 
@@ -84,4 +101,64 @@ Outside CI, ``make sizes`` draws every n from 1 to 4 in both styles at 1, 2 and 
 
 With one device there is no internal node, so stack1_merged and stack1_contacted are the same layout.
 
-The row cint_ratio of the specification, the merged stack's internal-node capacitance over the contacted one's, is still open: its bench comes with the next step and the row stays in signoff/pending until then.
+Internal-node capacitance
+-------------------------
+
+The reason to merge the internal diffusion is a smaller capacitance to the substrate at the internal nodes. The specification holds the merged three-device stack's worst internal node at no more than 0.6 of the same node of the contacted stack (row cint_ratio). The cint bench measures it on the extracted stack3_merged and stack3_contacted at every corner.
+
+The bench (xschem/cint_tb.sch, netlisted to benches/cint.sp) drives every net of each stack with the same 1 V AC source at 2.4 GHz, with the substrate B at ground. Capacitance between two driven nets then carries no current, and the current into an internal position is set only by its junction and wiring capacitance to the substrate. Each internal position is driven on all eight fingers together, so a figure is the sum over fingers. The DC voltages put 1.1 V across each device (position j at j/3 of vdd).
+
+The gates are held at their source voltages for the row, so that no channel forms. With a channel, the channel's bulk charge adds to the node a capacitance that is neither junction nor wiring and that is part of the device model. The bench also repeats the run with each gate 0.6 V above its source and prints that ratio as ratio_on, which gates nothing.
+
+The post script benches/cint_post.py picks the position with the largest merged-to-contacted ratio and prints these figures:
+
+==================== =====================================================
+figure               meaning
+==================== =====================================================
+cint.merged_nJ_ff    merged stack, position J, summed over fingers, fF
+cint.contacted_nJ_ff contacted stack, position J, fF
+cint.ratio           worst position's merged over contacted, channels off
+cint.merged_ff       merged figure at that position
+cint.contacted_ff    contacted figure at that position
+cint.worst_position  the position that sets the ratio
+cint.ratio_on        the same ratio with every gate 0.6 V above its source
+==================== =====================================================
+
+``signoff run signoff/prims.toml`` at commit c59a4fd gave these ratios. The row is met at every corner.
+
+========= ======== ========= ==========
+corner    ratio    position  ratio_on
+========= ======== ========= ==========
+tt        0.549    1         0.570
+ss_cold   0.553    1         0.566
+ss_hot    0.545    2         0.563
+ff_cold   0.553    1         0.579
+ff_hot    0.545    2         0.574
+========= ======== ========= ==========
+
+At tt, position 1 of the merged stack has 5.79 fF against 10.55 fF on the contacted stack.
+
+Hand check
+~~~~~~~~~~
+
+``python -m crumb.cint MERGED.spice CONTACTED.spice`` computes the same figures from an extracted netlist and the kit's junction parameters. For every device terminal on a position it takes the extracted area, the gate width as gate-edge length and the rest of the extracted perimeter as STI-edge length, and evaluates each junction component of the PSP model at the node's reverse bias, C = CJOR (1 + V/VBIR)^-P, with CJORBOT, CJORSTI, CJORGAT and their VBIR and P read from the kit's model card at the process corner. It adds the extracted wiring capacitance from the position's nets to B. The temperature shift of the built-in voltage between the model's reference (21 C) and 27 C is left out. tests/test_cint.py holds the hand figures of position 1 at tt within 10% of the bench. At commit c59a4fd the hand calculation gave 5.76 fF merged, 10.49 fF contacted and a ratio of 0.550, within 0.6% of the bench.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Two patches under tests/faults change the merged stack and must fail the row. ``signoff run signoff/prims.toml`` applies each to a copy of the project, rebuilds the layouts and simulates the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - change
+     - result at commit c59a4fd
+   * - merged_contact
+     - every copy of position 1 contacted, gap widened and strapped
+     - ratio 1.00 at every corner, caught
+   * - merged_contact_island
+     - one contact on one island of one finger, gap widened
+     - ratio 0.602 to 0.609, caught
+
+The one-island fault is caught by less than 0.01 at its weakest corner.
