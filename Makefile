@@ -21,13 +21,24 @@ STACKS := \
 	stack3_merged_f1:3:4:1:merged \
 	stack3_merged_f2:3:4:2:merged
 
+# stacks signed off inside a ptap guard ring, drawn round a core with no tap of its own
+RINGED := \
+	stack1_merged_ring:1:4:8:merged \
+	casc2_merged_ring:2:4:8:merged \
+	casc2_contacted_ring:2:4:8:contacted \
+	stack3_merged_ring:3:4:8:merged \
+	stack3_contacted_ring:3:4:8:contacted \
+	stack4_merged_ring:4:4:8:merged \
+	stack4_contacted_ring:4:4:8:contacted
+
 field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
+RING_GDS := $(foreach s,$(RINGED),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all layouts benches signoff test sizes clean
+.PHONY: all layouts benches check-rings signoff test sizes clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: check-rings signoff
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,7 +55,20 @@ $(GDS)/$(call field,$(1),1).gds: $(VENV)/installed $(SOURCES) | $(GDS)
 endef
 $(foreach s,$(STACKS),$(eval $(call stack_rule,$(s))))
 
-layouts: $(STACK_GDS)
+define ring_rule
+$(GDS)/$(call field,$(1),1).gds: $(VENV)/installed $(SOURCES) | $(GDS)
+	$(CRUMB) prim stack --n $(call field,$(1),2) --w $(call field,$(1),3) \
+		--fingers $(call field,$(1),4) --$(call field,$(1),5) --no-tap -o $(GDS)/$(call field,$(1),1)_core.gds
+	$(CRUMB) prim ring --around $(GDS)/$(call field,$(1),1)_core.gds --kind ptap -o $$@
+endef
+$(foreach s,$(RINGED),$(eval $(call ring_rule,$(s))))
+
+layouts: $(STACK_GDS) $(RING_GDS)
+
+# ring continuity of every ringed cell
+check-rings: $(RING_GDS)
+	@status=0; for gds in $(RING_GDS); do echo "crumb check ring $$gds"; \
+		$(CRUMB) check ring $$gds || status=1; done; exit $$status
 
 # bench decks netlisted from xschem; the committed copy in benches/ must equal the built one
 BENCHES := cint
@@ -66,7 +90,7 @@ signoff: layouts $(BENCH_DECKS)
 
 test: $(VENV)/installed
 	$(VENV)/bin/pytest -q
-	$(MAKE) signoff
+	$(MAKE) check-rings signoff
 
 # every n, style, finger count and a spread of widths, DRC and LVS only
 SIZES := build/sizes

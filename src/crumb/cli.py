@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from crumb import tech as kit
-from crumb.layout import inspect
+from crumb.layout import inspect, ring, ringcheck
 from crumb.layout.common import write_atomic
 from crumb.layout.stack import CONTACTED, MERGED, ParamError, StackParams, check_params, draw_stack, netlist
 
@@ -62,6 +62,43 @@ def run_stack(args):
     print(f"crumb prim stack: wrote {out} and {spice_path} ({params.n} x {params.fingers} finger(s), {style})")
 
 
+def run_ring(args):
+    out = output_path(args.output)
+    around = Path(args.around)
+    if around.resolve() == out.resolve():
+        raise Refused(f"-o: output {out} would overwrite --around")
+    tech = kit.load()
+    params = ring.RingParams(kind=args.kind, width=args.width, net=args.net)
+    try:
+        width_nm, net = ring.check_params(params, tech)
+        core = ring.read_core(around)
+        spice = ring.ring_netlist(core, out.stem, params.kind, net)
+    except ParamError as error:
+        raise Refused(str(error)) from None
+
+    layout, geometry = ring.draw_ring(core, tech, params.kind, width_nm, net, out.stem)
+    spice_path = out.with_suffix(".spice")
+    write_atomic(out, lambda path: layout.write(path))
+    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    sides = ", ".join(
+        f"{side} {clearance.rule} {clearance.value_nm / 1000:g} um" for side, clearance in geometry.binding.items()
+    )
+    if geometry.widened_for:
+        sides += f"; hole widened for {', '.join(geometry.widened_for)}"
+    print(
+        f"crumb prim ring: wrote {out} and {spice_path} ({params.kind} ring, net {net}, "
+        f"width {width_nm / 1000:g} um, {geometry.contacts} contacts; binding {sides})"
+    )
+
+
+def run_check_ring(args):
+    tech = kit.load()
+    verdict = ringcheck.check(Path(args.file), tech)
+    for line in verdict.lines:
+        print(line)
+    return 0 if verdict.passed else 1
+
+
 def build_parser():
     parser = Parser(prog="crumb", description="CRUMB layout primitives for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -79,6 +116,20 @@ def build_parser():
     stack.add_argument("--no-tap", action="store_true", help="leave out the substrate tap, for a cell placed in a ring")
     stack.add_argument("-o", dest="output", required=True, help="output GDS; the netlist goes beside it")
     stack.set_defaults(run=run_stack)
+
+    guard = prims.add_parser("ring", help="guard ring round an existing cell")
+    guard.add_argument("--around", required=True, help="GDS of the cell to ring; its .spice is read if present")
+    guard.add_argument("--kind", required=True, choices=ring.KINDS, help="ptap (substrate) or ntap (NWell) ring")
+    guard.add_argument("--width", type=float, help="tap diffusion width, um (default the least that holds a contact)")
+    guard.add_argument("--net", help="ring net name (default B for ptap, NW for ntap)")
+    guard.add_argument("-o", dest="output", required=True, help="output GDS; the netlist goes beside it")
+    guard.set_defaults(run=run_ring)
+
+    check = commands.add_parser("check", help="check a drawn layout")
+    checks = check.add_subparsers(dest="check", required=True, parser_class=Parser)
+    continuity = checks.add_parser("ring", help="guard ring closed in diffusion and Metal1 round every gate")
+    continuity.add_argument("file", help="GDS to check")
+    continuity.set_defaults(run=run_check_ring)
     return parser
 
 
@@ -86,14 +137,14 @@ def main(argv=None):
     parser = build_parser()
     try:
         args = parser.parse_args(argv)
-        args.run(args)
+        status = args.run(args)
     except Refused as error:
         print(f"crumb: {error}", file=sys.stderr)
         return EXIT_REFUSED
     except (kit.KitError, inspect.LayoutError) as error:
         print(f"crumb: {error}", file=sys.stderr)
         return EXIT_REFUSED
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":
