@@ -8,9 +8,9 @@ Stacked NMOS
 
 ::
 
-    crumb prim stack --n N --w W --fingers F (--merged | --contacted) [--l L] -o OUT.gds
+    crumb prim stack --n N --w W --fingers F (--merged | --contacted) [--l L] [--no-tap] -o OUT.gds
 
-Every finger is one series chain from S to D. The fingers lie side by side on one diffusion row and are mirrored in turn, so neighbouring fingers share their source or drain column. Gate positions 1 and 3 are contacted above the row and positions 2 and 4 below it, each position joined by its own Metal1 bus. The source bus runs under the row and the drain bus over it, both in Metal1, with the gate poly passing beneath them. A substrate tap strip under the cell ties the bulk.
+Every finger is one series chain from S to D. The fingers lie side by side on one diffusion row and are mirrored in turn, so neighbouring fingers share their source or drain column. Gate positions 1 and 3 are contacted above the row and positions 2 and 4 below it, each position joined by its own Metal1 bus. The source bus runs under the row and the drain bus over it, both in Metal1, with the gate poly passing beneath them. A substrate tap strip under the cell ties the bulk, unless ``--no-tap`` leaves it out for a cell that will be placed in a guard ring.
 
 In a merged stack the internal nodes are bare diffusion at the kit's minimum gate spacing (Gat.b), with no contact or metal. In a contacted stack each internal node holds a contact column at minimum rules, so the gap is the contact size plus twice the contact-to-gate spacing (Cnt.a + 2 Cnt.f), and the column is strapped in Metal1. The strap is local to its finger, so both styles have the same nets and the same transistors. Fingers narrower than Cnt.a + 2 Cnt.c get widened diffusion round each contact, and their contacts move to Cnt.c + Gat.d from the gate, as in the kit's own PCell.
 
@@ -44,6 +44,9 @@ Options
    * - ``--contacted``
      - internal nodes contacted and strapped
      - exactly one of the two styles
+   * - ``--no-tap``
+     - leave out the substrate tap strip
+     - optional
    * - ``-o``
      - output GDS; the netlist is written beside it as .spice
      - an existing folder, name ending in .gds
@@ -59,7 +62,7 @@ port     net
 D        drain of the top device of every finger (Metal1 bus above the row)
 G1 to Gn gate of position 1 (bottom) to n (top), one Metal1 bus each
 S        source of the bottom device of every finger (Metal1 bus below the row)
-B        substrate, through the tap strip
+B        substrate, through the tap strip (or the guard ring)
 ======== ============================================================
 
 Every port is a Metal1 pin shape with a text label in the top cell. Each internal island also carries its net name as a text on the Activ drawing layer, so extraction keeps the names n1_0, n2_0 and so on, and benches can probe them.
@@ -100,6 +103,92 @@ stack3_merged_f2   3   4        2       merged    21.87
 Outside CI, ``make sizes`` draws every n from 1 to 4 in both styles at 1, 2 and 8 fingers and finger widths of 0.15, 0.16, 0.3, 0.5 and 4 um, 120 cells in all, and runs ``signoff run --only drc,lvs`` on them. At commit 4882f5a all 120 were clean in DRC and LVS.
 
 With one device there is no internal node, so stack1_merged and stack1_contacted are the same layout.
+
+Guard ring
+----------
+
+``crumb prim ring`` draws a closed guard ring round an existing layout and writes the ringed cell with its netlist.
+
+::
+
+    crumb prim ring --around F.gds --kind ptap|ntap [--width W] [--net NAME] -o OUT.gds
+
+The top cell of OUT.gds holds F flattened, so F's port labels stay in the top cell, and a ring of tap diffusion with a contact row and a closed Metal1 loop over it. A ptap ring is P+ diffusion under pSD and ties the substrate. An ntap ring is diffusion inside an NWell ring. Each side of the ring sits at the kit's minimum spacing from F, set by whichever rule binds on that side (Activ space, pSD to N+ diffusion or to an NFET gate, GatPoly to Activ, Metal1 space with the wide-metal rule where it applies, and the NWell rules for ntap). The command prints the binding rule of each side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - option
+     - meaning
+     - accepted
+   * - ``--around``
+     - layout to ring; F.spice beside it is read if present
+     - a readable GDS with shapes
+   * - ``--kind``
+     - ptap or ntap
+     - one of the two
+   * - ``--width``
+     - tap diffusion width, um
+     - at least Cnt.a + 2 Cnt.c (the default), on the 5 nm grid
+   * - ``--net``
+     - name of the ring's net and label
+     - default B for ptap, NW for ntap
+   * - ``-o``
+     - output GDS; the netlist is written beside it as .spice
+     - an existing folder, name ending in .gds
+
+OUT.spice is F's subcircuit renamed to OUT, with the ring net added to its ports where it is not one already. A ptap ring round a stack drawn with ``--no-tap`` takes over the stack's bulk port B. Refusals print one line naming the parameter and exit with status 2, as for the stack.
+
+Ring continuity check
+~~~~~~~~~~~~~~~~~~~~~
+
+Extraction cannot tell a closed ring from a broken one, because a broken ring still ties the substrate. ``crumb check ring FILE.gds`` passes only when the tap diffusion forms one closed loop round every transistor gate of the layout, the Metal1 lying on that diffusion forms one closed loop round them too, contacts tie the two together, and no part of the tap diffusion lies more than LU.d from a contact. It prints one line for each of these. A failure starts with ``ring open:``. The command exits 0 on a closed ring, 1 on an open one, and 2 when it cannot run (a missing or unreadable file, no gate, no tap diffusion).
+
+``make check-rings`` runs the check on every ringed cell. The fault ring_segment (tests/faults/ring_segment.patch) leaves out one side of the ring, and ``signoff run signoff/prims.toml`` holds that the check then prints ``ring open``.
+
+Ringed cells
+~~~~~~~~~~~~
+
+These cells of signoff/prims.toml are drawn with ``--no-tap`` and a ptap ring of the default width. Each one is clean in DRC, LVS and extraction and passes the ring check. The areas are the figures of ``signoff run signoff/prims.toml`` at commit e278b69.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - n
+     - style
+     - area (um2)
+   * - stack1_merged_ring
+     - 1
+     - merged
+     - 36.25
+   * - casc2_merged_ring
+     - 2
+     - merged
+     - 56.22
+   * - casc2_contacted_ring
+     - 2
+     - contacted
+     - 67.54
+   * - stack3_merged_ring
+     - 3
+     - merged
+     - 78.78
+   * - stack3_contacted_ring
+     - 3
+     - contacted
+     - 102.97
+   * - stack4_merged_ring
+     - 4
+     - merged
+     - 103.72
+   * - stack4_contacted_ring
+     - 4
+     - contacted
+     - 142.31
+
+All have w = 4 um and 8 fingers. Round stack3_merged the ring clears the row by Act.b (0.21 um) at the sides and by M1.b (0.18 um) above and below.
 
 Internal-node capacitance
 -------------------------

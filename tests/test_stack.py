@@ -214,3 +214,15 @@ def test_rules_and_layers_come_from_the_kit():
     assert TECH.layer("Metal1.text") == (8, 25)
     with pytest.raises(kit.KitError):
         TECH.rule("no_such_rule")
+
+
+def test_no_tap_leaves_out_the_tap(tmp_path):
+    status, out = draw(tmp_path, 3, 4, 2, "merged", extra=["--no-tap"])
+    assert status == 0
+    layout = kdb.Layout()
+    layout.read(str(out))
+    cell = layout.top_cells()[0]
+    assert inspect.region(layout, cell, TECH, "pSD.drawing").is_empty()
+    labels = [text for text, _, _ in inspect.texts(layout, cell, TECH, "Metal1.text")]
+    assert "B" not in labels and "S" in labels
+    assert "S B sg13_lv_nmos" in out.with_suffix(".spice").read_text()

@@ -28,7 +28,13 @@ CI runs `bash .ci/run`, which installs the Debian packages it needs and then cal
 
     crumb prim stack --n 3 --w 4 --fingers 8 --merged -o build/gds/stack3_merged.gds
 
-This writes stack3_merged.gds and stack3_merged.spice. The cell and subcircuit are named after the output file. The user guide in doc/user_guide.rst gives the options, ports and limits.
+This writes stack3_merged.gds and stack3_merged.spice. The cell and subcircuit are named after the output file. To sign a stack off inside a guard ring, draw it without its own tap and ring it:
+
+    crumb prim stack --n 3 --w 4 --fingers 8 --merged --no-tap -o build/gds/core.gds
+    crumb prim ring --around build/gds/core.gds --kind ptap -o build/gds/stack3_merged_ring.gds
+    crumb check ring build/gds/stack3_merged_ring.gds
+
+The user guide in doc/user_guide.rst gives the options, ports and limits, the internal-node capacitance bench and its results.
 
 ## Open items
 
