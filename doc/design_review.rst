@@ -31,7 +31,7 @@ The plan was reviewed before any design work, and a second set of cases was rais
      - A merged stack written as three devices with ng = 8 on two internal nets fails LVS, because each uncontacted island touches only its own finger's gates and extraction finds 24 devices on 16 internal nets.
      - high
      - Write every stack, merged and contacted, as one series chain per finger with ng = 1, instances repeated and no multiplier, with internal nets named per finger.
-     - ``signoff run signoff/prims.toml``: stack3_merged at 1, 2 and 8 fingers and every n from 1 to 4 in both styles are clean in LVS. tests/test_stack.py, test_islands_match_netlist: for n 1 to 4, fingers 1, 2 and 8 and both styles, the islands at each internal position equal the internal nets of that position in the netlist.
+     - ``signoff run signoff/prims.toml``: stack3_merged at 1, 2 and 8 fingers, every n from 1 to 4 in both styles, and the same stacks inside a ptap guard ring are clean in LVS. tests/test_stack.py, test_islands_match_netlist: for n 1 to 4, fingers 1, 2 and 8 and both styles, the islands at each internal position equal the internal nets of that position in the netlist.
    * - R5
      - Compared island by island against the strapped contacted node, the capacitance ratio is about 0.07 and the merged_contact fault moves it only to 0.13. Summed over fingers the clean ratio is 0.55 to 0.57, one contact on one island moves it by at most 0.05, and a contact dropped into the 0.18 um gap fails DRC instead of the row.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any design work, and a second set of cases was rais
      - The plan's bench budgets add up to about 62 minutes of single-thread simulation before DRC, LVS and extraction, and a 760 um driver costs about 1.8 s per 2.4 GHz period.
      - medium
      - Share one transient between pout and stress, cap each transient near 300 periods per corner and the extracted driver near 300 instances, and keep the budget in instance-periods.
-     - The whole .ci/run is timed under ``taskset -c 0,1`` and logged in doc/benchmark.rst. The hold at 45 minutes starts with the first bench. Pending as crumb:review:R8.
+     - The whole .ci/run is timed under ``taskset -c 0,1`` after each step that adds a bench and logged in doc/benchmark.rst (75 s with the cint bench). The driver's transient benches, which carry the risk, are not built yet. Pending as crumb:review:R8.
    * - R9
      - At ss_cold the near-threshold stack first expands by 5.3 dB and compresses about 9 dB above the tt drive, so a sweep range set at tt ends first and its last step would be reported as P1dB.
      - medium
