@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second set of cases was raised later from the plan and the specification alone. Each finding is kept here with its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
+This table keeps the findings of the plan's design review (R1 to R9) and a second set of cases raised from the plan and the specification (C1). Each has its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-"""Internal-node capacitance by hand"""
+"""Internal-node capacitance from the junction model"""
 
 import argparse
 import re
@@ -135,7 +135,7 @@ def compare(hand, bench, tolerance=0.10):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m crumb.cint", description="cint figures by hand")
+    parser = argparse.ArgumentParser(prog="python -m crumb.cint", description="cint figures from extracted geometry and the kit junction model")
     parser.add_argument("merged", help="extracted netlist of the merged stack")
     parser.add_argument("contacted", help="extracted netlist of the contacted stack")
     parser.add_argument("--vdd", type=float, default=3.3)
