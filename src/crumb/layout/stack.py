@@ -3,8 +3,6 @@
 import math
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from crumb.layout.common import Drawing, snap_down, snap_up, to_nm
 
 MERGED = "merged"
@@ -113,7 +111,7 @@ def gate_order(n, finger):
     return order if finger % 2 == 0 else order[::-1]
 
 
-def column_nets(n, fingers):
+def column_nets(fingers):
     """Net of each contacted S or D column along the row."""
     return ["S" if k % 2 == 0 else "D" for k in range(fingers + 1)]
 
@@ -125,7 +123,7 @@ def plan_row(params, rules):
     cont = rules.cont
     cg = rules.cont_gate_space
     end_column = rules.activ_cont_enclosure + cont + cg
-    sd_nets = column_nets(params.n, params.fingers)
+    sd_nets = column_nets(params.fingers)
 
     x = 0
     columns.append(dict(kind="sd", net=sd_nets[0], x0=x, x1=x + end_column, cont_x=x + rules.activ_cont_enclosure))
