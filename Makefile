@@ -89,17 +89,20 @@ signoff: layouts $(BENCH_DECKS)
 	signoff run signoff/prims.toml
 
 test: $(VENV)/installed
-	$(VENV)/bin/pytest -q
+	$(VENV)/bin/pytest -v -s
 	$(MAKE) check-rings signoff
 
-# every n, style, finger count and a spread of widths, DRC and LVS only
+# every n, style and finger count at a spread of widths and gate lengths, DRC and LVS only
 SIZES := build/sizes
+SIZE_POINTS := 0.15:0.13 0.16:0.13 0.3:0.13 0.5:0.13 4:0.13 0.15:0.135 4:0.145 0.5:0.295
 sizes: $(VENV)/installed
 	rm -rf $(SIZES) && mkdir -p $(SIZES)
 	cells=; for n in 1 2 3 4; do for style in merged contacted; do for f in 1 2 8; do \
-		for w in 0.15 0.16 0.3 0.5 4; do \
+		for point in $(SIZE_POINTS); do \
+			w=$${point%:*}; l=$${point#*:}; \
 			cell=s$${n}_$${style}_f$${f}_w$$(echo $$w | tr . p); \
-			$(CRUMB) prim stack --n $$n --w $$w --fingers $$f --$$style -o $(SIZES)/$$cell.gds >/dev/null || exit 1; \
+			[ $$l = 0.13 ] || cell=$${cell}_l$$(echo $$l | tr . p); \
+			$(CRUMB) prim stack --n $$n --w $$w --l $$l --fingers $$f --$$style -o $(SIZES)/$$cell.gds || exit 1; \
 			cells="$$cells \"$$cell\","; \
 		done; done; done; done; \
 	printf 'include = "signoff/prims.limits.toml"\nname = "sizes"\n[library]\ncells = [%s]\nlayout = "$(SIZES)/{cell}.gds"\nschematic = "$(SIZES)/{cell}.spice"\n' \

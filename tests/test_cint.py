@@ -1,16 +1,22 @@
 """cint bench, post script and hand calculation"""
 
 import importlib.util
+import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from crumb import cint, cli, spice
+from crumb import tech as kit
+from crumb.layout import inspect
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "cint.sp"
+FINGERS = 8
 
 
 def load_post():
@@ -23,52 +29,165 @@ def load_post():
 post = load_post()
 
 
-def log(merged1, contacted1, merged2, contacted2, extra=""):
-    return (
-        f"merged_n1_ff = {merged1}\nmerged_n2_ff = {merged2}\n"
-        f"contacted_n1_ff = {contacted1}\ncontacted_n2_ff = {contacted2}\n{extra}"
-    )
+def log(merged1, contacted1, merged2, contacted2, on=None, extra="", vdd=3.3):
+    """A run log in the deck's format, each sum split evenly over the fingers."""
+    lines = [f"vdd_v = {vdd}"]
+    off = (merged1, contacted1, merged2, contacted2)
+    for tag, values in (("", off), ("_on", on or off)):
+        sums = dict(zip([("merged", 1), ("contacted", 1), ("merged", 2), ("contacted", 2)], values))
+        for (stack, position), total in sums.items():
+            for finger in range(FINGERS):
+                lines.append(f"{stack}_n{position}{tag}_f{finger}_ff = {total / FINGERS:.9g}")
+            lines.append(f"{stack}_n{position}{tag}_ff = {total}")
+    return "\n".join(lines) + "\n" + extra
 
 
-# post script
+def without(text, pattern):
+    return "".join(line + "\n" for line in text.splitlines() if not re.match(pattern, line))
+
+
+def replaced(text, name, value):
+    lines = [f"{name} = {value}" if line.split(" = ")[0] == name else line for line in text.splitlines()]
+    assert lines != text.splitlines(), f"{name} not in the log"
+    return "\n".join(lines) + "\n"
+
+
+# post script: worst position and ratios
 @pytest.mark.parametrize("worse", [1, 2])
 def test_post_picks_the_worse_position_in_either_order(worse):
     text = log(6, 10, 4, 10) if worse == 1 else log(4, 10, 6, 10)
-    lines = post.report(text)
+    lines = post.report(text, 3.3)
     print(lines)
     assert f"worst_position = {worse}" in lines
     assert "ratio = 0.6" in lines
     assert "merged_ff = 6" in lines and "contacted_ff = 10" in lines
 
 
+@pytest.mark.parametrize(
+    "figures, position, merged, contacted",
+    [((6, 20, 4, 10), 2, 4, 10), ((4, 10, 6, 20), 1, 4, 10)],
+)
+def test_post_picks_the_worse_ratio_not_the_larger_merged_figure(figures, position, merged, contacted):
+    lines = post.report(log(*figures), 3.3)
+    print(figures, lines)
+    assert f"worst_position = {position}" in lines
+    assert "ratio = 0.4" in lines
+    assert f"merged_ff = {merged}" in lines and f"contacted_ff = {contacted}" in lines
+
+
 def test_post_ratio_is_merged_over_contacted():
-    lines = post.report(log(2, 8, 1, 8))
+    lines = post.report(log(2, 8, 1, 8), 3.3)
     assert "ratio = 0.25" in lines
 
 
 def test_post_reports_channel_on_ratio():
-    text = log(5, 10, 4, 10, "merged_n1_on_ff = 6\ncontacted_n1_on_ff = 10\nmerged_n2_on_ff = 7\ncontacted_n2_on_ff = 10\n")
-    assert "ratio_on = 0.7" in post.report(text)
+    text = log(5, 10, 4, 10, on=(6, 10, 7, 10))
+    lines = post.report(text, 3.3)
+    print(lines)
+    assert "ratio_on = 0.7" in lines
+    assert "ratio = 0.5" in lines
 
 
+# post script: missing or garbled figures
 @pytest.mark.parametrize(
     "text, reason",
     [
-        ("", "no internal position"),
-        ("merged_n1_ff = 5\nmerged_n2_ff = 4\ncontacted_n1_ff = 10\n", "no contacted"),
-        (log(5, 10, 4, 10, "merged_n3_ff = oops\n"), "not a number"),
-        (log(5, 10, 4, 10, "merged_n1 ff = 3\n"), "not understood"),
+        ("", "vdd_v missing"),
+        ("merged_n1_ff = 5\ncontacted_n1_ff = 10\n", "vdd_v missing"),
+        ("vdd_v = 3.3\nmerged_n1_ff = 5\ncontacted_n1_ff = 10\n", "no finger figures"),
+        (without(log(5, 10, 4, 10), r"contacted_n2_"), "contacted_n2_ff missing"),
+        (without(log(5, 10, 4, 10), r"merged_n2_"), "merged_n2_ff missing"),
+        (without(log(5, 10, 4, 10), r"\w+_on_"), "contacted_n1_on_ff missing"),
+        (without(log(5, 10, 4, 10), r"merged_n2_on_"), "merged_n2_on_ff missing"),
+        (without(log(5, 10, 4, 10), r"contacted_n1_ff"), "contacted_n1_ff missing"),
+        (log(5, 10, 4, 10, extra="merged_n3_ff = oops\n"), "not a number"),
+        (log(5, 10, 4, 10, extra="merged_n3_ff = 5\n"), "not one of"),
+        (log(5, 10, 4, 10, extra="merged_n1 ff = 3\n"), "not understood"),
         (log(5, 0, 4, 10), "not positive"),
         (log(-5, 10, 4, 10), "not positive"),
-        (log(5, 10, 4, 10, "merged_n1_ff = 5\n"), "twice"),
+        (log(5, 10, 4, 10, extra="merged_n1_ff = 5\n"), "twice"),
+        (log(5, 10, 4, 10, extra="merged_n1_f3_ff = 0.625\n"), "twice"),
+        (log(5, 10, 4, 10, extra="vdd_v = 3.3\n"), "twice"),
+        (replaced(log(5, 10, 4, 10), "merged_n1_ff", "5.01"), "add up"),
     ],
 )
 def test_post_fails_on_bad_output(text, reason):
+    print(f"expecting '{reason}'")
     with pytest.raises(post.BenchError, match=reason):
-        post.report(text)
+        post.report(text, 3.3)
 
 
-def test_post_fails_on_missing_log(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["merged_n1_f7_ff", "contacted_n2_on_f0_ff", "merged_n2_f3_ff"])
+def test_post_fails_on_a_missing_finger(name):
+    text = without(log(5, 10, 4, 10), name)
+    print(f"log without {name}")
+    with pytest.raises(post.BenchError, match=f"{name} missing"):
+        post.report(text, 3.3)
+
+
+@pytest.mark.parametrize("value", ["0", "-0", "1e-20", "0.009"])
+def test_post_fails_on_a_finger_that_reads_nothing(value):
+    name = "contacted_n2_on_f3_ff"
+    text = replaced(log(5, 10, 4, 10), name, value)
+    print(f"{name} = {value}")
+    with pytest.raises(post.BenchError, match="floor"):
+        post.report(text, 3.3)
+
+
+@pytest.mark.parametrize("value, passes", [(0.011, True), (0.0099, False)])
+def test_post_finger_floor_limit(value, passes):
+    text = replaced(log(5, 10, 4, 10), "merged_n1_f0_ff", value)
+    text = replaced(text, "merged_n1_ff", f"{5 - 5 / FINGERS + value:.9g}")
+    print(f"merged_n1_f0_ff = {value}")
+    if passes:
+        assert "worst_position = 1" in post.report(text, 3.3)
+    else:
+        with pytest.raises(post.BenchError, match="floor"):
+            post.report(text, 3.3)
+
+
+def test_post_fails_when_finger_counts_differ():
+    text = log(5, 10, 4, 10, extra="merged_n1_f8_ff = 0.5\n")
+    text = replaced(text, "merged_n1_ff", "5.5")
+    print("merged position 1 with a ninth finger")
+    with pytest.raises(post.BenchError, match="contacted_n1_f8_ff missing"):
+        post.report(text, 3.3)
+
+
+def test_post_fails_on_a_finger_missing_everywhere():
+    text = without(log(5, 10, 4, 10), r"\w+_f3_ff")
+    print("no figure of finger 3 at all")
+    with pytest.raises(post.BenchError, match="finger 3 missing everywhere"):
+        post.report(text, 3.3)
+
+
+@pytest.mark.parametrize("supply, passes", [(3.3 * (1 + 0.5e-4), True), (3.3 * (1 + 2e-4), False), (3.3 * (1 - 2e-4), False), (1.0, False)])
+def test_post_checks_the_supply_the_deck_ran_at(supply, passes):
+    text = log(5, 10, 4, 10, vdd=supply)
+    print(f"deck ran at {supply} V, corner at 3.3 V")
+    if passes:
+        assert "worst_position = 1" in post.report(text, 3.3)
+    else:
+        with pytest.raises(post.BenchError, match="not the corner's"):
+            post.report(text, 3.3)
+
+
+def test_post_fails_on_garbled_supply():
+    with pytest.raises(post.BenchError, match="not a number"):
+        post.report(replaced(log(5, 10, 4, 10), "vdd_v", "x"), 3.3)
+
+
+# post script as signoff runs it
+def test_post_main_reads_the_run_log(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log(5, 10, 4, 10))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert post.main(["cint_post"]) == 0
+    assert "ratio = 0.5" in capsys.readouterr().out
+
+
+def test_post_fails_on_missing_log(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     assert post.main(["cint_post", str(tmp_path / "absent.log")]) == 1
     assert "cint_post" in capsys.readouterr().err
 
@@ -76,6 +195,13 @@ def test_post_fails_on_missing_log(tmp_path, capsys):
 def test_post_fails_without_signoff_dir(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["cint_post"]) == 1
+
+
+def test_post_fails_without_corner_supply(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log(5, 10, 4, 10))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert post.main(["cint_post", str(tmp_path / "run.log")]) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
 
 
 # hand calculation pieces
@@ -105,9 +231,214 @@ def test_unknown_process_fails():
         cint.kit_junction("nokit")
 
 
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(cint.CintError):
-        cint.hand_figures(tmp_path / "absent.spice", tmp_path / "absent.spice")
+# kit wiring coefficients
+def test_kit_wiring_reads_metal1_to_substrate():
+    wiring = cint.kit_wiring()
+    print(f"Metal1 to substrate: {wiring.area * 1e18:g} aF/um2, {wiring.edge * 1e18:g} aF/um")
+    assert wiring.area > 0 and wiring.edge > 0
+
+
+TECH_TEXT = """extract
+ style ngspice variants (),(hrhc)
+ units microns
+variants ()
+ defaultareacap     allm1 metal1 35.0
+ defaultperimeter   allm1 metal1 39.5
+variants (hrhc)
+ defaultareacap     allm1 metal1 36.9
+ defaultperimeter   allm1 metal1 43.0
+end
+"""
+
+
+def test_kit_wiring_takes_the_nominal_variant(tmp_path):
+    path = tmp_path / "extract.tech"
+    path.write_text(TECH_TEXT)
+    wiring = cint.kit_wiring(path)
+    assert wiring.area == pytest.approx(35.0e-18) and wiring.edge == pytest.approx(39.5e-18)
+
+
+@pytest.mark.parametrize(
+    "old, new, reason",
+    [
+        (" units microns\n", "", "units"),
+        (" defaultareacap     allm1 metal1 35.0\n", "", "defaultareacap"),
+        ("variants ()\n", "variants (lvs)\n", "no nominal Metal1"),
+        ("metal1 39.5\n", "metal1 lots\n", "not understood"),
+        ("metal1 39.5\n", "metal1 39.5\n defaultperimeter allm1 metal1 40\n", "not understood"),
+    ],
+)
+def test_kit_wiring_fails_on_garbled_rules(tmp_path, old, new, reason):
+    path = tmp_path / "extract.tech"
+    assert old in TECH_TEXT
+    path.write_text(TECH_TEXT.replace(old, new, 1))
+    with pytest.raises(cint.CintError, match=reason):
+        cint.kit_wiring(path)
+
+
+def test_kit_wiring_fails_on_missing_rules(tmp_path):
+    with pytest.raises(cint.CintError, match="absent"):
+        cint.kit_wiring(tmp_path / "absent.tech")
+
+
+# drawn geometry
+def draw(folder, style, n=3, name=None):
+    out = folder / f"{name or f'stack{n}_{style}'}.gds"
+    print(f"drawing {out.name}: n {n}, w 4 um, {FINGERS} fingers, {style}")
+    assert cli.main(["prim", "stack", "--n", str(n), "--w", "4", "--fingers", str(FINGERS), f"--{style}", "-o", str(out)]) == 0
+    return out
+
+
+@pytest.fixture(scope="module")
+def drawings(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drawn")
+    return {style: draw(folder, style) for style in ("merged", "contacted")}
+
+
+def rule_length(style):
+    tech = kit.load()
+    return tech.rule("Gat_b") if style == "merged" else tech.rule("Cnt_a") + 2 * tech.rule("Cnt_f")
+
+
+@pytest.mark.parametrize("style", ["merged", "contacted"])
+def test_drawn_positions_measure_every_island(drawings, style):
+    positions = cint.drawn_positions(drawings[style], style, kit.load())
+    length = rule_length(style)
+    for position in (1, 2):
+        drawn = positions[position]
+        print(position, drawn)
+        assert drawn.islands == FINGERS
+        assert drawn.area == pytest.approx(FINGERS * 4 * length)
+        assert drawn.gate_edge == pytest.approx(FINGERS * 2 * 4)
+        assert drawn.sti_edge == pytest.approx(FINGERS * 2 * length)
+        assert drawn.field_metal_area == 0 and drawn.field_metal_edge == 0
+
+
+def test_drawn_positions_refuse_the_other_style(drawings):
+    print("reading the merged stack as a contacted one and the other way round")
+    with pytest.raises(cint.CintError, match="um long"):
+        cint.drawn_positions(drawings["merged"], "contacted", kit.load())
+    with pytest.raises(cint.CintError, match="um long"):
+        cint.drawn_positions(drawings["contacted"], "merged", kit.load())
+
+
+def edited(source, folder, layer_name, box_um):
+    """Copy a GDS with one more box on a layer."""
+    tech = kit.load()
+    layout = kdb.Layout()
+    layout.read(str(source))
+    cell = layout.top_cells()[0]
+    layer = layout.layer(*tech.layer(layer_name))
+    cell.shapes(layer).insert(kdb.DBox(*box_um))
+    out = folder / f"edited_{source.name}"
+    layout.write(str(out))
+    return out
+
+
+def first_island(path, position):
+    tech = kit.load()
+    layout, _ = inspect.read_layout(path)
+    island = next(i for i in inspect.islands(path, tech) if i.internal_position == position)
+    return island.box.to_dtype(layout.dbu)
+
+
+def test_strap_metal_over_the_field_counts_as_wiring(drawings, tmp_path):
+    tech = kit.load()
+    island = first_island(drawings["contacted"], 1)
+    cont = tech.rule("Cnt_a")
+    x0 = island.left + tech.rule("Cnt_f")
+    print(f"stretching the position 1 strap at x {x0:g} um 0.02 um below the diffusion")
+    path = edited(drawings["contacted"], tmp_path, "Metal1.drawing", (x0, island.bottom - 0.02, x0 + cont, island.bottom + 0.5))
+    drawn = cint.drawn_positions(path, "contacted", tech)[1]
+    print(drawn)
+    assert drawn.field_metal_area == pytest.approx(cont * 0.02)
+    assert drawn.field_metal_edge == pytest.approx(cont + 2 * 0.02)
+
+    wiring = cint.kit_wiring()
+    junction = cint.kit_junction("tt")
+    plain = cint.drawn_positions(drawings["contacted"], "contacted", tech)[1]
+    added = cint.position_capacitance(drawn, 1.1, junction, wiring) - cint.position_capacitance(plain, 1.1, junction, wiring)
+    assert added == pytest.approx((cont * 0.02 * wiring.area + (cont + 0.04) * wiring.edge) * 1e15)
+
+
+def test_island_that_is_no_rectangle_fails(drawings, tmp_path):
+    island = first_island(drawings["merged"], 1)
+    print("adding a diffusion bump on top of a position 1 island")
+    path = edited(drawings["merged"], tmp_path, "Activ.drawing", (island.left, island.top, island.center().x, island.top + 0.1))
+    with pytest.raises(cint.CintError, match="not a rectangle"):
+        cint.drawn_positions(path, "merged", kit.load())
+
+
+def test_missing_position_fails(tmp_path):
+    path = draw(tmp_path, "merged", n=2)
+    with pytest.raises(cint.CintError, match="no island of internal position 2"):
+        cint.drawn_positions(path, "merged", kit.load(), devices=3)
+
+
+@pytest.mark.parametrize("content", [None, "not a layout\n"])
+def test_missing_or_garbled_layout_fails(tmp_path, content):
+    path = tmp_path / "stack.gds"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(cint.CintError, match="not a readable GDS"):
+        cint.drawn_positions(path, "merged", kit.load())
+
+
+# extracted netlists held to the drawing
+def drawn_islands(count=1, width=4.0, length=0.18):
+    return {1: cint.Position(islands=count, area=count * width * length, gate_edge=2 * count * width, sti_edge=2 * count * length)}
+
+
+def netlist(tmp_path, body):
+    path = tmp_path / "extracted.spice"
+    path.write_text(f".subckt extracted D G1 G2 S B\n{body}.ends\n")
+    return path
+
+
+ISLAND = (
+    "X0 n1_0 G2 D B sg13_lv_nmos w=4u l=0.13u ad={ad}p pd={pd}u as=0.76p ps=4.38u\n"
+    "X1 S G1 n1_0 B sg13_lv_nmos w=4u l=0.13u ad=0.76p pd=4.38u as={as_}p ps={ps}u\n"
+)
+
+
+def island(ad=0.36, pd=4.18, as_=0.36, ps=4.18):
+    return ISLAND.format(ad=ad, pd=pd, as_=as_, ps=ps)
+
+
+def test_extracted_island_matching_the_drawing_passes(tmp_path):
+    cint.check_extracted(netlist(tmp_path, island()), drawn_islands())
+
+
+@pytest.mark.parametrize(
+    "scale, passes",
+    [(1.019, True), (0.981, True), (1.021, False), (0.979, False), (2.0, False)],
+)
+def test_extracted_area_within_two_percent(tmp_path, scale, passes):
+    body = island(ad=0.36 * scale, as_=0.36 * scale)
+    print(f"ad and as at {scale} of the drawing")
+    if passes:
+        cint.check_extracted(netlist(tmp_path, body), drawn_islands())
+    else:
+        with pytest.raises(cint.CintError, match=r"ad \+ as"):
+            cint.check_extracted(netlist(tmp_path, body), drawn_islands())
+
+
+@pytest.mark.parametrize("scale, passes", [(1.019, True), (0.981, True), (1.021, False), (0.979, False)])
+def test_extracted_sti_edge_within_two_percent(tmp_path, scale, passes):
+    edge = 0.18 * scale
+    body = island(pd=4 + edge, ps=4 + edge)
+    print(f"STI edge at {scale} of the drawing")
+    if passes:
+        cint.check_extracted(netlist(tmp_path, body), drawn_islands())
+    else:
+        with pytest.raises(cint.CintError, match="STI edge"):
+            cint.check_extracted(netlist(tmp_path, body), drawn_islands())
+
+
+def test_perimeter_shorter_than_the_gate_width_fails(tmp_path):
+    print("pd 3.9 um on a 4 um wide device")
+    with pytest.raises(cint.CintError, match="shorter than the gate width"):
+        cint.check_extracted(netlist(tmp_path, island(pd=3.9)), drawn_islands())
 
 
 @pytest.mark.parametrize(
@@ -121,17 +452,20 @@ def test_missing_netlist_fails(tmp_path):
     ],
 )
 def test_garbled_netlist_fails(tmp_path, body, reason):
-    path = tmp_path / "garbled.spice"
-    path.write_text(f".subckt garbled D G1 S B\n{body}.ends\n")
     with pytest.raises(cint.CintError, match=reason):
-        cint.hand_figures(path, path)
+        cint.check_extracted(netlist(tmp_path, body), drawn_islands())
 
 
 def test_netlist_without_ends_fails(tmp_path):
     path = tmp_path / "cut.spice"
     path.write_text(".subckt cut D G1 S B\nX0 n1_0 G1 S B sg13_lv_nmos w=4u as=1p ad=1p ps=1u pd=1u\n")
     with pytest.raises(cint.CintError, match="no .ends"):
-        cint.hand_figures(path, path)
+        cint.check_extracted(path, drawn_islands())
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(cint.CintError):
+        cint.check_extracted(tmp_path / "absent.spice", drawn_islands())
 
 
 # hand calculation against the bench, typical corner
@@ -153,31 +487,34 @@ def extracted(tmp_path_factory):
         'include = "signoff/prims.limits.toml"\n[library]\ncells = ["stack3_merged", "stack3_contacted"]\n'
         'layout = "build/gds/{cell}.gds"\nschematic = "build/gds/{cell}.spice"\n'
     )
-    for style in ("merged", "contacted"):
-        out = work / "build" / "gds" / f"stack3_{style}.gds"
-        assert cli.main(["prim", "stack", "--n", "3", "--w", "4", "--fingers", "8", f"--{style}", "-o", str(out)]) == 0
+    layouts = [draw(work / "build" / "gds", style) for style in ("merged", "contacted")]
     print("extracting stack3_merged and stack3_contacted")
     result = subprocess.run(
         ["signoff", "extract", "signoff/hand.toml", "stack3_merged", "stack3_contacted"],
         cwd=work, capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stdout + result.stderr
-    return work / "build" / "extracted" / "stack3_merged.spice", work / "build" / "extracted" / "stack3_contacted.spice"
+    netlists = [work / "build" / "extracted" / f"stack3_{style}.spice" for style in ("merged", "contacted")]
+    return {"work": work, "layouts": layouts, "netlists": netlists}
+
+
+def run_bench(netlists, folder):
+    require("ngspice")
+    print(f"running {DECK.name} on {', '.join(path.name for path in netlists)}")
+    output = spice.run_deck(DECK, netlists, folder, process="tt", vdd=3.3, temp=27)
+    figures = spice.figures(output)
+    figures.update(spice.figures("\n".join(post.report(output, 3.3))))
+    print({k: v for k, v in figures.items() if re.match(r"^(merged|contacted)_n\d(_on)?_ff$|^ratio", k)})
+    return figures
 
 
 @pytest.fixture(scope="module")
 def bench(extracted, tmp_path_factory):
-    require("ngspice")
-    folder = tmp_path_factory.mktemp("cint_run")
-    output = spice.run_deck(DECK, extracted, folder, process="tt", vdd=3.3, temp=27)
-    figures = spice.figures(output)
-    figures.update(spice.figures("\n".join(post.report(output))))
-    print({k: v for k, v in figures.items() if k.endswith("_ff") or k.startswith("ratio")})
-    return figures
+    return run_bench(extracted["netlists"], tmp_path_factory.mktemp("cint_run"))
 
 
-def hand_names(merged_path, contacted_path, position=1):
-    figures = cint.hand_figures(merged_path, contacted_path, vdd=3.3, process="tt")
+def hand_names(layouts, netlists, position=1):
+    figures = cint.hand_figures(*layouts, *netlists, vdd=3.3, process="tt")
     merged, contacted = figures[position]
     return {
         f"merged_n{position}_ff": merged,
@@ -187,13 +524,65 @@ def hand_names(merged_path, contacted_path, position=1):
 
 
 def test_hand_calculation_matches_bench(extracted, bench):
-    hand = hand_names(*extracted)
+    hand = hand_names(extracted["layouts"], extracted["netlists"])
     print(f"hand {hand}")
     assert cint.compare(hand, bench) == []
 
 
-def test_swapped_pair_is_caught(extracted, bench):
-    merged, contacted = extracted
-    misses = cint.compare(hand_names(contacted, merged), bench)
+def test_swapped_pair_is_caught(extracted):
+    layouts, netlists = extracted["layouts"], extracted["netlists"]
+    print("swapping the extracted netlists")
+    with pytest.raises(cint.CintError, match=r"ad \+ as"):
+        hand_names(layouts, netlists[::-1])
+    print("swapping the layouts")
+    with pytest.raises(cint.CintError, match="um long"):
+        hand_names(layouts[::-1], netlists)
+
+
+def test_doubled_junction_areas_are_caught(extracted, tmp_path):
+    doubled = []
+    for path in extracted["netlists"]:
+        text = re.sub(r"\b(ad|as)=([0-9.]+)p\b", lambda m: f"{m.group(1)}={2 * float(m.group(2)):g}p", path.read_text())
+        assert text != path.read_text()
+        copy = tmp_path / path.name
+        copy.write_text(text)
+        doubled.append(copy)
+    bench = run_bench(doubled, tmp_path / "run")
+    hand = hand_names(extracted["layouts"], extracted["netlists"])
+    misses = cint.compare(hand, bench)
+    print(f"hand {hand}")
     print(misses)
     assert misses
+    with pytest.raises(cint.CintError, match=r"ad \+ as"):
+        hand_names(extracted["layouts"], doubled)
+
+
+def test_bench_fails_when_an_island_loses_its_name(extracted, tmp_path):
+    merged, contacted = extracted["netlists"]
+    renamed = tmp_path / merged.name
+    renamed.write_text(re.sub(r"\bn1_7\b", "net_0_78_0", merged.read_text()))
+    print("running the bench with merged island n1_7 under Magic's positional name")
+    output = spice.run_deck(DECK, [renamed, contacted], tmp_path / "run", process="tt", vdd=3.3, temp=27)
+    print([line for line in output.splitlines() if line.startswith("merged_n1_f7")])
+    with pytest.raises(post.BenchError, match="merged_n1_f7_ff = .* floor"):
+        post.report(output, 3.3)
+
+
+def test_deck_simulates_alone(extracted, tmp_path):
+    """The committed deck runs in ngspice by itself on the drawn netlists, as xschem writes it."""
+    require("ngspice")
+    work = extracted["work"]
+    shutil.copy(DECK, work / "cint_alone.sp")
+    shutil.copy(kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", work / ".spiceinit")
+    print("running benches/cint.sp alone with build/gds/stack3_*.spice")
+    result = subprocess.run(
+        ["ngspice", "-b", "cint_alone.sp"], cwd=work, capture_output=True, text=True,
+        env=dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1"),
+    )
+    output = result.stdout + result.stderr
+    (tmp_path / "alone.log").write_text(output)
+    assert result.returncode == 0, output
+    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output
+    lines = post.report(output, 3.3)
+    print(lines)
+    assert any(line.startswith("ratio = ") for line in lines)

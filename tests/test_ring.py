@@ -50,13 +50,18 @@ def layer_region(path, name):
     return region
 
 
+def loop_boxes(path, name="Activ.drawing"):
+    """Outer box and hole box of each polygon of the layer with one hole, smallest first."""
+    looped = [p for p in layer_region(path, name).merged().each() if p.holes() == 1]
+    boxes = [(polygon.bbox(), kdb.Polygon(list(polygon.each_point_hole(0))).bbox()) for polygon in looped]
+    return sorted(boxes, key=lambda pair: pair[0].area())
+
+
 def ring_boxes(path, name="Activ.drawing"):
     """Outer box and hole box of the layer's one polygon with a hole."""
-    looped = [p for p in layer_region(path, name).merged().each() if p.holes() == 1]
-    assert len(looped) == 1
-    polygon = looped[0]
-    hole = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
-    return polygon.bbox(), hole
+    boxes = loop_boxes(path, name)
+    assert len(boxes) == 1
+    return boxes[0]
 
 
 def edit(path, cuts=(), adds=()):
@@ -100,17 +105,261 @@ def left_gap(path, y_centre, height=500):
 
 
 # continuity check on clean rings
-@pytest.mark.parametrize("kind", ["ptap", "ntap"])
-def test_clean_ring_passes(tmp_path, capsys, kind):
-    core = draw_core(tmp_path, tap=kind == "ntap")
-    status, out = draw_ring(tmp_path, core, kind=kind)
+def test_clean_ring_passes(ringed, capsys):
+    status, stdout, _ = check_ring(ringed[1], capsys)
+    assert status == 0
+    assert "ring: ptap diffusion closed round 24 gates" in stdout
+    assert "ring: Metal1 closed round 24 gates" in stdout
+    assert "contacts tie Metal1 to the ptap diffusion" in stdout
+    assert "ring open" not in stdout
+
+
+@pytest.fixture(scope="module")
+def double(tmp_path_factory):
+    """An ntap ring round a ptap ring round the three-device merged stack of 8 fingers."""
+    folder = tmp_path_factory.mktemp("double")
+    core = draw_core(folder)
+    status, inner = draw_ring(folder, core, name="inner")
+    assert status == 0
+    status, out = draw_ring(folder, inner, kind="ntap", name="double")
+    assert status == 0
+    return inner, out
+
+
+def test_double_ring_passes(double, capsys):
+    status, stdout, _ = check_ring(double[1], capsys)
+    assert status == 0
+    for kind in ("ptap", "ntap"):
+        assert f"ring: {kind} diffusion closed round 24 gates" in stdout
+        assert f"contacts tie Metal1 to the {kind} diffusion" in stdout
+    assert stdout.count("ring: Metal1 closed round 24 gates") == 2
+    assert "ring open" not in stdout
+
+
+@pytest.mark.parametrize("cut", ["inner ptap", "outer ntap"])
+def test_double_ring_with_one_ring_cut_fails(double, tmp_path, capsys, cut):
+    path = tmp_path / "double.gds"
+    path.write_bytes(double[1].read_bytes())
+    (inner_outer, inner_hole), (outer_outer, outer_hole) = loop_boxes(path)
+    assert inner_outer == ring_boxes(double[0])[0]
+    if cut == "inner ptap":
+        # stay clear of the ntap ring outside
+        y = inner_hole.center().y
+        gap = kdb.Box(inner_outer.left - 100, y - 300, inner_hole.left, y + 300)
+        layers = ("Activ.drawing", "pSD.drawing", "Cont.drawing", "Metal1.drawing")
+    else:
+        # The NWell reaches NW.e into the hole, so the cut runs past the hole's edge.
+        y = outer_hole.center().y
+        gap = kdb.Box(outer_outer.left - 300, y - 300, outer_hole.left + 300, y + 300)
+        layers = ("Activ.drawing", "NWell.drawing", "Cont.drawing", "Metal1.drawing")
+    print(f"cut {gap.width()} x {gap.height()} nm out of the {cut} ring")
+    edit(path, cuts=[(name, gap) for name in layers])
+    kind = cut.split()[1]
+    other = "ntap" if kind == "ptap" else "ptap"
+    status, stdout, _ = check_ring(path, capsys)
+    assert status == 1
+    assert f"ring open: {kind} diffusion" in stdout
+    assert f"ring: {other} diffusion closed round 24 gates" in stdout
+
+
+def test_ring_cut_at_every_corner_fails(double, tmp_path, capsys):
+    path = tmp_path / "double.gds"
+    path.write_bytes(double[1].read_bytes())
+    _, (outer, hole) = loop_boxes(path)
+    corners = [
+        kdb.Box(outer.left - 300, outer.bottom - 300, hole.left + 300, hole.bottom + 300),
+        kdb.Box(hole.right - 300, outer.bottom - 300, outer.right + 300, hole.bottom + 300),
+        kdb.Box(outer.left - 300, hole.top - 300, hole.left + 300, outer.top + 300),
+        kdb.Box(hole.right - 300, hole.top - 300, outer.right + 300, outer.top + 300),
+    ]
+    layers = ("Activ.drawing", "NWell.drawing", "Cont.drawing", "Metal1.drawing")
+    edit(path, cuts=[(name, corner) for name in layers for corner in corners])
+    print("ntap ring cut into four bars, none spanning a gate")
+    status, stdout, _ = check_ring(path, capsys)
+    assert status == 1
+    assert "ring: ptap diffusion closed round 24 gates" in stdout
+    assert "ring open: ntap diffusion makes no closed loop (4 piece(s) found)" in stdout
+
+
+def test_ntap_away_from_gates_is_reported(ringed, tmp_path, capsys):
+    path = copy_of(ringed, tmp_path)
+    outer, _ = ring_boxes(path)
+    x = outer.right + 2000
+    tap = kdb.Box(x, 0, x + 1000, 1000)
+    edit(path, adds=[("Activ.drawing", tap), ("NWell.drawing", tap.enlarged(500, 500))])
+    print("ntap square drawn 2 um right of the ptap ring")
+    status, stdout, _ = check_ring(path, capsys)
+    assert status == 0
+    assert "ring: ptap diffusion closed round 24 gates" in stdout
+    assert "ring: ntap diffusion spans no gate and ties none (1 piece(s) found)" in stdout
+
+
+def test_ntap_ring_alone_round_nmos_fails(tmp_path, capsys):
+    core = draw_core(tmp_path)
+    status, out = draw_ring(tmp_path, core, kind="ntap")
     assert status == 0
     status, stdout, _ = check_ring(out, capsys)
+    assert status == 1
+    assert "ring: ntap diffusion closed round 24 gates" in stdout
+    assert "ring open: no ptap diffusion round the 24 NMOS gates" in stdout
+
+
+def test_ntap_ring_round_tapped_nmos_fails(tmp_path, capsys):
+    core = draw_core(tmp_path, tap=True)
+    status, out = draw_ring(tmp_path, core, kind="ntap")
     assert status == 0
-    assert f"ring: {kind} diffusion closed round 24 gates" in stdout
-    assert "ring: Metal1 closed round 24 gates" in stdout
-    assert f"contacts tie Metal1 to the {kind} diffusion" in stdout
-    assert "ring open" not in stdout
+    status, stdout, _ = check_ring(out, capsys)
+    assert status == 1
+    assert "ring: ntap diffusion closed round 24 gates" in stdout
+    assert "ring open: ptap diffusion makes no closed loop" in stdout
+
+
+def draw_pmos(tmp_path, name="pmos"):
+    """One PMOS gate: P+ diffusion in an NWell with GatPoly across it."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    activ = kdb.Box(0, 0, 1000, 500)
+    for layer, box in (
+        ("Activ.drawing", activ),
+        ("pSD.drawing", activ.enlarged(200, 200)),
+        ("NWell.drawing", activ.enlarged(500, 500)),
+        ("GatPoly.drawing", kdb.Box(435, -180, 565, 680)),
+    ):
+        cell.shapes(layout.layer(*TECH.layer(layer))).insert(box)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    device = "XM1 D G S W sg13_lv_pmos w=1u l=0.13u ng=1"
+    path.with_suffix(".spice").write_text(f".subckt {name} D G S W\n{device}\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("kind", ["ntap", "ptap"])
+def test_pmos_needs_an_ntap_ring(tmp_path, capsys, kind):
+    status, out = draw_ring(tmp_path, draw_pmos(tmp_path), kind=kind)
+    assert status == 0
+    status, stdout, _ = check_ring(out, capsys)
+    if kind == "ntap":
+        assert status == 0
+        assert "ring: ntap diffusion closed round 1 gates" in stdout
+    else:
+        assert status == 1
+        assert "ring: ptap diffusion closed round 1 gates" in stdout
+        assert "ring open: no ntap diffusion round the 1 PMOS gates" in stdout
+
+
+# two rings side by side
+def side_by_side(tmp_path, first, second, name="pair", space=2000):
+    """Flatten two cells into one, the second placed space nm right of the first."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    x = 0
+    for index, path in enumerate((first, second)):
+        source = kdb.Layout()
+        source.read(str(path))
+        child = layout.create_cell(f"{name}_{index}")
+        child.copy_tree(source.top_cell())
+        box = child.bbox()
+        top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(x - box.left, 0)))
+        x += box.width() + space
+    top.flatten(True)
+    out = tmp_path / f"{name}.gds"
+    layout.write(str(out))
+    return out
+
+
+@pytest.fixture(scope="module")
+def small_ring(tmp_path_factory):
+    """A ptap ring round a two-device merged stack of 2 fingers."""
+    folder = tmp_path_factory.mktemp("small")
+    core = draw_core(folder, n=2, fingers=2, name="small_core")
+    status, out = draw_ring(folder, core, name="small")
+    assert status == 0
+    return out
+
+
+def break_ring(path, fault):
+    """Open a ring's left side in diffusion, in metal, or take away every contact."""
+    outer, hole = ring_boxes(path)
+    gap = left_gap(path, hole.center().y)
+    if fault == "cut":
+        edit(path, cuts=[(name, gap) for name in RING_LAYERS])
+    elif fault == "metal":
+        edit(path, cuts=[("Metal1.drawing", gap), ("Cont.drawing", gap)])
+    else:
+        frame = kdb.Region(outer.enlarged(100, 100)) - kdb.Region(hole)
+        edit(path, cuts=[("Cont.drawing", polygon) for polygon in frame.each()])
+
+
+@pytest.mark.parametrize("order", ["big left", "big right"])
+@pytest.mark.parametrize(
+    "fault", [None, "cut big", "cut small", "metal big", "metal small", "contacts big", "contacts small"]
+)
+def test_two_rings_side_by_side(ringed, small_ring, tmp_path, capsys, order, fault):
+    big = tmp_path / "big.gds"
+    small = tmp_path / "small.gds"
+    big.write_bytes(ringed[1].read_bytes())
+    small.write_bytes(small_ring.read_bytes())
+    if fault:
+        what, which = fault.split()
+        break_ring(big if which == "big" else small, what)
+    pair = (big, small) if order == "big left" else (small, big)
+    print(f"{pair[0].stem} ring left of {pair[1].stem} ring, fault: {fault}")
+    path = side_by_side(tmp_path, *pair)
+    status, stdout, _ = check_ring(path, capsys)
+
+    gates = {"big": 24, "small": 4}
+    if fault is None:
+        assert status == 0
+        for count in gates.values():
+            assert f"ring: ptap diffusion closed round {count} gates" in stdout
+            assert f"ring: Metal1 closed round {count} gates" in stdout
+        assert "ring open" not in stdout
+        return
+    assert status == 1
+    what, which = fault.split()
+    intact = "small" if which == "big" else "big"
+    assert f"ring: ptap diffusion closed round {gates[intact]} gates" in stdout
+    if what == "cut":
+        assert f"ring open: ptap diffusion at x" in stdout
+        assert f"ring open: ptap diffusion loop holds {gates[intact]} of 28 gates" in stdout
+    elif what == "metal":
+        assert f"ring: ptap diffusion closed round {gates[which]} gates" in stdout
+        assert "ring open: Metal1 makes no closed loop" in stdout
+    else:
+        assert "ring open: Cont: no contact ties Metal1 to the ptap diffusion" in stdout
+
+
+@pytest.mark.parametrize("extra_nm, closed", [(-5, True), (0, True), (5, False)])
+def test_contact_gap_at_latchup_reach(tmp_path, capsys, extra_nm, closed):
+    core = draw_core(tmp_path, n=4, fingers=8, style="contacted")
+    status, path = draw_ring(tmp_path, core)
+    assert status == 0
+    outer, hole = ring_boxes(path)
+    reach = to_nm(TECH.rule("LU_d"))
+    cont = to_nm(TECH.rule("Cnt_a"))
+    gap = 2 * reach + extra_nm
+
+    # leave two contacts on the lower side, gap apart, and the rest of the side well within reach
+    row = layer_region(path, "Cont.drawing") & kdb.Region(kdb.Box(hole.left, outer.bottom, hole.right, hole.bottom))
+    y = row.bbox().bottom
+    left = hole.left + (hole.width() - gap - 2 * cont) // 2
+    right = left + cont + gap
+    assert left - hole.left < reach and hole.right - (right + cont) < reach
+    edit(
+        path,
+        cuts=[("Cont.drawing", kdb.Box(hole.left, outer.bottom - 10, hole.right, hole.bottom))],
+        adds=[("Cont.drawing", kdb.Box(x, y, x + cont, y + cont)) for x in (left, right)],
+    )
+    print(f"lower side: two contacts {gap} nm apart, LU.d {reach} nm")
+    status, stdout, _ = check_ring(path, capsys)
+    if closed:
+        assert status == 0
+        assert "ring open" not in stdout
+    else:
+        assert status == 1
+        assert f"ring open: Cont: ptap diffusion lies over {reach / 1000:g} um from a contact" in stdout
 
 
 @pytest.mark.parametrize(
@@ -308,15 +557,18 @@ def test_least_width_is_accepted(ringed, tmp_path):
     assert least_width() == to_nm(TECH.rule("Cnt_a") + 2 * TECH.rule("Cnt_c"))
 
 
-@pytest.mark.parametrize("output", ["absent/ring.gds", "ring.oas"])
+@pytest.mark.parametrize("output", ["ring.oas", "ring.gds/"])
 def test_output_refusals(ringed, tmp_path, capsys, output):
     out = tmp_path / output
+    if output.endswith("/"):
+        out.mkdir()
+    before = sorted(path.name for path in tmp_path.iterdir())
     status = cli.main(["prim", "ring", "--around", str(ringed[0]), "--kind", "ptap", "-o", str(out)])
     err = capsys.readouterr().err
     print(f"-o {output}: exit {status}: {err.strip()}")
     assert status == 2
     assert "-o" in err
-    assert list(tmp_path.iterdir()) == []
+    assert sorted(path.name for path in tmp_path.iterdir()) == before
 
 
 # placement against the kit's rules
@@ -346,10 +598,16 @@ def test_ring_spacing_is_binding_rule(tmp_path, n, fingers):
     assert all(gap >= activ_space for gap in activ_gaps.values())
     assert all(gap >= to_nm(TECH.rule("M1_b")) for gap in metal_gaps.values())
 
-    # With one device the wide source bus is the lowest metal, so M1_e binds below.
-    bottom_rule = "M1_e" if n == 1 else "M1_b"
-    assert metal_gaps["bottom"] == to_nm(TECH.rule(bottom_rule))
-    assert metal_gaps["top"] == to_nm(TECH.rule("M1_b"))
+    # M1_e binds on a side faced by metal wider than M1_e_w along more than M1_e_cr, M1_b elsewhere.
+    metal = layer_region(core, "Metal1.drawing").merged()
+    half = to_nm(TECH.rule("M1_e_w")) // 2
+    wide = metal.sized(-half).sized(half)
+    run = to_nm(TECH.rule("M1_e_cr"))
+    for side, edge in (("bottom", metal.bbox().bottom), ("top", metal.bbox().top)):
+        facing = [p for p in wide.each() if getattr(p.bbox(), side) == edge and p.bbox().width() > run]
+        rule = "M1_e" if facing else "M1_b"
+        print(f"{side}: {rule} binds")
+        assert metal_gaps[side] == to_nm(TECH.rule(rule))
 
 
 def test_implant_and_well_enclose_the_tap(tmp_path):
@@ -372,6 +630,7 @@ def draw_pad(tmp_path, size_nm, name="pad"):
     cell.shapes(layout.layer(*TECH.layer("Metal1.drawing"))).insert(kdb.Box(0, 0, size_nm, size_nm))
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
+    path.with_suffix(".spice").write_text(f".subckt {name}\n.ends\n")
     return path
 
 
@@ -443,11 +702,90 @@ def test_netlist_ports(tmp_path):
     print("ports: ptap keeps B, ntap adds NW, --net VSS adds VSS")
 
 
-def test_netlist_without_core_spice(tmp_path):
-    core = draw_core(tmp_path)
-    core.with_suffix(".spice").unlink()
-    status, out = draw_ring(tmp_path, core, kind="ntap")
+def device_lines(path):
+    return [line.split() for line in path.read_text().splitlines() if line.startswith("XM")]
+
+
+def labels(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(*TECH.layer("Metal1.text"))
+    return sorted(shape.text.string for shape in layout.top_cell().shapes(index).each() if shape.is_text())
+
+
+@pytest.mark.parametrize("tap", [False, True])
+def test_ptap_ring_takes_over_bulk_port(tmp_path, tap):
+    core = draw_core(tmp_path, tap=tap)
+    status, out = draw_ring(tmp_path, core, extra=["--net", "VSS"], name="vss")
     assert status == 0
-    lines = out.with_suffix(".spice").read_text().splitlines()
-    print("\n".join(lines))
-    assert [line for line in lines if not line.startswith("*")] == [".subckt ring NW", ".ends"]
+    spice = out.with_suffix(".spice")
+    devices = device_lines(spice)
+    print(f"core tap {tap}: {' '.join(subckt_line(spice))}, labels {labels(out)}")
+    assert subckt_line(spice) == [".subckt", "vss", "D", "G1", "G2", "G3", "S", "VSS"]
+    assert len(devices) == 24
+    assert all(tokens[4] == "VSS" for tokens in devices)
+    assert not any("B" in tokens for tokens in devices)
+    assert "B" not in labels(out)
+    assert labels(out).count("VSS") == (2 if tap else 1)
+
+
+def test_ntap_ring_keeps_bulk_port(tmp_path):
+    core = draw_core(tmp_path, tap=True)
+    status, out = draw_ring(tmp_path, core, kind="ntap", extra=["--net", "VDD"])
+    assert status == 0
+    spice = out.with_suffix(".spice")
+    print(f"ntap: {' '.join(subckt_line(spice))}")
+    assert subckt_line(spice)[-2:] == ["B", "VDD"]
+    assert all(tokens[4] == "B" for tokens in device_lines(spice))
+    assert "B" in labels(out)
+
+
+def rewrite_spice(core, old, new, count=1):
+    spice = core.with_suffix(".spice")
+    text = spice.read_text()
+    assert old in text
+    spice.write_text(text.replace(old, new, count))
+
+
+@pytest.mark.parametrize(
+    "case, param",
+    [
+        ("no_spice", "--around"),
+        ("garbled_spice", "--around"),
+        ("no_subckt", "--around"),
+        ("no_ends", "--around"),
+        ("two_bulks", "--around"),
+        ("bulk_not_port", "--around"),
+        ("net_is_other_port", "--net"),
+        ("bulk_on_other_element", "--net"),
+    ],
+)
+def test_ring_netlist_refusals(tmp_path, capsys, case, param):
+    core = draw_core(tmp_path)
+    net = "VSS"
+    if case == "no_spice":
+        core.with_suffix(".spice").unlink()
+    elif case == "garbled_spice":
+        core.with_suffix(".spice").write_bytes(b"\xff\xfe\x00garbled")
+    elif case == "no_subckt":
+        rewrite_spice(core, ".subckt core", "* .subckt core")
+    elif case == "no_ends":
+        rewrite_spice(core, ".ends", "")
+    elif case == "two_bulks":
+        rewrite_spice(core, "S B sg13_lv_nmos", "S B2 sg13_lv_nmos")
+    elif case == "bulk_not_port":
+        rewrite_spice(core, " S B\n", " S\n")
+    elif case == "net_is_other_port":
+        net = "S"
+    else:
+        rewrite_spice(core, ".ends", "C1 B S 1f\n.ends")
+    out = tmp_path / "ring.gds"
+    before = sorted(path.name for path in tmp_path.iterdir())
+
+    status = cli.main(["prim", "ring", "--around", str(core), "--kind", "ptap", "--net", net, "-o", str(out)])
+    err = capsys.readouterr().err
+    print(f"{case}: exit {status}: {err.strip()}")
+    assert status == 2
+    assert len(err.strip().splitlines()) == 1
+    assert param in err
+    assert sorted(path.name for path in tmp_path.iterdir()) == before

@@ -78,6 +78,88 @@ def test_narrow_widths(tmp_path, capsys, width, accepted, fingers):
         assert list(tmp_path.iterdir()) == []
 
 
+# every vertex on the kit's grid, odd gate lengths included
+def off_grid(path, grid):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.top_cells()[0]
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        iterator = cell.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                points = [shape.text.transformed(iterator.trans()).trans.disp]
+            else:
+                points = list(shape.polygon.transformed(iterator.trans()).each_point_hull())
+            found += [(info.layer, info.datatype, p.x, p.y) for p in points if p.x % grid or p.y % grid]
+            iterator.next()
+    return found
+
+
+@pytest.mark.parametrize("style", ["merged", "contacted"])
+@pytest.mark.parametrize("width", [0.15, 4])
+@pytest.mark.parametrize("length", [0.13, 0.135, 0.145, 0.155, 0.185, 0.295])
+@pytest.mark.parametrize("n", [1, 2, 3, 4])
+def test_shapes_on_grid(tmp_path, n, length, width, style):
+    status, out = draw(tmp_path, n, width, 3, style, extra=["--l", str(length)])
+    assert status == 0
+    grid = to_nm(TECH.rule("grid"))
+    bad = off_grid(out, grid)
+    print(f"n={n} l={length} w={width} {style}: {len(bad)} vertices off the {grid} nm grid {bad[:3]}")
+    assert bad == []
+
+
+# no gate poly under the drain's metal or under another gate's bus
+def net_metal(nets, name):
+    shapes = nets[name]
+    return shapes["Metal1.drawing"] + shapes["Via1.drawing"] + shapes["Metal2.drawing"]
+
+
+@pytest.mark.parametrize("style", ["merged", "contacted"])
+@pytest.mark.parametrize("fingers", [1, 2, 8])
+@pytest.mark.parametrize("n", [1, 2, 3, 4])
+def test_gate_poly_clear_of_drain_and_other_buses(tmp_path, n, fingers, style):
+    status, out = draw(tmp_path, n, 4, fingers, style)
+    assert status == 0
+    layout, cell = inspect.read_layout(out)
+    nets = inspect.net_shapes(layout, cell, TECH)
+    gates = inspect.gate_positions(layout, cell, TECH)
+    positions = [position for _, position in gates]
+    print(f"n={n} fingers={fingers} {style}: nets {sorted(nets)}, {len(gates)} poly pieces")
+    assert None not in positions
+    assert sorted(set(positions)) == list(range(1, n + 1))
+    assert not net_metal(nets, "D").is_empty()
+
+    poly = {position: kdb.Region() for position in range(1, n + 1)}
+    for piece, position in gates:
+        poly[position] += piece
+    for position, region in poly.items():
+        under_drain = (region & net_metal(nets, "D")).area()
+        print(f"  G{position} poly under D: {under_drain} nm2")
+        assert under_drain == 0
+        for other in range(1, n + 1):
+            if other != position:
+                under_bus = (region & net_metal(nets, f"G{other}")).area()
+                print(f"  G{position} poly under G{other}: {under_bus} nm2")
+                assert under_bus == 0
+
+
+def test_gate_positions_follow_metal2(tmp_path):
+    status, out = draw(tmp_path, 4, 4, 2, "merged")
+    assert status == 0
+    layout, cell = inspect.read_layout(out)
+    print(f"mapped {sorted({p for _, p in inspect.gate_positions(layout, cell, TECH)})}")
+
+    # cut every Metal2 jump and drain strap
+    layout.clear_layer(layout.find_layer(*TECH.layer("Via1.drawing")))
+    positions = [position for _, position in inspect.gate_positions(layout, cell, TECH)]
+    print(f"without Via1: {positions}")
+    assert positions.count(None) == 4
+    assert {1, 4} <= set(positions)
+
+
 # refusals, each just past its limit
 @pytest.mark.parametrize(
     "argv, param",
@@ -109,11 +191,11 @@ def test_refusals(tmp_path, capsys, argv, param):
     assert sorted(p.name for p in tmp_path.iterdir()) == ["cell.gds"]
 
 
-def test_missing_output_folder(tmp_path, capsys):
-    status, _ = draw(tmp_path / "absent", 3, 4, 8, "merged")
-    assert status == 2
-    assert "-o" in capsys.readouterr().err
-    assert not (tmp_path / "absent").exists()
+def test_missing_output_folder(tmp_path):
+    status, out = draw(tmp_path / "absent", 3, 4, 8, "merged")
+    print(f"-o {out}: exit {status}")
+    assert status == 0
+    assert out.is_file() and out.with_suffix(".spice").is_file()
 
 
 def test_accepts_limits(tmp_path):

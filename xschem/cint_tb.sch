@@ -6,7 +6,9 @@ S {}
 E {}
 T {Internal-node capacitance of the merged and contacted three-device stacks. Every net of each stack is driven by the same 1 V AC source,
 so only capacitance to the substrate (B, at ground) carries current. Each internal position is driven on all fingers together,
-at j/3 of vdd, and its current gives the capacitance at 2.4 GHz.} -420 -420 0 0 0.3 0.3 {}
+at j/3 of vdd, and its current gives the capacitance at 2.4 GHz, printed for every finger and summed.
+By itself the schematic simulates the drawn netlists in build/gds at tt and 3.3 V. signoff and the hand check replace the MODEL
+lines with the corner's models, the extracted cells and the corner's vdd, and the post script checks the supply reported as vdd_v.} -420 -420 0 0 0.3 0.3 {}
 C {stack3.sym} 0 0 0 0 {name=xm cell=stack3_merged}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=ldm lab=dm}
 C {devices/lab_pin.sym} -60 30 0 0 {name=lg1m lab=g1m}
@@ -52,63 +54,69 @@ C {devices/vsource.sym} 880 300 0 0 {name=vsc value="dc 0 ac 1" savecurrent=fals
 C {devices/lab_pin.sym} 880 270 0 0 {name=lvsc lab=sc}
 C {devices/gnd.sym} 880 330 0 0 {name=lgsc lab=GND}
 C {devices/code_shown.sym} -420 450 0 0 {name=DRIVE only_toplevel=true value="* internal positions driven on every finger together
-vm1_0 xm.n1_0 0 dc \{1*vdd/3\} ac 1
-vm1_1 xm.n1_1 0 dc \{1*vdd/3\} ac 1
-vm1_2 xm.n1_2 0 dc \{1*vdd/3\} ac 1
-vm1_3 xm.n1_3 0 dc \{1*vdd/3\} ac 1
-vm1_4 xm.n1_4 0 dc \{1*vdd/3\} ac 1
-vm1_5 xm.n1_5 0 dc \{1*vdd/3\} ac 1
-vm1_6 xm.n1_6 0 dc \{1*vdd/3\} ac 1
-vm1_7 xm.n1_7 0 dc \{1*vdd/3\} ac 1
-vm2_0 xm.n2_0 0 dc \{2*vdd/3\} ac 1
-vm2_1 xm.n2_1 0 dc \{2*vdd/3\} ac 1
-vm2_2 xm.n2_2 0 dc \{2*vdd/3\} ac 1
-vm2_3 xm.n2_3 0 dc \{2*vdd/3\} ac 1
-vm2_4 xm.n2_4 0 dc \{2*vdd/3\} ac 1
-vm2_5 xm.n2_5 0 dc \{2*vdd/3\} ac 1
-vm2_6 xm.n2_6 0 dc \{2*vdd/3\} ac 1
-vm2_7 xm.n2_7 0 dc \{2*vdd/3\} ac 1
-vc1_0 xc.n1_0 0 dc \{1*vdd/3\} ac 1
-vc1_1 xc.n1_1 0 dc \{1*vdd/3\} ac 1
-vc1_2 xc.n1_2 0 dc \{1*vdd/3\} ac 1
-vc1_3 xc.n1_3 0 dc \{1*vdd/3\} ac 1
-vc1_4 xc.n1_4 0 dc \{1*vdd/3\} ac 1
-vc1_5 xc.n1_5 0 dc \{1*vdd/3\} ac 1
-vc1_6 xc.n1_6 0 dc \{1*vdd/3\} ac 1
-vc1_7 xc.n1_7 0 dc \{1*vdd/3\} ac 1
-vc2_0 xc.n2_0 0 dc \{2*vdd/3\} ac 1
-vc2_1 xc.n2_1 0 dc \{2*vdd/3\} ac 1
-vc2_2 xc.n2_2 0 dc \{2*vdd/3\} ac 1
-vc2_3 xc.n2_3 0 dc \{2*vdd/3\} ac 1
-vc2_4 xc.n2_4 0 dc \{2*vdd/3\} ac 1
-vc2_5 xc.n2_5 0 dc \{2*vdd/3\} ac 1
-vc2_6 xc.n2_6 0 dc \{2*vdd/3\} ac 1
-vc2_7 xc.n2_7 0 dc \{2*vdd/3\} ac 1"}
-C {devices/code_shown.sym} 700 450 0 0 {name=CONTROL only_toplevel=true value="* gates held at their source voltage, so no channel forms
+vmerged_1_0 xm.n1_0 0 dc \{1*vdd/3\} ac 1
+vmerged_1_1 xm.n1_1 0 dc \{1*vdd/3\} ac 1
+vmerged_1_2 xm.n1_2 0 dc \{1*vdd/3\} ac 1
+vmerged_1_3 xm.n1_3 0 dc \{1*vdd/3\} ac 1
+vmerged_1_4 xm.n1_4 0 dc \{1*vdd/3\} ac 1
+vmerged_1_5 xm.n1_5 0 dc \{1*vdd/3\} ac 1
+vmerged_1_6 xm.n1_6 0 dc \{1*vdd/3\} ac 1
+vmerged_1_7 xm.n1_7 0 dc \{1*vdd/3\} ac 1
+vmerged_2_0 xm.n2_0 0 dc \{2*vdd/3\} ac 1
+vmerged_2_1 xm.n2_1 0 dc \{2*vdd/3\} ac 1
+vmerged_2_2 xm.n2_2 0 dc \{2*vdd/3\} ac 1
+vmerged_2_3 xm.n2_3 0 dc \{2*vdd/3\} ac 1
+vmerged_2_4 xm.n2_4 0 dc \{2*vdd/3\} ac 1
+vmerged_2_5 xm.n2_5 0 dc \{2*vdd/3\} ac 1
+vmerged_2_6 xm.n2_6 0 dc \{2*vdd/3\} ac 1
+vmerged_2_7 xm.n2_7 0 dc \{2*vdd/3\} ac 1
+vcontacted_1_0 xc.n1_0 0 dc \{1*vdd/3\} ac 1
+vcontacted_1_1 xc.n1_1 0 dc \{1*vdd/3\} ac 1
+vcontacted_1_2 xc.n1_2 0 dc \{1*vdd/3\} ac 1
+vcontacted_1_3 xc.n1_3 0 dc \{1*vdd/3\} ac 1
+vcontacted_1_4 xc.n1_4 0 dc \{1*vdd/3\} ac 1
+vcontacted_1_5 xc.n1_5 0 dc \{1*vdd/3\} ac 1
+vcontacted_1_6 xc.n1_6 0 dc \{1*vdd/3\} ac 1
+vcontacted_1_7 xc.n1_7 0 dc \{1*vdd/3\} ac 1
+vcontacted_2_0 xc.n2_0 0 dc \{2*vdd/3\} ac 1
+vcontacted_2_1 xc.n2_1 0 dc \{2*vdd/3\} ac 1
+vcontacted_2_2 xc.n2_2 0 dc \{2*vdd/3\} ac 1
+vcontacted_2_3 xc.n2_3 0 dc \{2*vdd/3\} ac 1
+vcontacted_2_4 xc.n2_4 0 dc \{2*vdd/3\} ac 1
+vcontacted_2_5 xc.n2_5 0 dc \{2*vdd/3\} ac 1
+vcontacted_2_6 xc.n2_6 0 dc \{2*vdd/3\} ac 1
+vcontacted_2_7 xc.n2_7 0 dc \{2*vdd/3\} ac 1"}
+C {devices/code_shown.sym} 700 450 0 0 {name=CONTROL only_toplevel=true value="* gates held at their source voltage, so no channel forms, then 0.6 V above it
 .param vgs=0
 .control
 set num_threads=1
 let omega = 2*pi*2.4e9
 op
-ac lin 1 2.4g 2.4g
-let merged_n1 = -imag(i(vm1_0)+i(vm1_1)+i(vm1_2)+i(vm1_3)+i(vm1_4)+i(vm1_5)+i(vm1_6)+i(vm1_7))/omega*1e15
-echo merged_n1_ff = $&merged_n1
-let merged_n2 = -imag(i(vm2_0)+i(vm2_1)+i(vm2_2)+i(vm2_3)+i(vm2_4)+i(vm2_5)+i(vm2_6)+i(vm2_7))/omega*1e15
-echo merged_n2_ff = $&merged_n2
-let contacted_n1 = -imag(i(vc1_0)+i(vc1_1)+i(vc1_2)+i(vc1_3)+i(vc1_4)+i(vc1_5)+i(vc1_6)+i(vc1_7))/omega*1e15
-echo contacted_n1_ff = $&contacted_n1
-let contacted_n2 = -imag(i(vc2_0)+i(vc2_1)+i(vc2_2)+i(vc2_3)+i(vc2_4)+i(vc2_5)+i(vc2_6)+i(vc2_7))/omega*1e15
-echo contacted_n2_ff = $&contacted_n2
-* same nodes with the gates 0.6 V above their sources, channels on
-alterparam vgs=0.6
-reset
-ac lin 1 2.4g 2.4g
-let merged_n1_on = -imag(i(vm1_0)+i(vm1_1)+i(vm1_2)+i(vm1_3)+i(vm1_4)+i(vm1_5)+i(vm1_6)+i(vm1_7))/omega*1e15
-echo merged_n1_on_ff = $&merged_n1_on
-let merged_n2_on = -imag(i(vm2_0)+i(vm2_1)+i(vm2_2)+i(vm2_3)+i(vm2_4)+i(vm2_5)+i(vm2_6)+i(vm2_7))/omega*1e15
-echo merged_n2_on_ff = $&merged_n2_on
-let contacted_n1_on = -imag(i(vc1_0)+i(vc1_1)+i(vc1_2)+i(vc1_3)+i(vc1_4)+i(vc1_5)+i(vc1_6)+i(vc1_7))/omega*1e15
-echo contacted_n1_on_ff = $&contacted_n1_on
-let contacted_n2_on = -imag(i(vc2_0)+i(vc2_1)+i(vc2_2)+i(vc2_3)+i(vc2_4)+i(vc2_5)+i(vc2_6)+i(vc2_7))/omega*1e15
-echo contacted_n2_on_ff = $&contacted_n2_on
+let supply = v(dm)
+echo vdd_v = $&supply
+foreach overdrive 0 0.6
+  alterparam vgs=$overdrive
+  reset
+  set tag = \\"\\"
+  if $overdrive > 0
+    set tag = _on
+  end
+  ac lin 1 2.4g 2.4g
+  * every finger, then their sum
+  foreach stack merged contacted
+    foreach j 1 2
+      let total = 0
+      foreach f 0 1 2 3 4 5 6 7
+        let finger = -imag(i(v\{$stack\}_\{$j\}_\{$f\}))/omega*1e15
+        echo \{$stack\}_n\{$j\}\{$tag\}_f\{$f\}_ff = $&finger
+        let total = total + finger
+      end
+      echo \{$stack\}_n\{$j\}\{$tag\}_ff = $&total
+    end
+  end
+end
 .endc"}
+C {devices/code_shown.sym} 700 -420 0 0 {name=MODEL only_toplevel=true value=".lib cornerMOSlv.lib mos_tt
+.include build/gds/stack3_merged.spice
+.include build/gds/stack3_contacted.spice
+.param vdd=3.3"}

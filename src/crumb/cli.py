@@ -1,7 +1,9 @@
 """crumb command line"""
 
 import argparse
+import math
 import sys
+import tempfile
 from pathlib import Path
 
 from crumb import tech as kit
@@ -23,13 +25,56 @@ class Parser(argparse.ArgumentParser):
         raise Refused(message)
 
 
+def finite(text):
+    """Parse a number of um, refusing nan and infinities."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"must be a finite number, got {text}")
+    return value
+
+
 def output_path(text, suffix=".gds"):
     path = Path(text)
     if path.suffix != suffix:
         raise Refused(f"-o: output must end in {suffix}, got {text}")
-    if not path.parent.is_dir():
-        raise Refused(f"-o: output folder {path.parent} does not exist")
+    if path.is_dir():
+        raise Refused(f"-o: {path} is a folder")
+    existing = next(parent for parent in path.parents if parent.exists())
+    if not existing.is_dir():
+        raise Refused(f"-o: {existing} is not a folder")
     return path
+
+
+def make_folder(path):
+    """Create the output's folder once nothing is left to refuse."""
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise Refused(f"-o: cannot create folder {path.parent} ({error.strerror})") from None
+
+
+def kit_count(tech, name):
+    """A plain count from the kit's technology file; tech.rule would read it as metres."""
+    try:
+        return int(str(tech.rules[name]))
+    except (KeyError, ValueError):
+        raise kit.KitError(f"rule {name} missing from the kit's technology file or not a count") from None
+
+
+def check_stack_maxima(params, tech):
+    """Refuse a stack past the kit's largest device, which would take minutes or overflow the layout."""
+    max_w = tech.rule("nmos_maxW")
+    max_l = tech.rule("nmos_maxL")
+    max_fingers = kit_count(tech, "nmos_maxNG")
+    if params.w > max_w + 1e-9:
+        raise Refused(f"--w: finger width {params.w:g} um is over the kit's maximum {max_w:g} um")
+    if params.l > max_l + 1e-9:
+        raise Refused(f"--l: gate length {params.l:g} um is over the kit's maximum {max_l:g} um")
+    if params.fingers > max_fingers:
+        raise Refused(f"--fingers: must be at most {max_fingers} (the kit's nmos_maxNG), got {params.fingers}")
 
 
 def run_stack(args):
@@ -41,21 +86,21 @@ def run_stack(args):
         check_params(params, tech)
     except ParamError as error:
         raise Refused(str(error)) from None
+    check_stack_maxima(params, tech)
 
     cell_name = out.stem
     layout, _, _ = draw_stack(params, tech, cell_name)
 
     # check the drawn cell before anything is written
-    staging = out.parent / f".{out.name}.check.gds"
-    try:
+    with tempfile.TemporaryDirectory(prefix="crumb-") as folder:
+        staging = Path(folder) / out.name
         layout.write(str(staging))
         bare = inspect.uncontacted_terminals(staging, tech)
-    finally:
-        staging.unlink(missing_ok=True)
     if bare:
         raise Refused(f"--w: {len(bare)} source or drain region(s) drawn without a contact")
 
     spice = netlist(params, cell_name)
+    make_folder(out)
     spice_path = out.with_suffix(".spice")
     write_atomic(out, lambda path: layout.write(path))
     write_atomic(spice_path, lambda path: Path(path).write_text(spice))
@@ -63,8 +108,8 @@ def run_stack(args):
 
 
 def run_ring(args):
-    out = output_path(args.output)
     around = Path(args.around)
+    out = output_path(args.output or around.with_name(f"{around.stem}_ring.gds"))
     if around.resolve() == out.resolve():
         raise Refused(f"-o: output {out} would overwrite --around")
     tech = kit.load()
@@ -72,12 +117,13 @@ def run_ring(args):
     try:
         width_nm, net = ring.check_params(params, tech)
         core = ring.read_core(around)
-        spice = ring.ring_netlist(core, out.stem, params.kind, net)
+        spice, renamed = ring.ring_netlist(core, out.stem, params.kind, net)
     except ParamError as error:
         raise Refused(str(error)) from None
 
-    layout, geometry = ring.draw_ring(core, tech, params.kind, width_nm, net, out.stem)
+    layout, geometry = ring.draw_ring(core, tech, params.kind, width_nm, net, out.stem, renamed)
     spice_path = out.with_suffix(".spice")
+    make_folder(out)
     write_atomic(out, lambda path: layout.write(path))
     write_atomic(spice_path, lambda path: Path(path).write_text(spice))
     sides = ", ".join(
@@ -85,6 +131,8 @@ def run_ring(args):
     )
     if geometry.widened_for:
         sides += f"; hole widened for {', '.join(geometry.widened_for)}"
+    if renamed is not None:
+        sides += f"; core bulk {renamed} renamed {net}"
     print(
         f"crumb prim ring: wrote {out} and {spice_path} ({params.kind} ring, net {net}, "
         f"width {width_nm / 1000:g} um, {geometry.contacts} contacts; binding {sides})"
@@ -107,9 +155,9 @@ def build_parser():
 
     stack = prims.add_parser("stack", help="stack of 1 to 4 sg13_lv_nmos in series")
     stack.add_argument("--n", type=int, required=True, help="devices in series, 1 to 4")
-    stack.add_argument("--w", type=float, required=True, help="width of one finger, um")
+    stack.add_argument("--w", type=finite, required=True, help="width of one finger, um")
     stack.add_argument("--fingers", type=int, required=True, help="series chains in parallel")
-    stack.add_argument("--l", type=float, default=0.13, help="gate length, um (default 0.13)")
+    stack.add_argument("--l", type=finite, default=0.13, help="gate length, um (default 0.13)")
     style = stack.add_mutually_exclusive_group(required=True)
     style.add_argument("--merged", action="store_true", help="internal nodes as bare diffusion")
     style.add_argument("--contacted", action="store_true", help="internal nodes contacted and strapped")
@@ -118,11 +166,13 @@ def build_parser():
     stack.set_defaults(run=run_stack)
 
     guard = prims.add_parser("ring", help="guard ring round an existing cell")
-    guard.add_argument("--around", required=True, help="GDS of the cell to ring; its .spice is read if present")
+    guard.add_argument("--around", required=True, help="GDS of the cell to ring, with its .spice beside it")
     guard.add_argument("--kind", required=True, choices=ring.KINDS, help="ptap (substrate) or ntap (NWell) ring")
-    guard.add_argument("--width", type=float, help="tap diffusion width, um (default the least that holds a contact)")
+    guard.add_argument("--width", type=finite, help="tap diffusion width, um (default the least that holds a contact)")
     guard.add_argument("--net", help="ring net name (default B for ptap, NW for ntap)")
-    guard.add_argument("-o", dest="output", required=True, help="output GDS; the netlist goes beside it")
+    guard.add_argument(
+        "-o", dest="output", help="output GDS, default NAME_ring.gds beside --around; the netlist goes beside it"
+    )
     guard.set_defaults(run=run_ring)
 
     check = commands.add_parser("check", help="check a drawn layout")
@@ -142,6 +192,9 @@ def main(argv=None):
         print(f"crumb: {error}", file=sys.stderr)
         return EXIT_REFUSED
     except (kit.KitError, inspect.LayoutError) as error:
+        print(f"crumb: {error}", file=sys.stderr)
+        return EXIT_REFUSED
+    except OSError as error:
         print(f"crumb: {error}", file=sys.stderr)
         return EXIT_REFUSED
     return status or 0

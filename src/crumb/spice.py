@@ -1,6 +1,7 @@
 """ngspice runs and netlist reading"""
 
 import ast
+import math
 import operator
 import os
 import re
@@ -184,8 +185,39 @@ def models_dir():
     return kit.kit_root() / "libs.tech" / "ngspice" / "models"
 
 
+def own_lines(lines, supplied):
+    """Drop the lines that a deck carries for running alone: models, netlists, temperature and the supplied parameters."""
+    kept = []
+    dropped = False
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower() if tokens else ""
+        if line.lstrip().startswith("+"):
+            if dropped:
+                raise SpiceError(f"continuation of a dropped line: {line}")
+            kept.append(line)
+            continue
+        dropped = False
+        if keyword in (".lib", ".include", ".inc", ".temp") and len(tokens) > 1:
+            dropped = True
+            continue
+        if keyword == ".param":
+            names = [name.lower() for name in re.findall(r"(\w+)\s*=", line[len(tokens[0]):])]
+            ours = [name for name in names if name in supplied]
+            if ours and len(ours) != len(names):
+                raise SpiceError(f"set {', '.join(ours)} on a .param line of its own: {line}")
+            if ours:
+                dropped = True
+                continue
+        kept.append(line)
+    return kept
+
+
 def run_deck(deck, includes, folder, process="tt", vdd=3.3, temp=27):
-    """Run a bench deck on the given netlists at one corner and return ngspice's output."""
+    """Run a bench deck on the given netlists at one corner and return ngspice's output.
+
+    The deck's own .lib, .include, .temp and vdd lines are replaced by this corner's.
+    """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SpiceError("ngspice not found on PATH")
@@ -205,7 +237,8 @@ def run_deck(deck, includes, folder, process="tt", vdd=3.3, temp=27):
     header = [f".lib cornerMOSlv.lib mos_{process}"]
     header += [f".include {Path(path).resolve()}" for path in includes]
     header += [f".param vdd={vdd}", f".temp {temp}"]
-    (folder / "run.sp").write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
+    body = own_lines(lines[1:], {"vdd"})
+    (folder / "run.sp").write_text("\n".join([lines[0], *header, *body]) + "\n")
     shutil.copy(kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
 
     environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
@@ -218,13 +251,20 @@ def run_deck(deck, includes, folder, process="tt", vdd=3.3, temp=27):
 
 
 def figures(output):
-    """Every 'name = number' line of a run."""
+    """Every 'name = number' line of a run; a value that is no number, or a name printed twice, fails."""
     found = {}
-    for line in output.splitlines():
+    for number, line in enumerate(output.splitlines(), 1):
         match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpiceError(f"line {number}: {name} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"line {number}: {name} = {text} is not a finite number")
+        if name in found:
+            raise SpiceError(f"line {number}: {name} printed twice")
+        found[name] = value
     return found

@@ -46,8 +46,9 @@ class Drawing:
 
     def pin(self, label, metal, x0, y0, x1, y1):
         """Mark a port: pin shape and text on the metal's pin and text layers."""
+        grid = to_nm(self.tech.rule("grid"))
         self.box(f"{metal}.pin", x0, y0, x1, y1)
-        self.text(f"{metal}.text", label, (x0 + x1) // 2, (y0 + y1) // 2)
+        self.text(f"{metal}.text", label, snap_down((x0 + x1) // 2, grid), snap_down((y0 + y1) // 2, grid))
 
 
 def write_atomic(path, writer):

@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 GATE_LABEL = re.compile(r"^G(\d+)$")
+CONDUCTORS = ("GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing")
+LABELS = {"Metal1.drawing": "Metal1.text", "Metal2.drawing": "Metal2.text"}
 
 
 class LayoutError(Exception):
@@ -62,26 +64,50 @@ def texts(layout, cell, tech, name):
     return found
 
 
-def gate_positions(layout, cell, tech):
-    """Map each gate poly polygon to its position, through its head contact and labelled Metal1 bus."""
-    poly = region(layout, cell, tech, "GatPoly.drawing").merged()
-    contacts = region(layout, cell, tech, "Cont.drawing")
-    metal = region(layout, cell, tech, "Metal1.drawing").merged()
-    labels = [t for t in texts(layout, cell, tech, "Metal1.text") if GATE_LABEL.match(t[0])]
+def net_shapes(layout, cell, tech):
+    """Shapes of every labelled net from gate poly up to Metal2, by layer name."""
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 
-    bus_position = []
-    for polygon in metal.each():
-        for label, x, y in labels:
-            if polygon.inside(kdb.Point(x, y)):
-                bus_position.append((kdb.Region(polygon), int(GATE_LABEL.match(label).group(1))))
+    def make(name, text=False):
+        layer, datatype = tech.layer(name)
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            return extractor.make_text_layer(name) if text else extractor.make_layer(name)
+        return extractor.make_text_layer(index, name) if text else extractor.make_layer(index, name)
+
+    # connect poly, contacts, metal and vias, and name nets by their metal labels
+    layers = {name: make(name) for name in CONDUCTORS}
+    for name in CONDUCTORS:
+        extractor.connect(layers[name])
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    for metal, text in LABELS.items():
+        extractor.connect(layers[metal], make(text, text=True))
+    extractor.extract_netlist()
+
+    found = {}
+    for circuit in extractor.netlist().each_circuit():
+        for net in circuit.each_net():
+            if net.name:
+                found[net.name] = {name: extractor.shapes_of_net(net, region) for name, region in layers.items()}
+    return found
+
+
+def gate_positions(layout, cell, tech):
+    """Map each gate poly polygon to its position, through its head contact and the metal of a labelled bus."""
+    poly = region(layout, cell, tech, "GatPoly.drawing").merged()
+    buses = []
+    for name, shapes in net_shapes(layout, cell, tech).items():
+        match = GATE_LABEL.match(name)
+        if match:
+            buses.append((shapes["GatPoly.drawing"], int(match.group(1))))
 
     gates = []
     for polygon in poly.each():
         piece = kdb.Region(polygon)
-        heads = contacts & piece
         position = None
-        for bus, index in bus_position:
-            if not (heads & bus).is_empty():
+        for net_poly, index in buses:
+            if not (piece & net_poly).is_empty():
                 position = index
         gates.append((piece, position))
     return gates

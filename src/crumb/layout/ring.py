@@ -34,7 +34,7 @@ class Core:
     path: Path
     layout: kdb.Layout
     cell: kdb.Cell
-    spice: str | None
+    spice: str
 
 
 @dataclass
@@ -76,8 +76,16 @@ def check_params(params, tech):
     width_nm = least
     if params.width is not None:
         value = params.width * 1000
-        if not math.isfinite(value) or value < least - 1e-6:
+        most = tech.rule(f"{params.kind}_maxLW")
+        if not math.isfinite(value):
+            raise ParamError("--width", f"tap width must be a finite number, got {params.width}")
+        if value < least - 1e-6:
             raise ParamError("--width", f"tap width {params.width} um is below the least {least / 1000:g} um")
+        # Beyond the kit's largest tap the contact rows run to millions of shapes.
+        if value > most * 1000 + 1e-6:
+            raise ParamError(
+                "--width", f"tap width {params.width} um is over the kit's {params.kind}_maxLW {most:g} um"
+            )
         if abs(value - round(value)) > 1e-6 or round(value) % grid_nm:
             raise ParamError("--width", f"tap width {params.width} um is off the {grid_nm} nm grid")
         width_nm = round(value)
@@ -101,8 +109,16 @@ def read_core(path):
     if not drawn:
         raise ParamError("--around", f"{path} holds no shapes")
 
+    # read the netlist beside it
     spice_path = path.with_suffix(".spice")
-    spice = spice_path.read_text() if spice_path.is_file() else None
+    if not spice_path.is_file():
+        raise ParamError(
+            "--around", f"{spice_path.name} not found beside {path.name}; the ring's netlist is built from it"
+        )
+    try:
+        spice = spice_path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ParamError("--around", f"{spice_path.name} is not a readable netlist ({error})") from None
     return Core(path=path, layout=layout, cell=cell, spice=spice)
 
 
@@ -323,12 +339,26 @@ def side_contacts(side, box, inset, rules):
     return [(x, y) for x in contact_row(lo, hi, rules)]
 
 
-def draw_ring(core, tech, kind, width_nm, net, cell_name):
-    """Flatten the core into a new cell and draw the ring round it; return (layout, geometry)."""
+def relabel(cell, old, new):
+    """Rename every text of the cell that names net old."""
+    layout = cell.layout()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.text_string.lower() == old.lower():
+                shape.text_string = new
+
+
+def draw_ring(core, tech, kind, width_nm, net, cell_name, renamed=None):
+    """Flatten the core into a new cell and draw the ring round it; return (layout, geometry).
+
+    renamed is the core's bulk net that the ring takes over, and its labels are renamed to the ring net.
+    """
     rules = Rules.from_tech(tech)
     drawing = Drawing(tech, cell_name)
     drawing.cell.copy_tree(core.cell)
     drawing.cell.flatten(True)
+    if renamed is not None:
+        relabel(drawing.cell, renamed, net)
 
     # place at the binding clearance
     found = clearances(drawing.layout, drawing.cell, tech, kind, rules, width_nm)
@@ -366,15 +396,101 @@ def draw_ring(core, tech, kind, width_nm, net, cell_name):
     return drawing.layout, geometry
 
 
+def element_nodes(tokens):
+    """Positions of the nodes on an X or M element line, and of its model; None for other lines."""
+    if tokens[0][0].lower() not in "xm":
+        return None
+    end = len(tokens)
+    for index, token in enumerate(tokens[1:], start=1):
+        if "=" in token or token.lower() == "params:":
+            end = index
+            break
+    return list(range(1, end - 1)), end - 1
+
+
+def join_continuations(lines):
+    joined = []
+    for line in lines:
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def nmos_bulks(body):
+    """Bulk nets of the NMOS devices on the body's element lines, lower case to first spelling."""
+    bulks = {}
+    for line in body:
+        tokens = line.split()
+        found = element_nodes(tokens) if tokens else None
+        if found is None:
+            continue
+        nodes, model = found
+        if "nmos" in tokens[model].lower() and len(nodes) == 4:
+            bulks.setdefault(tokens[nodes[3]].lower(), tokens[nodes[3]])
+    return bulks
+
+
+def rename_net(body, old, new, subckt_name):
+    """Rename net old to new on every X and M line; refuse where another element names it."""
+    renamed = []
+    for line in body:
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.":
+            renamed.append(line)
+            continue
+        named = [token.lower() == old.lower() for token in tokens]
+        found = element_nodes(tokens)
+        if found is None:
+            if any(named[1:]):
+                raise ParamError("--net", f"cannot rename {old} on the line '{line.strip()}' of {subckt_name}")
+            renamed.append(line)
+            continue
+        nodes, _ = found
+        if any(named[index] for index in nodes):
+            for index in nodes:
+                if named[index]:
+                    tokens[index] = new
+            line = " ".join(tokens)
+        renamed.append(line)
+    return renamed
+
+
+def take_over_bulk(body, ports, net, subckt_name):
+    """Rename the NMOS bulk port to the ring net; return the body, the ports and the old name or None."""
+    bulks = nmos_bulks(body)
+    if not bulks:
+        return body, ports, None
+    if len(bulks) > 1:
+        names = ", ".join(sorted(bulks.values()))
+        message = f"the NMOS bulks of {subckt_name} are on {len(bulks)} nets ({names}), which a ptap ring would short"
+        raise ParamError("--around", message)
+    bulk = next(iter(bulks.values()))
+    lowered = [port.lower() for port in ports]
+    if bulk.lower() not in lowered:
+        raise ParamError("--around", f"NMOS bulk net {bulk} of {subckt_name} is not one of its ports")
+    if bulk.lower() == net.lower():
+        return body, ports, None
+    if net.lower() in lowered:
+        raise ParamError(
+            "--net", f"{net} is a port of {subckt_name} other than its bulk {bulk}, and a ptap ring would short them"
+        )
+    ports = [net if port.lower() == bulk.lower() else port for port in ports]
+    return rename_net(body, bulk, net, subckt_name), ports, bulk
+
+
 def ring_netlist(core, cell_name, kind, net):
-    """Return the core's subcircuit renamed to the ring cell, with the ring net as a port."""
+    """Return the core's subcircuit renamed to the ring cell, with the ring net as a port, and the bulk port renamed.
+
+    A ptap ring ties the substrate, which is the bulk of every NMOS device, so the ring net replaces
+    the core's bulk port. The bulk port's old name is returned too, or None when nothing was renamed.
+    """
     header = [
         f"* {cell_name}: {kind} guard ring, net {net}, round {core.path.name}",
         "* written by crumb prim ring",
     ]
-    if core.spice is None:
-        return "\n".join(header + [f".subckt {cell_name} {net}", ".ends"]) + "\n"
-
+    spice_name = core.path.with_suffix(".spice").name
     lines = core.spice.splitlines()
     while lines and (not lines[0].strip() or lines[0].lstrip().startswith("*")):
         lines.pop(0)
@@ -386,9 +502,9 @@ def ring_netlist(core, cell_name, kind, net):
     if not chosen and len(starts) == 1:
         chosen = [starts[0][0]]
     if len(chosen) != 1:
-        spice_name = core.path.with_suffix(".spice").name
         raise ParamError("--around", f"{spice_name} holds no single subcircuit named {core.cell.name}")
     first = chosen[0]
+    core_name = SUBCKT.match(lines[first]).group(1)
 
     # split ports from parameters
     last = first
@@ -402,16 +518,28 @@ def ring_netlist(core, cell_name, kind, net):
             params.append(token)
         else:
             ports.append(token)
-    if net.lower() not in (port.lower() for port in ports):
-        ports.append(net)
-    subckt = " ".join([".subckt", cell_name] + ports + params)
 
-    # rename the matching .ends
-    body = lines[last + 1 :]
-    for index, line in enumerate(body):
+    # cut out the body up to its .ends
+    rest = lines[last + 1 :]
+    end = None
+    for index, line in enumerate(rest):
         if SUBCKT.match(line):
             break
         if ENDS.match(line):
-            body[index] = f".ends {cell_name}" if len(line.split()) > 1 else ".ends"
+            end = index
             break
-    return "\n".join(header + lines[:first] + [subckt] + body) + "\n"
+    if end is None:
+        raise ParamError("--around", f"{spice_name}: subcircuit {core_name} has no .ends")
+    body = join_continuations(rest[:end])
+    ends = f".ends {cell_name}" if len(rest[end].split()) > 1 else ".ends"
+
+    # hand the NMOS bulk port to a ptap ring
+    renamed = None
+    if kind == PTAP:
+        body, ports, renamed = take_over_bulk(body, ports, net, core_name)
+    if net.lower() not in (port.lower() for port in ports):
+        ports.append(net)
+
+    subckt = " ".join([".subckt", cell_name] + ports + params)
+    text = "\n".join(header + lines[:first] + [subckt] + body + [ends] + rest[end + 1 :]) + "\n"
+    return text, renamed

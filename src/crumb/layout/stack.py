@@ -1,7 +1,7 @@
 """Stacked NMOS generator"""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from crumb.layout.common import Drawing, snap_down, snap_up, to_nm
 
@@ -10,6 +10,9 @@ CONTACTED = "contacted"
 
 BUS_NM = 500
 GATE_BUS_MIN_LENGTH_NM = 1000
+TAP_OVERHANG_NM = 200
+ABOVE = 1
+BELOW = -1
 
 
 class ParamError(Exception):
@@ -66,43 +69,95 @@ class Rules:
     gate_length: int
     gate_space: int
     gate_endcap: int
-    poly_cont_enclosure: int
-    cont: int
-    cont_space: int
-    activ_cont_enclosure: int
-    cont_gate_space: int
+    poly_activ_space: int
+    poly_contact_enclosure: int
+    poly_contact_activ_space: int
+    contact: int
+    contact_space: int
+    activ_contact_enclosure: int
+    contact_gate_space: int
     m1_endcap: int
     m1_space_wide: int
     m1_min_area: float
+    via: int
+    via_space: int
+    m1_via_enclosure: int
+    m1_via_endcap: int
+    m2_width: int
+    m2_via_enclosure: int
+    m2_via_endcap: int
     psd_activ_enclosure: int
     grid: int
 
     @classmethod
     def from_tech(cls, tech, gate_length_um, narrow):
-        cont_gate = tech.rule("Cnt_f")
+        contact_gate = tech.rule("Cnt_f")
         # Move contacts away from the gate on narrow fingers, as the kit's PCell does,
         # because the widened diffusion round each contact must clear the gate by Gat.d.
         if narrow:
-            cont_gate = tech.rule("Cnt_c") + tech.rule("Gat_d")
+            contact_gate = tech.rule("Cnt_c") + tech.rule("Gat_d")
         return cls(
             gate_length=to_nm(gate_length_um),
             gate_space=to_nm(tech.rule("Gat_b")),
             gate_endcap=to_nm(tech.rule("Gat_c")),
-            poly_cont_enclosure=to_nm(tech.rule("Cnt_d")),
-            cont=to_nm(tech.rule("Cnt_a")),
-            cont_space=to_nm(tech.rule("Cnt_b")),
-            activ_cont_enclosure=to_nm(tech.rule("Cnt_c")),
-            cont_gate_space=to_nm(cont_gate),
+            poly_activ_space=to_nm(tech.rule("Gat_d")),
+            poly_contact_enclosure=to_nm(tech.rule("Cnt_d")),
+            poly_contact_activ_space=to_nm(tech.rule("Cnt_e")),
+            contact=to_nm(tech.rule("Cnt_a")),
+            contact_space=to_nm(tech.rule("Cnt_b")),
+            activ_contact_enclosure=to_nm(tech.rule("Cnt_c")),
+            contact_gate_space=to_nm(contact_gate),
             m1_endcap=to_nm(tech.rule("M1_c1")),
             m1_space_wide=to_nm(tech.rule("M1_e")),
             m1_min_area=tech.rule("M1_d") * 1e6,
+            via=to_nm(tech.rule("V1_a")),
+            via_space=to_nm(tech.rule("V1_b")),
+            m1_via_enclosure=to_nm(tech.rule("V1_c")),
+            m1_via_endcap=to_nm(tech.rule("V1_c1")),
+            # The kit's technology file gives the Metal2 to Metal5 rules once, as Mn.
+            m2_width=to_nm(tech.rule("Mn_a")),
+            m2_via_enclosure=to_nm(tech.rule("Mn_c")),
+            m2_via_endcap=to_nm(tech.rule("Mn_c1")),
             psd_activ_enclosure=to_nm(tech.rule("pSD_c1")),
             grid=to_nm(tech.rule("grid")),
         )
 
     @property
     def contacted_gap(self):
-        return self.cont + 2 * self.cont_gate_space
+        return self.contact + 2 * self.contact_gate_space
+
+
+@dataclass
+class Heads:
+    """Sizes of a gate head's poly square, its Metal1 pad and the Metal2 straps."""
+
+    poly: int
+    pad: int
+    strap: int
+
+    @classmethod
+    def from_rules(cls, rules):
+        poly = max(rules.contact + 2 * rules.poly_contact_enclosure, rules.gate_length)
+        # Keep a lone pad clear above the Metal1 area rule rather than on it.
+        pad = max(
+            rules.contact + 2 * rules.m1_endcap,
+            rules.via + 2 * rules.m1_via_endcap,
+            math.isqrt(math.ceil(rules.m1_min_area)) + 1,
+        )
+        strap = max(rules.m2_width, rules.via + 2 * rules.m2_via_enclosure)
+        double_grid = 2 * rules.grid
+        return cls(poly=snap_up(poly, double_grid), pad=snap_up(pad, double_grid), strap=snap_up(strap, double_grid))
+
+
+@dataclass
+class Side:
+    """Gate heads and buses on one side of the row, the inner bus first."""
+
+    outward: int
+    positions: list
+    head_centre: int = 0
+    bus_centres: dict = field(default_factory=dict)
+    far_edge: int = 0
 
 
 def gate_order(n, finger):
@@ -120,14 +175,19 @@ def plan_row(params, rules):
     """Place columns and gates along x; return columns and gates with their nets."""
     columns = []
     gates = []
-    cont = rules.cont
-    cg = rules.cont_gate_space
-    end_column = rules.activ_cont_enclosure + cont + cg
+    contact = rules.contact
+    contact_gate = rules.contact_gate_space
+    end_column = rules.activ_contact_enclosure + contact + contact_gate
     sd_nets = column_nets(params.fingers)
 
+    # place the first source column
     x = 0
-    columns.append(dict(kind="sd", net=sd_nets[0], x0=x, x1=x + end_column, cont_x=x + rules.activ_cont_enclosure))
+    columns.append(
+        dict(kind="sd", net=sd_nets[0], x0=x, x1=x + end_column, contact_x=x + rules.activ_contact_enclosure)
+    )
     x += end_column
+
+    # place gates and internal columns, then the closing S or D column of each finger
     for finger in range(params.fingers):
         order = gate_order(params.n, finger)
         for index, position in enumerate(order):
@@ -138,28 +198,96 @@ def plan_row(params, rules):
             internal = min(position, order[index + 1])
             net = f"n{internal}_{finger}"
             if params.style == MERGED:
-                columns.append(dict(kind="merged", net=net, x0=x, x1=x + rules.gate_space, cont_x=None))
+                columns.append(dict(kind="merged", net=net, x0=x, x1=x + rules.gate_space, contact_x=None))
                 x += rules.gate_space
             else:
-                columns.append(dict(kind="internal", net=net, x0=x, x1=x + rules.contacted_gap, cont_x=x + cg))
+                columns.append(
+                    dict(kind="internal", net=net, x0=x, x1=x + rules.contacted_gap, contact_x=x + contact_gate)
+                )
                 x += rules.contacted_gap
         last = finger == params.fingers - 1
-        width = end_column if last else 2 * cg + cont
-        columns.append(dict(kind="sd", net=sd_nets[finger + 1], x0=x, x1=x + width, cont_x=x + cg))
+        width = end_column if last else 2 * contact_gate + contact
+        columns.append(dict(kind="sd", net=sd_nets[finger + 1], x0=x, x1=x + width, contact_x=x + contact_gate))
         x += width
     return columns, gates, x
 
 
 def contact_rows(w_nm, rules):
     """Contact y positions across one finger; narrow fingers get one contact centred."""
-    pitch = rules.cont + rules.cont_space
-    count = (w_nm - 2 * rules.activ_cont_enclosure + rules.cont_space) // pitch
+    pitch = rules.contact + rules.contact_space
+    count = (w_nm - 2 * rules.activ_contact_enclosure + rules.contact_space) // pitch
     if count < 1:
-        y0 = snap_down(w_nm // 2 - rules.cont // 2, rules.grid)
+        y0 = snap_down(w_nm // 2 - rules.contact // 2, rules.grid)
         return [y0]
-    span = count * rules.cont + (count - 1) * rules.cont_space
+    span = count * rules.contact + (count - 1) * rules.contact_space
     y0 = snap_down((w_nm - span) // 2, rules.grid)
     return [y0 + i * pitch for i in range(count)]
+
+
+def via_rows(bottom, top, rules):
+    """Via y positions fitted between bottom and top, centred on the grid."""
+    pitch = rules.via + rules.via_space
+    count = max(1, (top - bottom + rules.via_space) // pitch)
+    span = count * rules.via + (count - 1) * rules.via_space
+    y0 = snap_down(bottom + (top - bottom - span) // 2, rules.grid)
+    return [y0 + i * pitch for i in range(count)]
+
+
+def gate_sides(n):
+    """Split the positions between the two sides of the row, the inner bus first on each."""
+    # Neighbouring positions go to opposite sides, because a head cannot sit beside the
+    # rising poly of the next position at Gat.b. G1 goes below, on the source side.
+    below = [position for position in range(1, n + 1) if position % 2]
+    # Put the highest position above nearest the row, because its heads flank the drain
+    # straps and leave no room there for a Metal2 jump.
+    above = sorted((position for position in range(1, n + 1) if not position % 2), reverse=True)
+    return Side(BELOW, below), Side(ABOVE, above)
+
+
+def place_side(side, near_edge, heads, rules):
+    """Stack the head level and the gate buses of one side outward from near_edge."""
+    space = rules.m1_space_wide
+    outward = side.outward
+    side.head_centre = near_edge + outward * heads.pad // 2
+    if len(side.positions) == 1:
+        # run a lone bus through its own heads
+        side.bus_centres = {side.positions[0]: side.head_centre}
+        side.far_edge = side.head_centre + outward * heads.pad // 2
+        return side
+    centre = side.head_centre + outward * (heads.pad + space)
+    for position in side.positions:
+        side.bus_centres[position] = centre
+        centre += outward * (heads.pad + space)
+    side.far_edge = side.bus_centres[side.positions[-1]] + outward * heads.pad // 2
+    return side
+
+
+def head_clearance(params, rules, heads):
+    """Least distance from the row's diffusion to the centre of a gate head."""
+    clearance = max(
+        heads.poly // 2 + rules.poly_activ_space,
+        rules.contact // 2 + rules.poly_contact_activ_space,
+    )
+    overhang = (heads.poly - rules.gate_length + 1) // 2
+    gap = rules.gate_space if params.style == MERGED else rules.contacted_gap
+    if gap - overhang < rules.gate_space:
+        # Clear the neighbour's poly end cap by Gat.b, because the head is wider than the gate.
+        clearance = max(clearance, heads.poly // 2 + rules.gate_endcap + rules.gate_space)
+    return clearance
+
+
+def draw_via(drawing, rules, x_centre, y_centre):
+    half = rules.via // 2
+    drawing.box("Via1.drawing", x_centre - half, y_centre - half, x_centre + half, y_centre + half)
+
+
+def draw_strap(drawing, rules, heads, x_centre, y_from, y_to):
+    """Metal2 strap between two via centres, with the via end caps."""
+    reach = rules.via // 2 + rules.m2_via_endcap
+    half = heads.strap // 2
+    drawing.box(
+        "Metal2.drawing", x_centre - half, min(y_from, y_to) - reach, x_centre + half, max(y_from, y_to) + reach
+    )
 
 
 def draw_stack(params, tech, cell_name):
@@ -167,140 +295,205 @@ def draw_stack(params, tech, cell_name):
     w_nm = to_nm(params.w)
     narrow = w_nm < to_nm(tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"))
     rules = Rules.from_tech(tech, params.l, narrow)
+    heads = Heads.from_rules(rules)
     drawing = Drawing(tech, cell_name)
+    space = rules.m1_space_wide
 
     columns, gates, row_end = plan_row(params, rules)
     rows = contact_rows(w_nm, rules)
-    cont_lo = rows[0]
-    cont_hi = rows[-1] + rules.cont
+    contact_bottom = rows[0]
+    contact_top = rows[-1] + rules.contact
 
-    # diffusion row, widened round the contacts of narrow fingers
+    # draw the diffusion row
     drawing.box("Activ.drawing", 0, 0, row_end, w_nm)
+    activ_bottom = 0
+    activ_top = w_nm
     if narrow:
+        activ_bottom = min(activ_bottom, contact_bottom - rules.activ_contact_enclosure)
+        activ_top = max(activ_top, contact_top + rules.activ_contact_enclosure)
         for column in columns:
-            if column["cont_x"] is None:
+            if column["contact_x"] is None:
                 continue
             drawing.box(
                 "Activ.drawing",
-                column["cont_x"] - rules.activ_cont_enclosure,
-                cont_lo - rules.activ_cont_enclosure,
-                column["cont_x"] + rules.cont + rules.activ_cont_enclosure,
-                cont_hi + rules.activ_cont_enclosure,
+                column["contact_x"] - rules.activ_contact_enclosure,
+                activ_bottom,
+                column["contact_x"] + rules.contact + rules.activ_contact_enclosure,
+                activ_top,
             )
 
-    # column metal spans the contacts and meets the Metal1 area rule
-    m1_lo = cont_lo - rules.m1_endcap
-    m1_hi = cont_hi + rules.m1_endcap
-    min_height = snap_up(math.ceil(rules.m1_min_area / rules.cont), rules.grid)
-    if m1_hi - m1_lo < min_height:
-        grow = snap_up((min_height - (m1_hi - m1_lo) + 1) // 2, rules.grid)
-        m1_lo -= grow
-        m1_hi += grow
+    # size the column metal
+    metal_bottom = contact_bottom - rules.m1_endcap
+    metal_top = contact_top + rules.m1_endcap
+    min_height = snap_up(math.ceil(rules.m1_min_area / rules.contact), rules.grid)
+    if metal_top - metal_bottom < min_height:
+        grow = snap_up((min_height - (metal_top - metal_bottom) + 1) // 2, rules.grid)
+        metal_bottom -= grow
+        metal_top += grow
 
-    space = rules.m1_space_wide
-    source_bus = (m1_lo - space - BUS_NM, m1_lo - space)
-    drain_bus = (m1_hi + space, m1_hi + space + BUS_NM)
+    # place the gate levels
+    below, above = gate_sides(params.n)
+    clearance = head_clearance(params, rules, heads)
+    source_bus = (metal_bottom - space - BUS_NM, metal_bottom - space)
+    # Keep every gate level off the end caps of the other positions' poly.
+    near_below = min(source_bus[0] - space, activ_bottom - clearance + heads.pad // 2, -rules.gate_endcap)
+    place_side(below, snap_down(near_below, rules.grid), heads, rules)
+    if above.positions:
+        near_above = max(metal_top + space, activ_top + clearance - heads.pad // 2, w_nm + rules.gate_endcap)
+        place_side(above, snap_up(near_above, rules.grid), heads, rules)
+        drain_bottom = above.far_edge + space
+    else:
+        drain_bottom = snap_up(max(metal_top + space, w_nm + rules.gate_endcap), rules.grid)
+    drain_bus = (drain_bottom, drain_bottom + BUS_NM)
+    drain_centre = drain_bottom + BUS_NM // 2
 
-    # contacts and metal of every contacted column
+    # draw the contacted columns
+    column_half = rules.via // 2 + rules.m1_via_enclosure
     for column in columns:
-        if column["cont_x"] is None:
+        if column["contact_x"] is None:
             continue
-        x0 = column["cont_x"]
-        x1 = x0 + rules.cont
+        x0 = column["contact_x"]
+        x1 = x0 + rules.contact
         for y in rows:
-            drawing.box("Cont.drawing", x0, y, x1, y + rules.cont)
+            drawing.box("Cont.drawing", x0, y, x1, y + rules.contact)
         if column["net"] == "S":
-            drawing.box("Metal1.drawing", x0, source_bus[0], x1, m1_hi)
+            drawing.box("Metal1.drawing", x0, source_bus[0], x1, metal_top)
+        elif column["net"] == "D" and not above.positions:
+            drawing.box("Metal1.drawing", x0, metal_bottom, x1, drain_bus[1])
         elif column["net"] == "D":
-            drawing.box("Metal1.drawing", x0, m1_lo, x1, drain_bus[1])
+            # Take the drain up in Metal2, because the gate heads above the row leave no room in Metal1.
+            centre = x0 + rules.contact // 2
+            drawing.box("Metal1.drawing", centre - column_half, metal_bottom, centre + column_half, metal_top)
+            vias = via_rows(metal_bottom + rules.m1_via_endcap, metal_top - rules.m1_via_endcap, rules)
+            for y in vias:
+                drawing.box("Via1.drawing", centre - rules.via // 2, y, centre + rules.via // 2, y + rules.via)
+            draw_via(drawing, rules, centre, drain_centre)
+            draw_strap(drawing, rules, heads, centre, vias[0] + rules.via // 2, drain_centre)
         else:
-            drawing.box("Metal1.drawing", x0, m1_lo, x1, m1_hi)
+            drawing.box("Metal1.drawing", x0, metal_bottom, x1, metal_top)
 
-    # source and drain buses
-    sd_x0 = columns[0]["cont_x"]
-    sd_x1 = columns[-1]["cont_x"] + rules.cont
-    drawing.box("Metal1.drawing", sd_x0, source_bus[0], sd_x1, source_bus[1])
-    drawing.box("Metal1.drawing", sd_x0, drain_bus[0], sd_x1, drain_bus[1])
-    drawing.pin("S", "Metal1", sd_x0, source_bus[0], sd_x1, source_bus[1])
-    drawing.pin("D", "Metal1", sd_x0, drain_bus[0], sd_x1, drain_bus[1])
+    # draw source and drain buses
+    centres = [column["contact_x"] + rules.contact // 2 for column in columns if column["kind"] == "sd"]
+    bus_x0 = min(centres) - column_half
+    bus_x1 = max(centres) + column_half
+    drawing.box("Metal1.drawing", bus_x0, source_bus[0], bus_x1, source_bus[1])
+    drawing.box("Metal1.drawing", bus_x0, drain_bus[0], bus_x1, drain_bus[1])
+    drawing.pin("S", "Metal1", bus_x0, source_bus[0], bus_x1, source_bus[1])
+    drawing.pin("D", "Metal1", bus_x0, drain_bus[0], bus_x1, drain_bus[1])
 
-    # gate heads: odd positions above the drain bus, even ones below the source bus
-    head = max(rules.cont + 2 * rules.poly_cont_enclosure, rules.gate_length)
-    head = snap_up(head, 2 * rules.grid)
-    bus_height = rules.cont + 2 * rules.m1_endcap
-    level_pitch = bus_height + space
-    lowest = source_bus[0]
-    for position in range(1, params.n + 1):
-        level = (position - 1) // 2
-        if position % 2:
-            centre = drain_bus[1] + space + bus_height // 2 + level * level_pitch
-        else:
-            centre = source_bus[0] - space - bus_height // 2 - level * level_pitch
-        centre = snap_down(centre, rules.grid)
-        heads_x = []
-        for gate in gates:
-            if gate["position"] != position:
-                continue
-            middle = (gate["x0"] + gate["x1"]) // 2
-            if position % 2:
-                drawing.box("GatPoly.drawing", gate["x0"], -rules.gate_endcap, gate["x1"], centre + head // 2)
-            else:
-                drawing.box("GatPoly.drawing", gate["x0"], centre - head // 2, gate["x1"], w_nm + rules.gate_endcap)
-            drawing.box("GatPoly.drawing", middle - head // 2, centre - head // 2, middle + head // 2, centre + head // 2)
-            half = rules.cont // 2
-            drawing.box("Cont.drawing", middle - half, centre - half, middle + half, centre + half)
-            heads_x.append(middle)
-        bus_x0 = min(heads_x) - rules.cont // 2 - rules.m1_endcap
-        bus_x1 = max(heads_x) + rules.cont // 2 + rules.m1_endcap
-        if bus_x1 - bus_x0 < GATE_BUS_MIN_LENGTH_NM:
-            extra = snap_up((GATE_BUS_MIN_LENGTH_NM - (bus_x1 - bus_x0) + 1) // 2, rules.grid)
-            bus_x0 -= extra
-            bus_x1 += extra
-        y0 = centre - bus_height // 2
-        y1 = y0 + bus_height
-        drawing.box("Metal1.drawing", bus_x0, y0, bus_x1, y1)
-        drawing.pin(f"G{position}", "Metal1", bus_x0, y0, bus_x1, y1)
-        lowest = min(lowest, y0, centre - head // 2)
+    # draw gates, heads and buses
+    for side in (below, above):
+        for rank, position in enumerate(side.positions):
+            draw_gate(drawing, rules, heads, side, rank, position, gates, w_nm)
 
-    # island names on the diffusion, so extraction and probes keep them
+    # name the islands for extraction
     for column in columns:
         if column["kind"] in ("merged", "internal"):
-            drawing.text("Activ.drawing", column["net"], (column["x0"] + column["x1"]) // 2, w_nm // 2)
+            x = snap_down((column["x0"] + column["x1"]) // 2, rules.grid)
+            drawing.text("Activ.drawing", column["net"], x, snap_down(w_nm // 2, rules.grid))
 
     if params.tap:
+        lowest = min(below.far_edge, below.head_centre - heads.poly // 2)
         draw_tap(drawing, rules, tech, lowest, row_end)
     return drawing.layout, drawing.cell, columns
 
 
+def draw_gate(drawing, rules, heads, side, rank, position, gates, w_nm):
+    """Draw the poly of one position up to its heads, and join the heads to the position's bus."""
+    head_centre = side.head_centre
+    bus_centre = side.bus_centres[position]
+    poly_half = heads.poly // 2
+    pad_half = heads.pad // 2
+    contact_half = rules.contact // 2
+    jumped = rank > 0
+    heads_x = []
+    for gate in gates:
+        if gate["position"] != position:
+            continue
+
+        # Snap the head centre to the grid, because an odd gate length puts the gate middle between grid points.
+        middle = snap_down((gate["x0"] + gate["x1"]) // 2, rules.grid)
+        heads_x.append(middle)
+
+        # draw poly up to the head
+        if side.outward == ABOVE:
+            drawing.box("GatPoly.drawing", gate["x0"], -rules.gate_endcap, gate["x1"], head_centre + poly_half)
+        else:
+            drawing.box("GatPoly.drawing", gate["x0"], head_centre - poly_half, gate["x1"], w_nm + rules.gate_endcap)
+        drawing.box(
+            "GatPoly.drawing", middle - poly_half, head_centre - poly_half, middle + poly_half, head_centre + poly_half
+        )
+        drawing.box(
+            "Cont.drawing",
+            middle - contact_half,
+            head_centre - contact_half,
+            middle + contact_half,
+            head_centre + contact_half,
+        )
+
+        # join the head to its bus
+        if jumped:
+            drawing.box(
+                "Metal1.drawing", middle - pad_half, head_centre - pad_half, middle + pad_half, head_centre + pad_half
+            )
+            draw_via(drawing, rules, middle, head_centre)
+            draw_via(drawing, rules, middle, bus_centre)
+            draw_strap(drawing, rules, heads, middle, head_centre, bus_centre)
+        else:
+            drawing.box(
+                "Metal1.drawing",
+                middle - pad_half,
+                min(head_centre, bus_centre) - pad_half,
+                middle + pad_half,
+                max(head_centre, bus_centre) + pad_half,
+            )
+
+    # draw the bus and its pin
+    bus_x0 = min(heads_x) - pad_half
+    bus_x1 = max(heads_x) + pad_half
+    if bus_x1 - bus_x0 < GATE_BUS_MIN_LENGTH_NM:
+        extra = snap_up((GATE_BUS_MIN_LENGTH_NM - (bus_x1 - bus_x0) + 1) // 2, rules.grid)
+        bus_x0 -= extra
+        bus_x1 += extra
+    y0 = bus_centre - pad_half
+    y1 = bus_centre + pad_half
+    drawing.box("Metal1.drawing", bus_x0, y0, bus_x1, y1)
+    drawing.pin(f"G{position}", "Metal1", bus_x0, y0, bus_x1, y1)
+
+
 def draw_tap(drawing, rules, tech, top_limit, row_end):
     """Draw a substrate tap strip under the cell, labelled B."""
+    # place the contact row below the lowest shape
     psd_space = to_nm(tech.rule("pSD_j"))
     enclosure = rules.psd_activ_enclosure
-    cont_y1 = top_limit - rules.m1_space_wide - rules.m1_endcap
-    psd_top = cont_y1 + rules.activ_cont_enclosure + enclosure
+    contact_top = top_limit - rules.m1_space_wide - rules.m1_endcap
+    psd_top = contact_top + rules.activ_contact_enclosure + enclosure
     if psd_top > top_limit - psd_space:
-        cont_y1 -= psd_top - (top_limit - psd_space)
-    cont_y1 = snap_down(cont_y1, rules.grid)
-    cont_y0 = cont_y1 - rules.cont
+        contact_top -= psd_top - (top_limit - psd_space)
+    contact_top = snap_down(contact_top, rules.grid)
+    contact_bottom = contact_top - rules.contact
 
-    x0 = -to_nm(0.2)
-    x1 = row_end + to_nm(0.2)
-    activ_y0 = cont_y0 - rules.activ_cont_enclosure
-    activ_y1 = cont_y1 + rules.activ_cont_enclosure
-    drawing.box("Activ.drawing", x0, activ_y0, x1, activ_y1)
-    drawing.box("pSD.drawing", x0 - enclosure, activ_y0 - enclosure, x1 + enclosure, activ_y1 + enclosure)
+    # draw diffusion and implant
+    x0 = -TAP_OVERHANG_NM
+    x1 = row_end + TAP_OVERHANG_NM
+    activ_bottom = contact_bottom - rules.activ_contact_enclosure
+    activ_top = contact_top + rules.activ_contact_enclosure
+    drawing.box("Activ.drawing", x0, activ_bottom, x1, activ_top)
+    drawing.box("pSD.drawing", x0 - enclosure, activ_bottom - enclosure, x1 + enclosure, activ_top + enclosure)
 
-    pitch = rules.cont + rules.cont_space
-    inner = x1 - x0 - 2 * rules.activ_cont_enclosure
-    count = max(1, (inner + rules.cont_space) // pitch)
-    span = count * rules.cont + (count - 1) * rules.cont_space
-    cx = snap_down(x0 + (x1 - x0 - span) // 2, rules.grid)
+    # draw contacts and metal
+    pitch = rules.contact + rules.contact_space
+    inner = x1 - x0 - 2 * rules.activ_contact_enclosure
+    count = max(1, (inner + rules.contact_space) // pitch)
+    span = count * rules.contact + (count - 1) * rules.contact_space
+    start_x = snap_down(x0 + (x1 - x0 - span) // 2, rules.grid)
     for i in range(count):
-        drawing.box("Cont.drawing", cx + i * pitch, cont_y0, cx + i * pitch + rules.cont, cont_y1)
-    m1_y0 = cont_y0 - rules.m1_endcap
-    m1_y1 = cont_y1 + rules.m1_endcap
-    drawing.box("Metal1.drawing", x0, m1_y0, x1, m1_y1)
-    drawing.pin("B", "Metal1", x0, m1_y0, x1, m1_y1)
+        x = start_x + i * pitch
+        drawing.box("Cont.drawing", x, contact_bottom, x + rules.contact, contact_top)
+    metal_bottom = contact_bottom - rules.m1_endcap
+    metal_top = contact_top + rules.m1_endcap
+    drawing.box("Metal1.drawing", x0, metal_bottom, x1, metal_top)
+    drawing.pin("B", "Metal1", x0, metal_bottom, x1, metal_top)
 
 
 def netlist(params, cell_name):
@@ -312,6 +505,7 @@ def netlist(params, cell_name):
         "* written by crumb prim stack",
         f".subckt {cell_name} {' '.join(ports)}",
     ]
+    # chain the devices of each finger
     for finger in range(params.fingers):
         for position in range(1, params.n + 1):
             drain = "D" if position == params.n else f"n{position}_{finger}"
