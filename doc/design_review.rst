@@ -31,12 +31,12 @@ This table keeps the findings of the plan's design review (R1 to R9) and a secon
      - A merged stack written as three devices with ng = 8 on two internal nets fails LVS, because each uncontacted island touches only its own finger's gates and extraction finds 24 devices on 16 internal nets.
      - high
      - Write every stack, merged and contacted, as one series chain per finger with ng = 1, instances repeated and no multiplier, with internal nets named per finger.
-     - ``signoff run signoff/prims.toml``: stack3_merged at 1, 2 and 8 fingers, every n from 1 to 4 in both styles, and the same stacks inside a ptap guard ring are clean in LVS. tests/test_stack.py, test_islands_match_netlist: for n 1 to 4, fingers 1, 2 and 8 and both styles, the islands at each internal position equal the internal nets of that position in the netlist.
+     - ``signoff run signoff/prims.toml``: stack3_merged at 1, 2 and 8 fingers and every n from 1 to 4 in both styles are clean in LVS, and so are seven of these stacks inside a ptap guard ring (every n in the merged style, and n 2 to 4 in the contacted style). ``make sizes`` runs DRC and LVS on 192 stacks of every n, style, 1, 2 and 8 fingers and a spread of widths and gate lengths. tests/test_stack.py, test_islands_match_netlist: for n 1 to 4, fingers 1, 2 and 8 and both styles, the islands at each internal position equal the internal nets of that position in the netlist.
    * - R5
      - Compared island by island against the strapped contacted node, the capacitance ratio is about 0.07 and the merged_contact fault moves it only to 0.13. Summed over fingers the clean ratio is 0.55 to 0.57, one contact on one island moves it by at most 0.05, and a contact dropped into the 0.18 um gap fails DRC instead of the row.
      - high
      - Drive all copies of a position together and compare the sums. Draw the contacted reference at minimum rules and never wider. merged_contact contacts every copy of one position with the gap widened. Keep the one-island variant as a second case, listed as a miss while uncaught. Hold a hand calculation to 10%.
-     - The cint bench (benches/cint.sp) drives all fingers of a position together and the row cint_ratio passes at every corner in ``signoff run signoff/prims.toml``. The [[fault]] entries merged_contact and merged_contact_island of signoff/prims.toml both fail the row (the one-island case by less than 0.01). tests/test_cint.py: test_hand_calculation_matches_bench holds the hand figures to 10% of the bench at tt, and test_swapped_pair_is_caught fails a swapped pair. test_contacted_gap_is_contact_and_two_spacings holds the contacted gap at minimum rules.
+     - The cint bench (benches/cint.sp) drives all fingers of a position together and the row cint_ratio passes at every corner in ``signoff run signoff/prims.toml``. In ``signoff run signoff/prims.toml`` at commit aae19a5, the [[fault]] entries merged_contact and merged_contact_island of signoff/prims.toml both fail the row (ratio 1.00, and 0.602 at the one-island case's weakest corner, under 0.01 past the limit). tests/test_cint.py: test_hand_calculation_matches_bench holds the hand figures, taken from the drawn layouts, to 10% of the bench at tt; test_doubled_junction_areas_are_caught fails extracted netlists with as and ad doubled, and test_swapped_pair_is_caught fails a swapped pair. The post script fails when a finger of a position is missing or reads nothing (test_post_fails_on_a_missing_finger, test_bench_fails_when_an_island_loses_its_name). test_contacted_gap_is_contact_and_two_spacings holds the contacted gap at minimum rules.
    * - R6
      - The SG13_dev nmos PCell draws fingers of 0.155, 0.205 or 0.295 um without contacts, so a stack at such a width would exit 0 with floating sources and drains.
      - medium
