@@ -35,7 +35,7 @@ field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
 RING_GDS := $(foreach s,$(RINGED),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all layouts benches check-rings signoff test sizes clean
+.PHONY: all layouts driver benches check-rings signoff test sizes clean
 .DELETE_ON_ERROR:
 
 all: check-rings signoff
@@ -65,19 +65,38 @@ $(foreach s,$(RINGED),$(eval $(call ring_rule,$(s))))
 
 layouts: $(STACK_GDS) $(RING_GDS)
 
+# driver schematic: one merged stack per side, as crumb prim stack writes it, and the xschem netlist
+DRIVER := build/driver
+DRIVER_STACK := 3:5:28:merged
+
+$(DRIVER)/driver_stack.gds: $(VENV)/installed $(SOURCES)
+	$(CRUMB) prim stack --n $(call field,$(DRIVER_STACK),1) --w $(call field,$(DRIVER_STACK),2) \
+		--fingers $(call field,$(DRIVER_STACK),3) --$(call field,$(DRIVER_STACK),4) -o $@
+
+$(DRIVER)/driver.spice: xschem/driver.sch xschem/xschemrc $(wildcard xschem/*.sym) $(DRIVER)/driver_stack.gds
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o $(DRIVER) -N driver.sp.raw $<
+	sed -e 's#^\*\* \(sch_path\|sym_path\): .*/xschem/#** \1: xschem/#' \
+		-e '1a ** netlisted from xschem/driver.sch by make driver, with the stack written by crumb prim stack' \
+		$(DRIVER)/driver.sp.raw > $@
+	cat $(DRIVER)/driver_stack.spice >> $@
+	rm -f $(DRIVER)/driver.sp.raw
+
+driver: $(DRIVER)/driver.spice
+
 # ring continuity of every ringed cell
 check-rings: $(RING_GDS)
 	@status=0; for gds in $(RING_GDS); do echo "crumb check ring $$gds"; \
 		$(CRUMB) check ring $$gds || status=1; done; exit $$status
 
 # bench decks netlisted from xschem; the committed copy in benches/ must equal the built one
-BENCHES := cint
+BENCHES := cint op ac
 BENCH_DECKS := $(foreach b,$(BENCHES),build/benches/$(b).sp)
 
 build/benches/%.sp: xschem/%_tb.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	mkdir -p build/benches $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/benches -N $*.sp.raw $<
-	sed -e '1s|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
+	sed -e 's#^\*\* \(sch_path\|sym_path\): .*/xschem/#** \1: xschem/#' \
 		-e '1a ** netlisted from xschem/$*_tb.sch by make benches; edit the schematic, not this file' \
 		build/benches/$*.sp.raw > $@
 	rm -f build/benches/$*.sp.raw
@@ -85,10 +104,11 @@ build/benches/%.sp: xschem/%_tb.sch xschem/xschemrc $(wildcard xschem/*.sym)
 benches: $(BENCH_DECKS)
 	cp $(BENCH_DECKS) benches/
 
-signoff: layouts $(BENCH_DECKS)
-	signoff run signoff/prims.toml
+signoff: layouts driver $(BENCH_DECKS)
+	status=0; signoff run signoff/prims.toml || status=1; \
+		signoff run signoff/driver.toml || status=1; exit $$status
 
-test: $(VENV)/installed
+test: $(VENV)/installed driver $(BENCH_DECKS)
 	$(VENV)/bin/pytest -v -s
 	$(MAKE) check-rings signoff
 

@@ -10,10 +10,10 @@ On a fresh machine with the tools listed below, run from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | creates the virtual environment in .venv, builds every layout and netlist into build/, and runs `signoff run` on every configuration |
+| `make` | creates the virtual environment in .venv, builds every layout and netlist into build/, and runs `signoff run` on every configuration (signoff/prims.toml and signoff/driver.toml) |
 | `make test` | the same, with the unit tests first |
 
-CI runs `bash .ci/run`, which installs the Debian packages it needs and then calls `make test`.
+CI runs `bash .ci/run`, which installs the Debian packages it needs (make and poppler-utils) and then calls `make test`.
 
 ## Tools
 
@@ -22,6 +22,8 @@ CI runs `bash .ci/run`, which installs the Debian packages it needs and then cal
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | Python 3.11 | the package and its tests; PyPI packages klayout, numpy, scipy, jinja2, spicelib and pytest |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rules, layers and device models, read at run time |
+| pdftotext (Debian's poppler-utils) | reads the device ratings from the kit's process specification (src/crumb/rating.py) |
+| xschem | netlists the driver schematic and the bench schematics |
 | Magic, netgen, KLayout, ngspice | called by `signoff` |
 
 ## Drawing a stack
@@ -35,6 +37,10 @@ This writes stack3_merged.gds and stack3_merged.spice. The cell and subcircuit a
     crumb check ring build/gds/stack3_merged_ring.gds
 
 The user guide in doc/user_guide.rst gives the options, ports and limits, the internal-node capacitance bench and its results.
+
+## The driver
+
+The 2.4 GHz driver is an xschem schematic (xschem/driver.sch) built from two merged three-device stacks, an rppd bias network with a replica and cap_cmim capacitors. `make driver` netlists it into build/driver/driver.spice, and `signoff run signoff/driver.toml` runs its op and ac benches at every corner with mismatch. The driver is not laid out yet, so its rows are met on the schematic only. doc/driver.rst gives the schematic, the device table and the figures.
 
 ## Open items
 
