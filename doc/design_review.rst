@@ -21,12 +21,12 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - A ladder holding the M1 gate at 0.5 V draws 2.9 to 3.1 times the tt current at ff_hot, 45 to 49 mA against the 25 mA row, and loses about 8 dB of gain at ss_cold.
      - high
      - Bias M1 from a diode-connected replica fed from VDD through rppd. Budget: at most 17 mA at tt and 1.4 times that at ff_hot.
-     - tests/test_driver.py, test_quiescent_current_follows_the_replica: the op bench on the schematic at the five corners holds Iq(ff_hot)/Iq(tt) at or below 1.4 (1.15 at commit 0c8b2f1). The crossings ss_cold at 3.0 V (13.1 mA) and ff_hot at 3.6 V (22.3 mA) were run once and are in doc/driver.rst.
+     - tests/test_driver.py, test_quiescent_current_follows_the_replica: the op bench on the schematic at the five corners holds Iq(ff_hot)/Iq(tt) at or below 1.4 (1.15 at commit 3a4a5aa). The crossings ss_cold at 3.0 V (13.1 mA) and ff_hot at 3.6 V (22.3 mA) were run once and are in doc/driver.rst.
    * - R3
      - All devices share the substrate, so M3 needs about 0.63 V of VGS at 2.07 V of VSB. Evenly spaced taps give a DC split of 1.02, 1.05 and 1.24 V, and M3 peaks at 1.74 V.
      - high
      - Take the tap ratios from a typical-corner operating-point sweep with body effect. Every device's VDS must lie within 50 mV of its target at every corner.
-     - tests/test_driver.py, test_split_within_50mv_at_every_corner: the op bench prints the largest distance of any stack device's VDS from its share, and the test holds it at or below 50 mV at the five corners (29 mV at worst, ss_cold, at commit 0c8b2f1).
+     - tests/test_driver.py, test_split_within_50mv_at_every_corner: the op bench prints the largest distance of any stack device's VDS from its share, and the test holds it at or below 50 mV at the five corners (29 mV at worst, ss_cold, at commit 3a4a5aa).
    * - R4
      - A merged stack written as three devices with ng = 8 on two internal nets fails LVS, because each uncontacted island touches only its own finger's gates and extraction finds 24 devices on 16 internal nets.
      - high
@@ -61,7 +61,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - Mismatch runs only at tt, where the current row has 47% of slack. With the budget of 17 mA at tt and 23.8 mA at ff_hot, a 6 mV replica offset raises the current by about 6%: the sample reads 18.0 mA at tt and passes, while the same die at ff_hot draws 25.2 mA. Every row is green and the block misses its current limit. Gain has the same gap at its weakest corner.
      - high
      - Run the 40 op samples at ff_hot as well, and the 40 ac samples at the corner of lowest nominal gain, against the same limits, through signoff where it can select the corner and through ``make mc`` where it cannot.
-     - The locked rows gain_mismatch_corners and iq_mismatch_corners of signoff/driver.toml run 40 samples at each of the five corners. On the schematic at commit 0c8b2f1 the least gain is 16.87 dB (ss_hot) and the largest current 20.34 mA (ff_hot). They run again on the extracted layout at step 7.
+     - The locked rows gain_mismatch_corners and iq_mismatch_corners of signoff/driver.toml run 40 samples at each of the five corners. On the schematic at commit 3a4a5aa the least gain is 16.87 dB (ss_hot) and the largest current 20.34 mA (ff_hot). They run again on the extracted layout at step 7.
    * - R10
      - A design that met every electrical row used 200 pF on VS, 20 pF on the replica and 10 pF on each ladder tap, over 0.17 mm2 of MIM against the 0.02 mm2 area row.
      - high
@@ -86,7 +86,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - The differential two-port of the area-limited design gave mu = 1.0003 at 0.1 GHz, so parasitics or another balun model can take it under 1.
      - medium
      - The ac bench prints the least mu and its frequency. Add low-frequency loss where it is thin.
-     - benches/ac_post.py prints ac.mu_min and ac.mu_freq_ghz, and tests/test_ac_post.py holds the mu calculation against hand-computed two-ports just above and just below 1 and fails a sweep with a missing point. On the schematic mu was 1.0003 at 0.1 GHz until ROP and RON added loss at the outputs, and is 1.082 at worst at commit 0c8b2f1. The run after extraction is step 7. Pending as crumb:review:R14.
+     - benches/ac_post.py prints ac.mu_min and ac.mu_freq_ghz, and tests/test_ac_post.py holds the mu calculation against hand-computed two-ports just above and just below 1 and fails a sweep with a missing point. On the schematic mu was 1.0003 at 0.1 GHz until ROP and RON added loss at the outputs, and is 1.082 at worst at commit 3a4a5aa. The run after extraction is step 7. Pending as crumb:review:R14.
    * - R15
      - A series pair of MOS capacitors on VS floats at its midpoint, and leakage put 1.73 to 2.22 V across one oxide.
      - high

@@ -106,7 +106,7 @@ The ac bench runs the S-parameters of the two-port between the 50 ohm ports of t
 Operating point
 ---------------
 
-These are the figures of ``signoff run signoff/driver.toml`` on the schematic at commit 0c8b2f1, nominal corners.
+These are the figures of ``signoff run signoff/driver.toml`` on the schematic at commit 3a4a5aa, nominal corners.
 
 ========= ======= ====== ====== ====== ====== ============ ========
 corner    Iq (mA) VS (V) VDS1   VDS2   VDS3   split (mV)   DC ratio
