@@ -90,7 +90,7 @@ check-rings: $(RING_GDS)
 		$(CRUMB) check ring $$gds || status=1; done; exit $$status
 
 # bench decks netlisted from xschem; the committed copy in benches/ must equal the built one
-BENCHES := cint op ac
+BENCHES := cint op ac pout twotone startup
 BENCH_DECKS := $(foreach b,$(BENCHES),build/benches/$(b).sp)
 
 build/benches/%.sp: xschem/%_tb.sch xschem/xschemrc $(wildcard xschem/*.sym)

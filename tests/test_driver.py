@@ -139,3 +139,33 @@ def test_probed_devices_are_the_block_devices(op_figures):
     print(f"driver netlist holds {expected} MOS devices, capacitors included")
     for corner in simrun.CORNERS:
         assert simrun.figure(op_figures, corner, "devices") == expected
+
+
+def fake_signoff(tmp_path, monkeypatch, status, output):
+    """Put a stand-in signoff on PATH that prints the given output and exits with status."""
+    script = tmp_path / "bin" / "signoff"
+    script.parent.mkdir()
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{output}\nEND\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{__import__('os').environ['PATH']}")
+
+
+@pytest.mark.parametrize(
+    "status, output, missed_ok, passes",
+    [
+        (0, "row iq, met\nNot a sign-off. Schematic of driver; runs in build/x/spec", False, True),
+        (1, "row stress, missed on the schematic: 1.5\nNot a sign-off. Schematic of driver; runs in build/x/spec", False, False),
+        (1, "row stress, missed on the schematic: 1.5\nNot a sign-off. Schematic of driver; runs in build/x/spec", True, True),
+        (1, "row stress, not measured: 1 of 1 runs gave no value\nruns in build/x/spec", True, False),
+        (1, "Traceback (most recent call last)", True, False),
+        (0, "row iq, met", False, False),
+    ],
+)
+def test_run_accepts_a_missed_row_only_when_asked(tmp_path, monkeypatch, status, output, missed_ok, passes):
+    fake_signoff(tmp_path, monkeypatch, status, output)
+    print(f"exit {status}, missed_ok {missed_ok}: {output.splitlines()[0]}")
+    if passes:
+        assert simrun.run("x.toml", "pout", root=tmp_path, missed_ok=missed_ok) == tmp_path / "build/x/spec" / "pout"
+    else:
+        with pytest.raises(simrun.SimError):
+            simrun.run("x.toml", "pout", root=tmp_path, missed_ok=missed_ok)

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 from spicelib import RawRead
 
-from crumb import cli, rating
+from crumb import cli, rating, stress
 from crumb import tech as kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,8 +76,8 @@ def draft_folder(folder, stack_netlist):
 
 
 def read_draft(folder):
-    cells, globals_, _, (nets, model) = post.read_cells(post.netlist(folder))
-    return post.flatten(cells, globals_, nets, model)
+    cells, globals_, _, (nets, model) = stress.read_cells(stress.netlist(folder))
+    return stress.flatten(cells, globals_, nets, model)
 
 
 @pytest.fixture(scope="module")
@@ -220,21 +220,21 @@ def test_extracted_stack_gives_the_schematic_figures(draft, tmp_path, capsys):
 # one device at set terminal voltages, against the hand values
 def test_one_device_ratio_matches_hand_value():
     folder = CASES / "one"
-    cells, globals_, _, (nets, model) = post.read_cells(post.netlist(folder))
-    devices, _ = post.flatten(cells, globals_, nets, model)
+    cells, globals_, _, (nets, model) = stress.read_cells(stress.netlist(folder))
+    devices, _ = stress.flatten(cells, globals_, nets, model)
     voltages = post.read_voltages(folder / "op.raw")
-    stress = {device.path: post.pairs(device, voltages) for device in devices}
-    print(f"one device: {stress}")
+    found = {device.path: stress.pairs(device, voltages) for device in devices}
+    print(f"one device: {found}")
 
     # D 1.5 V, G 1.1 V, S 0.2 V lifted 0.1 V inside the cell, B 0 V
     hand = {"gs": 0.8, "gd": -0.4, "ds": 1.2, "db": 1.5, "sb": 0.3, "gb": 1.1}
-    assert list(stress) == ["x1.xm1"]
+    assert list(found) == ["x1.xm1"]
     for pair, value in hand.items():
-        assert stress["x1.xm1"][pair] == pytest.approx(value, abs=1e-6), pair
+        assert found["x1.xm1"][pair] == pytest.approx(value, abs=1e-6), pair
 
     ratings = rating.load()
-    limits = {pair: ratings.limit(pair) for pair in post.GATED}
-    ratio, path, pair, volts = post.worst_ratio(stress, limits)
+    limits = {pair: ratings.limit(pair) for pair in stress.GATED}
+    ratio, path, pair, volts = stress.worst_ratio(found, limits)
     print(f"worst: {path} {pair} {volts} V, ratio {ratio}, hand {1.2 / HAND_LIMIT}")
     assert (path, pair) == ("x1.xm1", "ds")
     assert ratio == pytest.approx(1.2 / HAND_LIMIT, rel=0.01)
@@ -268,8 +268,8 @@ def small_folder(tmp_path, cells=SMALL_CELLS, run=SMALL_RUN):
 
 def small(tmp_path, **netlist):
     folder = small_folder(tmp_path, **netlist)
-    cells, globals_, redefined, (nets, model) = post.read_cells(post.netlist(folder))
-    devices, stacks = post.flatten(cells, globals_, nets, model)
+    cells, globals_, redefined, (nets, model) = stress.read_cells(stress.netlist(folder))
+    devices, stacks = stress.flatten(cells, globals_, nets, model)
     return devices, stacks, redefined
 
 
@@ -303,8 +303,8 @@ def test_worst_device_in_either_order(tmp_path, worse):
 
 @pytest.mark.parametrize("drain_bulk, pair, ratio", [(9.8, "db", 0.98), (8.0, "ds", 0.95)])
 def test_worst_pair_is_by_ratio_not_volts(drain_bulk, pair, ratio):
-    stress = {"x1.xma": {"gs": 0.1, "gd": -0.2, "ds": 1.9, "db": drain_bulk, "sb": drain_bulk - 1.9, "gb": 0.5}}
-    found = post.worst_ratio(stress, LIMITS)
+    volts = {"x1.xma": {"gs": 0.1, "gd": -0.2, "ds": 1.9, "db": drain_bulk, "sb": drain_bulk - 1.9, "gb": 0.5}}
+    found = stress.worst_ratio(volts, LIMITS)
     print(f"db {drain_bulk} V, ds 1.9 V: {found}")
     assert found[1:3] == ("x1.xma", pair)
     assert found[0] == pytest.approx(ratio)
@@ -509,9 +509,9 @@ def test_non_finite_voltage_fails(draft, tmp_path, capsys):
 
 def test_unreadable_ratings_fail(draft, capsys, monkeypatch):
     def refuse():
-        raise post.rating.RatingError("process specification missing from the kit")
+        raise rating.RatingError("process specification missing from the kit")
 
-    monkeypatch.setattr(post.rating, "load", refuse)
+    monkeypatch.setattr(rating, "load", refuse)
     status, lines, err = run_post(draft, capsys)
     assert (status, lines) == (1, [])
     assert "ratings: process specification missing" in err

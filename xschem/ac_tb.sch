@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Small-signal two-port of the driver between the 50 ohm port of the ideal input balun (1:2 in turns, 200 ohm differential)
+T {Small-signal two-port of the driver between the 50 ohm port of the ideal input balun (1:2.83 in turns, 400 ohm differential)
 and the 50 ohm port of the ideal centre-tapped output balun (100 ohm differential). benches/ac_post.py reads the S-parameters
 and prints the gain and input match at 2.4 GHz and the least stability factor mu from 0.1 to 10 GHz.} -1000 -780 0 0 0.3 0.3 {}
 C {driver.sym} 0 0 0 0 {name=x1}
@@ -66,10 +66,10 @@ value="
 "}
 C {devices/code_shown.sym} -1000 -380 0 0 {name=BENCH only_toplevel=true value="* supply, Q = 10 drain inductors at 2.4 GHz, ideal baluns
 .param vdd=3.3
-.param ldrain=8n
+.param ldrain=6n
 .param rdrain=\{ldrain*6.283185307*2.4e9/10\}
 .param lbalun=10u
-.param nin=2
+.param nin=2.828427
 .param nout=1.414213562
 KO12 LO1 LO2 1
 KO13 LO1 LO3 1

@@ -65,10 +65,10 @@ value="
 "}
 C {devices/code_shown.sym} -1000 -380 0 0 {name=BENCH only_toplevel=true value="* supply, Q = 10 drain inductors at 2.4 GHz, ideal baluns
 .param vdd=3.3
-.param ldrain=8n
+.param ldrain=6n
 .param rdrain=\{ldrain*6.283185307*2.4e9/10\}
 .param lbalun=10u
-.param nin=2
+.param nin=2.828427
 .param nout=1.414213562
 KO12 LO1 LO2 1
 KO13 LO1 LO3 1

@@ -15,8 +15,12 @@ class SimError(Exception):
     pass
 
 
-def run(config, bench, samples=0, corner=None, schematic=True, cores=None, root="."):
-    """Run one bench through signoff sim and return the folder of its runs."""
+def run(config, bench, samples=0, corner=None, schematic=True, cores=None, root=".", missed_ok=False):
+    """Run one bench through signoff sim and return the folder of its runs.
+
+    signoff sim exits non-zero when a row is missed. With missed_ok, such a run is accepted
+    as long as every row was measured, for cases that are meant to miss a row.
+    """
     signoff = shutil.which("signoff")
     if signoff is None:
         raise SimError("signoff not found on PATH")
@@ -29,7 +33,8 @@ def run(config, bench, samples=0, corner=None, schematic=True, cores=None, root=
         command = ["taskset", "-c", cores] + command
     result = subprocess.run(command, capture_output=True, text=True, cwd=root)
     output = (result.stdout + result.stderr).strip()
-    if result.returncode != 0:
+    measured = "not measured" not in output and "gave no value" not in output
+    if result.returncode != 0 and not (missed_ok and measured and " missed " in output):
         raise SimError(f"signoff sim {bench} failed: {' / '.join(output.splitlines()[-3:])}")
     match = FOLDER.search(output)
     if not match:

@@ -1,0 +1,85 @@
+"""Compression study of the driver"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from crumb import simrun
+
+WAY2_RREF_UM = 13.4
+
+
+def way2_netlist(text):
+    """Way 2: the dropping resistor bypassed and the replica current raised, so the stage sits high in class AB."""
+    text, shorted = re.subn(r"^XRDROP VDD VS VSS rppd .*$", "RBYPASS VDD VS 1m", text, flags=re.M)
+    text, raised = re.subn(r"^(XRREF VDD VB1 VSS rppd w=\S+) l=\S+", rf"\1 l={WAY2_RREF_UM}e-6", text, flags=re.M)
+    if shorted != 1 or raised != 1:
+        raise ValueError("driver netlist has no single XRDROP and XRREF line to change")
+    return text
+
+
+def write_way2(root):
+    root = Path(root)
+    folder = root / "build" / "study" / "way2"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = way2_netlist((root / "build" / "driver" / "driver.spice").read_text())
+    (folder / "driver.spice").write_text(netlist)
+    config = (root / "signoff" / "driver.toml").read_text()
+    config = config.replace('schematic = "build/driver/driver.spice"', 'schematic = "build/study/way2/driver.spice"')
+    config = re.sub(r"\n\[\[fault\]\].*", "\n", config, flags=re.S)
+    config = 'name = "way2"\n' + config
+    (folder / "way2.toml").write_text(config)
+    return folder / "way2.toml"
+
+
+def figures(config, root, corner=None, vdd=None):
+    print(f"signoff sim {config} op and pout", file=sys.stderr)
+    result = {}
+    for bench in ("op", "pout"):
+        extra = {"corner": corner} if corner else {}
+        folder = simrun.run(str(config), bench, root=root, missed_ok=True, **extra)
+        corners = (corner,) if corner else simrun.CORNERS
+        found = simrun.read(folder, corners=corners)
+        for name, values in found.items():
+            result.setdefault(name, {}).update(values)
+            if bench == "pout":
+                result[name]["worst"] = worst_pair(folder / name / "post.log")
+    return result
+
+
+def worst_pair(path):
+    """Device and pair that set the stress figure, from the post script's note."""
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^# stress_ratio from (\S+) v(\w\w) ", line)
+        if match:
+            device = match.group(1).split(".")[-1].upper()
+            position = re.match(r"XM(\d)_", device)
+            return f"M{position.group(1)} {match.group(2).upper()}" if position else f"{device} {match.group(2).upper()}"
+    raise simrun.SimError(f"{path}: no stress_ratio note")
+
+
+def table(title, found):
+    lines = [title, "", "========= ========= ========= ======== ========= ======= ======== ==========",
+             "corner    gain (dB) OP1dB     Iq (mA)  PAE (%)   stress  worst V  pair",
+             "========= ========= ========= ======== ========= ======= ======== =========="]
+    for corner, values in found.items():
+        lines.append(f"{corner:<9} {values['gain_ss_db']:<9.2f} {values['op1db_dbm']:<9.2f} {values['iq_ma']:<8.2f} "
+                     f"{values['pae_pct']:<9.1f} {values['stress_ratio']:<7.3f} {values['worst_vds_v']:<8.3f} {values['worst']}")
+    lines.append(lines[2])
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m crumb.study", description="compression study of both ways")
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    way2 = write_way2(args.root).relative_to(Path(args.root).resolve() if Path(args.root).is_absolute() else Path(args.root))
+    print(table("way 1, dropping resistor (signoff/driver.toml)", figures("signoff/driver.toml", args.root)))
+    print()
+    print(table("way 2, no dropping resistor, bias raised (build/study/way2/way2.toml)", figures(way2, args.root)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+"""Design-review cases on the driver benches"""
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from crumb import benchcheck, simrun
+
+ROOT = Path(__file__).resolve().parents[1]
+R1 = ROOT / "tests" / "cases" / "r1_near_threshold"
+
+
+# R11: the output balun's centre tap is an AC ground
+@pytest.mark.parametrize("bench", ["pout", "op", "ac", "twotone", "startup"])
+def test_output_balun_has_centre_tap_return(bench):
+    tap, ohms = benchcheck.centre_tap((ROOT / "benches" / f"{bench}.sp").read_text())
+    print(f"{bench}: centre tap {tap} returns to ground through {ohms:g} ohm")
+    assert ohms <= benchcheck.RETURN_OHMS
+
+
+@pytest.mark.parametrize(
+    "edit, reason",
+    [
+        (lambda text: re.sub(r"^RCTO .*\n", "", text, flags=re.M), "no return"),
+        (lambda text: re.sub(r"^(RCTO \S+ \S+) 1m", r"\1 1meg", text, flags=re.M), "not an AC ground"),
+        (lambda text: re.sub(r"^(RCTO \S+ \S+) 1m", r"\1 1.01", text, flags=re.M), "not an AC ground"),
+        (lambda text: re.sub(r"^(RCTO \S+ \S+) 1m", r"\1 oops", text, flags=re.M), "not a number"),
+        (lambda text: re.sub(r"^LO2 .*\n", "", text, flags=re.M), "LO2 not in the deck"),
+    ],
+)
+def test_balun_without_centre_tap_return_fails(edit, reason):
+    text = (ROOT / "benches" / "pout.sp").read_text()
+    changed = edit(text)
+    assert changed != text
+    print(f"expecting {reason!r}")
+    with pytest.raises(benchcheck.BenchCheckError, match=reason):
+        benchcheck.centre_tap(changed)
+
+
+def test_return_just_inside_the_limit_passes():
+    text = re.sub(r"^(RCTO \S+ \S+) 1m", r"\1 1.0", (ROOT / "benches" / "pout.sp").read_text(), flags=re.M)
+    assert benchcheck.centre_tap(text)[1] == 1.0
+
+
+# R1: a near-threshold bias on a plain 3.3 V stack overstresses at its compression drive
+def test_near_threshold_stack_is_overstressed():
+    assert shutil.which("signoff"), "signoff not found on PATH; the R1 case cannot run"
+    deck = (ROOT / "benches" / "pout.sp").read_text()
+    # Drive 12 dB harder, because this stack expands past the bench's top step before it compresses.
+    louder, count = re.subn(r"^(Bsrc src GND V = )v\(env\)", r"\g<1>4*v(env)", deck, flags=re.M)
+    assert count == 1, "the pout bench's source line was not found"
+    (ROOT / "build" / "r1").mkdir(parents=True, exist_ok=True)
+    (ROOT / "build" / "r1" / "pout_r1.sp").write_text(louder)
+    print("signoff sim of the R1 case on the pout bench at tt, 12 dB more drive")
+    folder = simrun.run(str((R1 / "r1.toml").relative_to(ROOT)), "pout", corner="tt", root=ROOT, missed_ok=True)
+    found = simrun.read(folder, corners=("tt",))
+    ratio = simrun.figure(found, "tt", "stress_ratio")
+    print(f"R1 case: OP1dB {simrun.figure(found, 'tt', 'op1db_dbm'):.2f} dBm, stress ratio {ratio:.3f}")
+    assert ratio > 1.0

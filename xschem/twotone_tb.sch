@@ -1,0 +1,108 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {driver.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} -100 -40 0 0 {name=b1 lab=INP}
+C {devices/lab_pin.sym} -100 40 0 0 {name=b2 lab=INN}
+C {devices/lab_pin.sym} 100 -60 0 1 {name=b3 lab=DP}
+C {devices/lab_pin.sym} 100 60 0 1 {name=b4 lab=DN}
+C {devices/lab_pin.sym} 100 -20 0 1 {name=b5 lab=OUTP}
+C {devices/lab_pin.sym} 100 20 0 1 {name=b6 lab=OUTN}
+C {devices/lab_pin.sym} 40 -120 0 0 {name=b7 lab=VS}
+C {devices/lab_pin.sym} -40 -120 0 0 {name=b8 lab=VDD}
+C {devices/gnd.sym} 0 120 0 0 {name=b9 lab=GND}
+C {devices/vsource.sym} -300 -200 0 0 {name=vdd value="dc \{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -300 -230 0 0 {name=b10 lab=VDD}
+C {devices/gnd.sym} -300 -170 0 0 {name=b11 lab=GND}
+C {devices/ind.sym} 300 -300 0 0 {name=LDP value=\{ldrain\} m=1}
+C {devices/lab_pin.sym} 300 -330 0 0 {name=b12 lab=VS}
+C {devices/lab_pin.sym} 300 -270 0 0 {name=b13 lab=dpq}
+C {devices/res.sym} 300 -200 0 0 {name=RDP value=\{rdrain\} m=1}
+C {devices/lab_pin.sym} 300 -230 0 0 {name=b14 lab=dpq}
+C {devices/lab_pin.sym} 300 -170 0 0 {name=b15 lab=DP}
+C {devices/ind.sym} 400 -300 0 0 {name=LDN value=\{ldrain\} m=1}
+C {devices/lab_pin.sym} 400 -330 0 0 {name=b16 lab=VS}
+C {devices/lab_pin.sym} 400 -270 0 0 {name=b17 lab=dnq}
+C {devices/res.sym} 400 -200 0 0 {name=RDN value=\{rdrain\} m=1}
+C {devices/lab_pin.sym} 400 -230 0 0 {name=b18 lab=dnq}
+C {devices/lab_pin.sym} 400 -170 0 0 {name=b19 lab=DN}
+C {devices/ind.sym} 600 -60 0 0 {name=LO1 value=\{lbalun\} m=1}
+C {devices/lab_pin.sym} 600 -90 0 0 {name=b20 lab=OUTP}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=b21 lab=cto}
+C {devices/ind.sym} 600 40 0 0 {name=LO2 value=\{lbalun\} m=1}
+C {devices/lab_pin.sym} 600 10 0 0 {name=b22 lab=cto}
+C {devices/lab_pin.sym} 600 70 0 0 {name=b23 lab=OUTN}
+C {devices/res.sym} 520 -10 0 0 {name=RCTO value=1m m=1}
+C {devices/lab_pin.sym} 520 -40 0 0 {name=b24 lab=cto}
+C {devices/gnd.sym} 520 20 0 0 {name=b25 lab=GND}
+C {devices/ind.sym} 700 -10 0 0 {name=LO3 value=\{lbalun*4/nout/nout\} m=1}
+C {devices/lab_pin.sym} 700 -40 0 0 {name=b26 lab=out}
+C {devices/gnd.sym} 700 20 0 0 {name=b27 lab=GND}
+C {devices/ind.sym} -600 -60 0 0 {name=LI1 value=\{lbalun\} m=1}
+C {devices/lab_pin.sym} -600 -90 0 0 {name=b28 lab=INP}
+C {devices/lab_pin.sym} -600 -30 0 0 {name=b29 lab=cti}
+C {devices/ind.sym} -600 40 0 0 {name=LI2 value=\{lbalun\} m=1}
+C {devices/lab_pin.sym} -600 10 0 0 {name=b30 lab=cti}
+C {devices/lab_pin.sym} -600 70 0 0 {name=b31 lab=INN}
+C {devices/res.sym} -520 -10 0 0 {name=RCTI value=1m m=1}
+C {devices/lab_pin.sym} -520 -40 0 0 {name=b32 lab=cti}
+C {devices/gnd.sym} -520 20 0 0 {name=b33 lab=GND}
+C {devices/ind.sym} -700 -10 0 0 {name=LI3 value=\{lbalun*4/nin/nin\} m=1}
+C {devices/lab_pin.sym} -700 -40 0 0 {name=b34 lab=in}
+C {devices/gnd.sym} -700 20 0 0 {name=b35 lab=GND}
+C {devices/code_shown.sym} -1000 -600 0 0 {name=MODELS only_toplevel=true
+format="tcleval( @value )"
+value="
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include build/driver/driver_stack.spice
+"}
+C {devices/code_shown.sym} -1000 -380 0 0 {name=BENCH only_toplevel=true value="* supply, Q = 10 drain inductors at 2.4 GHz, ideal baluns
+.param vdd=3.3
+.param ldrain=6n
+.param rdrain=\{ldrain*6.283185307*2.4e9/10\}
+.param lbalun=10u
+.param nin=2.828427
+.param nout=1.414213562
+KO12 LO1 LO2 1
+KO13 LO1 LO3 1
+KO23 LO2 LO3 1
+KI12 LI1 LI2 1
+KI13 LI1 LI3 1
+KI23 LI2 LI3 1"}
+T {Two-tone test of the driver: equal tones at 2.375 and 2.425 GHz from the 50 ohm source, at -25 and -20 dBm per tone.
+Each level runs 60 ns, and benches/twotone_post.py takes the tones and the third-order products from the last 40 ns.} -1000 -800 0 0 0.3 0.3 {}
+C {devices/res.sym} 800 -10 0 0 {name=RLOAD value=50 m=1}
+C {devices/lab_pin.sym} 800 -40 0 0 {name=b38 lab=out}
+C {devices/gnd.sym} 800 20 0 0 {name=b39 lab=GND}
+C {devices/res.sym} -800 -10 0 0 {name=RSRC value=50 m=1}
+C {devices/lab_pin.sym} -800 -40 0 0 {name=b36 lab=in}
+C {devices/lab_pin.sym} -800 20 0 0 {name=b37 lab=src}
+C {devices/bsource.sym} -900 100 0 0 {name=Bsrc VAR=V FUNC="\\\{atone\\\}*(sin(6.283185307*2.375e9*time)+sin(6.283185307*2.425e9*time))"}
+C {devices/lab_pin.sym} -900 70 0 0 {name=b40 lab=src}
+C {devices/gnd.sym} -900 130 0 0 {name=b41 lab=GND}
+C {devices/code_shown.sym} -1000 200 0 0 {name=CONTROL only_toplevel=true value="
+* EMF amplitude of each tone for its available power, sqrt(8 x 50 ohm x P)
+.param atone=\\\{sqrt(0.4*pow(10,-2.5))\\\}
+.control
+set num_threads=1
+echo tone_lo_dbm = -25
+echo tone_hi_dbm = -20
+echo window_ns = 40
+echo f1_hz = 2.375e9
+echo f2_hz = 2.425e9
+tran 13.020833333333333p 60n 0 3.2552083333333333p
+linearize
+write lo.raw
+reset
+alterparam atone = 0.06324555
+reset
+tran 13.020833333333333p 60n 0 3.2552083333333333p
+linearize
+write hi.raw
+.endc
+"}
