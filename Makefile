@@ -93,7 +93,7 @@ check-rings: $(RING_GDS)
 BENCHES := cint op ac pout twotone startup
 BENCH_DECKS := $(foreach b,$(BENCHES),build/benches/$(b).sp)
 
-build/benches/%.sp: xschem/%_tb.sch xschem/xschemrc $(wildcard xschem/*.sym)
+build/benches/%.sp: xschem/%_tb.sch xschem/driver.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	mkdir -p build/benches $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/benches -N $*.sp.raw $<
 	sed -e 's#^\*\* \(sch_path\|sym_path\): .*/xschem/#** \1: xschem/#' \

@@ -16,17 +16,17 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - A near-threshold stack biased at 0.5 V on a 3.3 V supply compresses only near 1.9 V of swing per side, where the drain peaks at 5.0 to 5.2 V and the worst device sees 1.05 to 1.3 times its 1.65 V rating. The three drain-source voltages add up at the crest, so no gate-capacitor division helps above 4.95 V of drain.
      - high
      - Study two ways on the schematic before layout: a dropping resistor to a stack supply near 2.75 V, and a bias high in class AB that compresses by cut-off. Budget: drain peak at most 4.7 V and every gated pair at most 1.6 V at the first 0.5 dB step past P1dB, at all five corners.
-     - Not built yet (step 4): pout with stress on the schematic at all five corners, a unit test of the stress script on a one-device case, and the 0.5 V bias stack kept in tests/cases as a case whose stress figure must exceed 1. Pending as crumb:review:R1.
+     - The pout bench with stress on the schematic at the five corners (doc/driver.rst): at commit d952d7d the drain peaks at 4.44 V at most and the worst device reaches 1.55 V (0.94 of its rating) at the first step past P1dB. tests/test_pout_post.py, test_one_device_transient_matches_hand_values, holds the stress script to a one-device ngspice transient within 1%. tests/test_review_cases.py, test_near_threshold_stack_is_overstressed, keeps a 380 um stack at 0.5 V on a plain 3.3 V rail (tests/cases/r1_near_threshold) and requires its stress above 1 (1.52 at tt, driven 12 dB harder than the bench, because it expands past the bench's top step).
    * - R2
      - A ladder holding the M1 gate at 0.5 V draws 2.9 to 3.1 times the tt current at ff_hot, 45 to 49 mA against the 25 mA row, and loses about 8 dB of gain at ss_cold.
      - high
      - Bias M1 from a diode-connected replica fed from VDD through rppd. Budget: at most 17 mA at tt and 1.4 times that at ff_hot.
-     - tests/test_driver.py, test_quiescent_current_follows_the_replica: the op bench on the schematic at the five corners holds Iq(ff_hot)/Iq(tt) at or below 1.4 (1.15 at commit 3a4a5aa). The crossings ss_cold at 3.0 V (13.1 mA) and ff_hot at 3.6 V (22.3 mA) were run once and are in doc/driver.rst.
+     - tests/test_driver.py, test_quiescent_current_follows_the_replica: the op bench on the schematic at the five corners holds Iq(ff_hot)/Iq(tt) at or below 1.4 (1.15 at commit d952d7d). The crossings ss_cold at 3.0 V (14.2 mA) and ff_hot at 3.6 V (23.9 mA) were run once and are in doc/driver.rst.
    * - R3
      - All devices share the substrate, so M3 needs about 0.63 V of VGS at 2.07 V of VSB. Evenly spaced taps give a DC split of 1.02, 1.05 and 1.24 V, and M3 peaks at 1.74 V.
      - high
      - Take the tap ratios from a typical-corner operating-point sweep with body effect. Every device's VDS must lie within 50 mV of its target at every corner.
-     - tests/test_driver.py, test_split_within_50mv_at_every_corner: the op bench prints the largest distance of any stack device's VDS from its share, and the test holds it at or below 50 mV at the five corners (29 mV at worst, ss_cold, at commit 3a4a5aa).
+     - tests/test_driver.py, test_split_within_50mv_at_every_corner: the op bench prints the largest distance of any stack device's VDS from its share, and the test holds it at or below 50 mV at the five corners (26.2 mV at worst, ss_cold, at commit d952d7d).
    * - R4
      - A merged stack written as three devices with ng = 8 on two internal nets fails LVS, because each uncontacted island touches only its own finger's gates and extraction finds 24 devices on 16 internal nets.
      - high
@@ -56,37 +56,37 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - At ss_cold the near-threshold stack first expands by 5.3 dB and compresses about 9 dB above the tt drive, so a sweep range set at tt ends first and its last step would be reported as P1dB.
      - medium
      - Take P1dB against each corner's small-signal gain, sweep each corner until compression within a fixed count of steps, and fail the bench when the sweep never compresses.
-     - Not built yet (step 4): a unit test of the pout post script on a waveform set that expands and never compresses, which must fail. Pending as crumb:review:R9.
+     - benches/pout_post.py takes P1dB against the first step of each corner and fails when no step compresses by 1 dB. tests/test_pout_post.py, test_sweep_that_expands_and_never_compresses_fails, and test_compression_is_judged_against_the_first_step. The R1 case above fails in this way at the bench's own drive (gain 6.9 dB rising to 11.2 dB, no compression).
    * - C1
      - Mismatch runs only at tt, where the current row has 47% of slack. With the budget of 17 mA at tt and 23.8 mA at ff_hot, a 6 mV replica offset raises the current by about 6%: the sample reads 18.0 mA at tt and passes, while the same die at ff_hot draws 25.2 mA. Every row is green and the block misses its current limit. Gain has the same gap at its weakest corner.
      - high
      - Run the 40 op samples at ff_hot as well, and the 40 ac samples at the corner of lowest nominal gain, against the same limits, through signoff where it can select the corner and through ``make mc`` where it cannot.
-     - The locked rows gain_mismatch_corners and iq_mismatch_corners of signoff/driver.toml run 40 samples at each of the five corners. On the schematic at commit 3a4a5aa the least gain is 16.87 dB (ss_hot) and the largest current 20.34 mA (ff_hot). They run again on the extracted layout at step 7.
+     - The locked rows gain_mismatch_corners and iq_mismatch_corners of signoff/driver.toml run 40 samples at each of the five corners. On the schematic at commit d952d7d the least gain is 14.38 dB (ss_hot) and the largest current 21.86 mA (ff_hot). They run again on the extracted layout at step 7.
    * - R10
      - A design that met every electrical row used 200 pF on VS, 20 pF on the replica and 10 pF on each ladder tap, over 0.17 mm2 of MIM against the 0.02 mm2 area row.
      - high
      - VS carries no decoupling, the replica gate has a MOS capacitor and the taps about 0.5 pF of MIM.
-     - doc/driver.rst lists every capacitor with its value and drawn area (3,206 um2 of MIM and 200 um2 of MOS gate). The area row needs the layout. Pending as crumb:review:R10.
+     - doc/driver.rst lists every capacitor with its value and drawn area (3,608 um2 of MIM and 200 um2 of MOS gate). The area row needs the layout. Pending as crumb:review:R10.
    * - R11
      - With a floating 100 ohm differential load, the class-AB current at 2f0 is common-mode and rings on the drain inductors, and the drains peaked at 6.3 V at tt.
      - high
      - The output balun of the benches is centre-tapped, with its centre tap at AC ground, and the datasheet states the load model.
-     - The op and ac benches carry the centre-tapped balun (RCTO to ground). The pout bench and a test that fails without the centre-tap return are step 4. Pending as crumb:review:R11.
+     - Every driver bench carries the centre-tapped balun, its centre tap returned to ground through 1 mohm, and doc/driver.rst states the load model. tests/test_review_cases.py, test_output_balun_has_centre_tap_return, checks each bench deck, and test_balun_without_centre_tap_return_fails fails copies of the pout bench with the return removed, raised past 1 ohm or garbled.
    * - R12
      - At tt with 22.7 mA and no dropping resistor, OP1dB is 14.7 dBm but M2 reaches 1.76 V of VDS, because cut-off compression is soft.
      - high
      - Build the driver for way 1, the dropping resistor, and keep way 2 as the comparison of the compression study.
-     - The driver schematic is built for way 1 (RDROP). The compression study of both ways is step 4. Pending as crumb:review:R12.
+     - doc/compression_study.rst, from ``python -m crumb.study`` at commit d952d7d: way 2 takes a device past its rating at every corner (stress 1.01 to 1.18) and draws up to 26.5 mA, way 1 meets the p1db, stress and current rows at the five corners. The driver is built for way 1.
    * - R13
      - With 10 pF on each tap, a 20 ns supply ramp gave M3 about 2.14 V of VDS, because the taps lag while the drain follows VDD.
      - medium
      - Keep the tap time constants far below 1 us (taps under 1 pF).
-     - The taps hold 0.49 pF fed through 6.3 and 11.4 kohm (time constants of about 3 and 6 ns). The startup bench and the 20 ns case are step 4. Pending as crumb:review:R13.
+     - The taps hold 0.49 pF fed through 6.3 and 11.4 kohm (time constants of about 3 and 6 ns). The startup bench runs at every corner, and its worst ratio is 0.633 (ss_cold), reached at the end of the ramp. The 20 ns case of the crossings study is not run yet. Pending as crumb:review:R13.
    * - R14
      - The differential two-port of the area-limited design gave mu = 1.0003 at 0.1 GHz, so parasitics or another balun model can take it under 1.
      - medium
      - The ac bench prints the least mu and its frequency. Add low-frequency loss where it is thin.
-     - benches/ac_post.py prints ac.mu_min and ac.mu_freq_ghz, and tests/test_ac_post.py holds the mu calculation against hand-computed two-ports just above and just below 1 and fails a sweep with a missing point. On the schematic mu was 1.0003 at 0.1 GHz until ROP and RON added loss at the outputs, and is 1.082 at worst at commit 3a4a5aa. The run after extraction is step 7. Pending as crumb:review:R14.
+     - benches/ac_post.py prints ac.mu_min and ac.mu_freq_ghz, and tests/test_ac_post.py holds the mu calculation against hand-computed two-ports just above and just below 1 and fails a sweep with a missing point. On the schematic mu was 1.0003 at 0.1 GHz until ROP and RON added loss at the outputs, and is 1.066 at worst (ff_cold, 3.55 GHz) at commit d952d7d. The run after extraction is step 7. Pending as crumb:review:R14.
    * - R15
      - A series pair of MOS capacitors on VS floats at its midpoint, and leakage put 1.73 to 2.22 V across one oxide.
      - high
@@ -96,9 +96,9 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - Taps at fixed ratios of VS, tuned at tt, miss the 50 mV split by up to 96 mV over corners and crossings, because VGS2 and VGS3 move by 0.1 to 0.3 V while the taps follow only VS.
      - medium
      - Each upper gate bias follows the VGS of its device through a diode-connected sg13_lv_nmos with its body effect.
-     - The taps are T2 = X2 + VGS(MD2) and T3 = X3 + VGS(MD3), with X2 and X3 on a divider of VS. The R3 test holds the split at the five corners (29 mV at worst). The crossings gave 52.7 mV at ss_cold and 3.0 V and 49.3 mV at ff_hot and 3.6 V, and the first is listed as crumb:crossing:ss_cold_3v0.
+     - The taps are T2 = X2 + VGS(MD2) and T3 = X3 + VGS(MD3), with X2 and X3 on a divider of VS. The R3 test holds the split at the five corners (26.2 mV at worst). The crossings gave 50.5 mV at ss_cold and 3.0 V and 45.2 mV at ff_hot and 3.6 V, and the first is listed as crumb:crossing:ss_cold_3v0.
    * - R17
      - The process specification prints one LV MOS rating, the VGS line, and the plan applied it to DS as well. The model library states a maximum drain-source voltage of 1.5 V.
      - medium
      - The rating reader takes DS from a printed DS entry where the specification has one, and otherwise applies the MOS rating to GS, GD and DS and says so. The pout bench also prints the margin against the model's stated range.
-     - tests/test_rating.py reads the kit's specification (1.65 V for GS, GD and DS with a note, 12 V BVNPW for DB and SB) and texts with separate GS and DS lines, a decimal comma, a garbled or missing number and the made-up kit nokit. rating.model_limits reads the model's limits and its 1.5 V range. The pout bench is step 4. Pending as crumb:review:R17.
+     - tests/test_rating.py reads the kit's specification (1.65 V for GS, GD and DS with a note, 12 V BVNPW for DB and SB) and texts with separate GS and DS lines, a decimal comma, a garbled or missing number and the made-up kit nokit. rating.model_limits reads the model's limits and its 1.5 V range, and the pout bench prints pout.ds_range_margin_v against that range (-0.05 V at ff_cold at commit d952d7d) beside the stress row, gating nothing.

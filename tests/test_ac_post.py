@@ -77,6 +77,12 @@ def figures(lines):
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
+@pytest.fixture(scope="module")
+def lpad(ngspice_deck):
+    """sweep.raw and f0.raw of tests/cases/ac/lpad.sp, written by ngspice for this module."""
+    return ngspice_deck(CASES, "lpad.sp", ["sweep.raw", "f0.raw"])
+
+
 # mu and mu' against hand values
 @pytest.mark.parametrize("s21, side", [(1.995, "above"), (2.005, "below")])
 def test_mu_either_side_of_one(s21, side):
@@ -315,9 +321,9 @@ def garble(path, how):
     ("header only", "not a readable"),
     ("two plots", "2 plots"),
 ])
-def test_garbled_raw_file_fails(tmp_path, name, how, reason):
+def test_garbled_raw_file_fails(lpad, tmp_path, name, how, reason):
     folder = tmp_path / "run"
-    shutil.copytree(CASES, folder)
+    shutil.copytree(lpad, folder)
     garble(folder / name, how)
     print(f"{name} {how}")
     with pytest.raises(post.BenchError, match=f"{name}: {reason}"):
@@ -360,11 +366,11 @@ def test_zero_magnitude_at_the_carrier_fails(tmp_path, vector, figure):
         post.report(folder)
 
 
-# the real raw files of the L pad
-def test_lpad_figures_match_the_hand_values():
-    lines = post.report(CASES)
+# the L pad as ngspice simulates it
+def test_lpad_figures_match_the_hand_values(lpad):
+    lines = post.report(lpad)
     found = figures(lines)
-    print(f"{CASES.relative_to(ROOT)}: {lines}")
+    print(f"lpad.sp run: {lines}")
     print(f"hand: gain {LPAD_GAIN_DB:.4f} dB, S11 {LPAD_S11_DB:.4f} dB, mu {LPAD_MU:g}, mu' {LPAD_MU_PRIME:.5f}")
     assert abs(found["gain_db"] - LPAD_GAIN_DB) < 0.01
     assert abs(found["s11_db"] - LPAD_S11_DB) < 0.01
@@ -386,11 +392,11 @@ def test_lpad_hand_check_catches_a_fault(tmp_path, fault):
     assert abs(found["gain_db"] - LPAD_GAIN_DB) >= 0.01 or abs(found["s11_db"] - LPAD_S11_DB) >= 0.01
 
 
-def test_test_writer_matches_ngspice(tmp_path):
-    """Raw files written by write_raw read back as the committed ngspice ones do."""
+def test_test_writer_matches_ngspice(lpad, tmp_path):
+    """Raw files written by write_raw read back as those of ngspice do."""
     for name, frequency in (("sweep.raw", SWEEP), ("f0.raw", F0)):
         ours = write_raw(tmp_path / name, frequency, LPAD)
-        raws = [spicelib.RawRead(str(path), verbose=False, dialect="ngspice") for path in (CASES / name, ours)]
+        raws = [spicelib.RawRead(str(path), verbose=False, dialect="ngspice") for path in (lpad / name, ours)]
         print(f"{name}: {raws[0].get_trace_names()}, {raws[0].get_len()} points from ngspice and from write_raw")
         assert raws[0].get_trace_names() == raws[1].get_trace_names() == ["frequency", *VECTORS]
         assert raws[0].get_len() == raws[1].get_len() == len(frequency)
@@ -398,26 +404,22 @@ def test_test_writer_matches_ngspice(tmp_path):
             assert np.allclose(raws[0].get_wave(vector), raws[1].get_wave(vector), rtol=1e-9, atol=1e-12)
 
 
-def test_lpad_deck_regenerates_the_raw_files(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice not found on PATH; the L pad deck cannot run"
-    shutil.copy(CASES / "lpad.sp", tmp_path)
-    print("running tests/cases/ac/lpad.sp")
-    result = subprocess.run(
-        [ngspice, "-b", "lpad.sp"], cwd=tmp_path, capture_output=True, text=True,
-        env=dict(os.environ, OMP_NUM_THREADS="1"),
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert post.report(tmp_path) == post.report(CASES)
+@pytest.mark.parametrize("name, points", [("sweep.raw", 41), ("f0.raw", 1)])
+def test_lpad_deck_writes_the_s_parameters(lpad, name, points):
+    raw = spicelib.RawRead(str(lpad / name), verbose=False, dialect="ngspice")
+    print(f"{name}: {raw.get_plot_name().strip()}, {raw.get_trace_names()}, {raw.get_len()} points")
+    assert raw.get_plot_name().strip() == "SP Analysis"
+    assert raw.get_trace_names() == ["frequency", *VECTORS]
+    assert raw.get_len() == points
 
 
 # the script as signoff runs it
-def test_main_reads_the_run_folder(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+def test_main_reads_the_run_folder(lpad, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(lpad))
     assert post.main(["ac_post"]) == 0
     out = capsys.readouterr().out
     print(out)
-    assert out.splitlines() == post.report(CASES)
+    assert out.splitlines() == post.report(lpad)
 
 
 def test_main_fails_without_signoff_dir(monkeypatch, capsys):
@@ -426,20 +428,72 @@ def test_main_fails_without_signoff_dir(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_script_runs_as_signoff_calls_it(tmp_path):
+def test_script_runs_as_signoff_calls_it(lpad, tmp_path):
     python = ROOT / ".venv" / "bin" / "python"
-    env = dict(os.environ, SIGNOFF_DIR=str(CASES))
-    print(f"{python.relative_to(ROOT)} benches/ac_post.py with SIGNOFF_DIR={CASES.relative_to(ROOT)}")
+    env = dict(os.environ, SIGNOFF_DIR=str(lpad))
+    print(f"{python.relative_to(ROOT)} benches/ac_post.py with SIGNOFF_DIR={lpad}")
     result = subprocess.run([str(python), "benches/ac_post.py"], cwd=ROOT, capture_output=True, text=True, env=env)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == ["gain_db", "s11_db", "mu_min", "mu_freq_ghz", "mu_prime_min"]
 
     folder = tmp_path / "run"
-    shutil.copytree(CASES, folder)
+    shutil.copytree(lpad, folder)
     garble(folder / "f0.raw", "truncated")
     env["SIGNOFF_DIR"] = str(folder)
     result = subprocess.run([str(python), "benches/ac_post.py"], cwd=ROOT, capture_output=True, text=True, env=env)
     print(f"truncated f0.raw: exit {result.returncode}, {result.stderr.strip()}")
     assert result.returncode == 1 and result.stdout == ""
     assert len(result.stderr.splitlines()) == 1 and str(folder / "f0.raw") in result.stderr
+
+
+# the deck runner of the ngspice fixtures
+def small_deck(folder, control):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "small.sp").write_text(f"small deck\nr1 a 0 1k\ni1 0 a 1m\n.control\n{control}\n.endc\n.end\n")
+    return folder
+
+
+def test_runner_writes_the_raw_file(tmp_path, ngspice_deck):
+    folder = ngspice_deck(small_deck(tmp_path, "op\nwrite small.raw"), "small.sp", ["small.raw"])
+    raw = spicelib.RawRead(str(folder / "small.raw"), verbose=False, dialect="ngspice")
+    print(f"small.raw: v(a) = {raw.get_wave('v(a)')[0]} V")
+    assert raw.get_wave("v(a)")[0] == pytest.approx(1.0)
+    assert "small.raw" in (folder / "run.log").read_text()
+
+
+def test_runner_fails_without_ngspice(tmp_path, ngspice_deck, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    print("PATH without ngspice")
+    with pytest.raises(pytest.fail.Exception, match="ngspice not found on PATH; small.sp cannot make small.raw"):
+        ngspice_deck(small_deck(tmp_path, "op\nwrite small.raw"), "small.sp", ["small.raw"])
+
+
+def test_runner_fails_on_a_non_zero_exit(tmp_path, ngspice_deck):
+    folder = small_deck(tmp_path, "op\nwrite small.raw")
+    (folder / "small.sp").write_text((folder / "small.sp").read_text().replace("r1 a 0 1k", "xbad a 0 nocell"))
+    print("deck with an unknown subcircuit")
+    with pytest.raises(pytest.fail.Exception, match="ngspice -b small.sp exited with 1"):
+        ngspice_deck(folder, "small.sp", ["small.raw"])
+
+
+def test_runner_fails_on_an_error_in_control(tmp_path, ngspice_deck):
+    print("deck that writes small.raw after a write of an unknown vector")
+    with pytest.raises(pytest.fail.Exception, match="ngspice -b small.sp reported an error"):
+        ngspice_deck(small_deck(tmp_path, "op\nwrite other.raw v(b)\nwrite small.raw"), "small.sp", ["small.raw"])
+
+
+def test_runner_fails_when_the_raw_file_is_not_written(tmp_path, ngspice_deck):
+    print("deck that writes small.raw but not f0.raw")
+    with pytest.raises(pytest.fail.Exception, match="ngspice -b small.sp did not write f0.raw"):
+        ngspice_deck(small_deck(tmp_path, "op\nwrite small.raw"), "small.sp", ["small.raw", "f0.raw"])
+
+
+@pytest.mark.parametrize("kit_folder, reason", [(False, "kit ihp-sg13g2 not found"), (True, r"\.spiceinit, which is missing")])
+def test_runner_fails_without_the_kit_models(tmp_path, ngspice_deck, monkeypatch, kit_folder, reason):
+    root = tmp_path / "nokit"
+    (root / "ihp-sg13g2" if kit_folder else root).mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    print(f"PDK_ROOT {root} {'with an empty' if kit_folder else 'without a'} kit folder")
+    with pytest.raises(pytest.fail.Exception, match=f"small.sp needs .*{reason}"):
+        ngspice_deck(small_deck(tmp_path / "deck", "op\nwrite small.raw"), "small.sp", ["small.raw"], models=True)

@@ -218,11 +218,25 @@ def test_extracted_stack_gives_the_schematic_figures(draft, tmp_path, capsys):
 
 
 # one device at set terminal voltages, against the hand values
-def test_one_device_ratio_matches_hand_value():
-    folder = CASES / "one"
-    cells, globals_, _, (nets, model) = stress.read_cells(stress.netlist(folder))
+@pytest.fixture(scope="module")
+def one(ngspice_deck):
+    """op.raw of tests/cases/op/one/run.sp, written by ngspice with the kit's models for this module."""
+    return ngspice_deck(CASES / "one", "run.sp", ["op.raw"], files=["cells.spice"], models=True)
+
+
+def test_one_device_deck_writes_the_operating_point(one):
+    raw = RawRead(str(one / "op.raw"), verbose=False)
+    names = [name.lower() for name in raw.get_trace_names()]
+    print(f"op.raw: {raw.get_plot_name().strip()}, {len(names)} vectors, {raw.get_len()} point")
+    assert raw.get_plot_name().strip() == "Operating Point"
+    assert {"v(d)", "v(g)", "v(s)", "v(b)", "v(x1.mid)"} <= set(names)
+    assert raw.get_len() == 1
+
+
+def test_one_device_ratio_matches_hand_value(one):
+    cells, globals_, _, (nets, model) = stress.read_cells(stress.netlist(one))
     devices, _ = stress.flatten(cells, globals_, nets, model)
-    voltages = post.read_voltages(folder / "op.raw")
+    voltages = post.read_voltages(one / "op.raw")
     found = {device.path: stress.pairs(device, voltages) for device in devices}
     print(f"one device: {found}")
 

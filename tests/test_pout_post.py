@@ -2,9 +2,6 @@
 
 import importlib.util
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +9,6 @@ import pytest
 from scipy.optimize import brentq
 
 from crumb import rating, stress
-from crumb import tech as kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pout"
@@ -327,10 +323,15 @@ def test_model_limits_and_range_on_the_bias(tmp_path, capsys):
 
 
 # one device on a real ngspice transient, against the hand values
-def test_one_device_transient_matches_hand_values():
-    folder = CASES / "one"
-    found = stress.circuit(folder)
-    _, nodes, _ = stress.read_waves(folder / "one.raw", stress.node_vectors(found))
+@pytest.fixture(scope="module")
+def one(ngspice_deck):
+    """one.raw of tests/cases/pout/one/run.sp, written by ngspice with the kit's models for this module."""
+    return ngspice_deck(CASES / "one", "run.sp", ["one.raw"], files=["cells.spice"], models=True)
+
+
+def test_one_device_transient_matches_hand_values(one):
+    found = stress.circuit(one)
+    _, nodes, _ = stress.read_waves(one / "one.raw", stress.node_vectors(found))
     peaks, _ = stress.peaks(found.devices, nodes)
     print(f"one device: {peaks}")
 
@@ -350,25 +351,13 @@ def test_one_device_transient_matches_hand_values():
     assert values["drain_peak_v"] == pytest.approx(1.6, rel=0.01)
 
 
-def test_one_device_deck_gives_the_committed_raw_file(tmp_path):
-    assert shutil.which("ngspice"), "ngspice not found on PATH; the deck cannot run"
-    folder = tmp_path / "one"
-    shutil.copytree(CASES / "one", folder)
-    (folder / "one.raw").unlink()
-    shutil.copy(kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    print(f"running ngspice on {folder / 'run.sp'}")
-    result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-        env=dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1"),
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    vectors = stress.node_vectors(stress.circuit(folder))
-    time, nodes, _ = stress.read_waves(folder / "one.raw", vectors)
-    committed_time, committed, _ = stress.read_waves(CASES / "one" / "one.raw", vectors)
-    print(f"{len(time)} points, nets {sorted(nodes)}")
-    assert time == pytest.approx(committed_time, abs=1e-15)
-    for net in committed:
-        assert nodes[net] == pytest.approx(committed[net], abs=1e-6), net
+def test_one_device_deck_writes_the_linearized_transient(one):
+    vectors = stress.node_vectors(stress.circuit(one), "s")
+    time, nodes, _ = stress.read_waves(one / "one.raw", vectors)
+    print(f"one.raw: {len(time)} points, nets {sorted(nodes)}")
+    assert sorted(nodes) == ["b", "d", "g", "s", "x1.mid"]
+    assert len(time) == 97
+    assert time == pytest.approx(np.arange(97) * 31.25e-12, abs=1e-15)
 
 
 def test_run_reads_signoff_dir(tmp_path, capsys, monkeypatch):

@@ -501,15 +501,21 @@ def test_ngspice_number_format_is_read(tmp_path):
 
 
 # the real ngspice run of the cubic stage
+@pytest.fixture(scope="module")
+def stage(ngspice_deck):
+    """lo.raw, hi.raw and run.log of tests/cases/twotone/cubic.sp, written by ngspice for this module."""
+    return ngspice_deck(CASES, "cubic.sp", ["lo.raw", "hi.raw"])
+
+
 def deck_log():
     """The echoes of tests/cases/twotone/cubic.sp as ngspice prints them into run.log."""
     return "".join(match + "\n" for match in re.findall(r"^echo (\w+ = \S+)$", (CASES / "cubic.sp").read_text(), re.MULTILINE))
 
 
-def case_folder(folder):
+def case_folder(stage, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("lo.raw", "hi.raw"):
-        shutil.copy(CASES / name, folder)
+        shutil.copy(stage / name, folder)
     (folder / "run.log").write_text(deck_log())
     return folder
 
@@ -536,10 +542,10 @@ def test_hand_values_of_the_deck():
     assert HAND["lo"]["pim3"] == pytest.approx(-78.5194, abs=1e-4)
 
 
-def test_cubic_deck_matches_the_hand_values(tmp_path):
-    lines = post.report(case_folder(tmp_path))
+def test_cubic_deck_matches_the_hand_values(stage, tmp_path):
+    lines = post.report(case_folder(stage, tmp_path))
     found = figures(lines)
-    print(f"{CASES.relative_to(ROOT)}: {lines}")
+    print(f"cubic.sp run: {lines}")
     for name in ("lo", "hi"):
         print(f"{name}: hand OIP3 {HAND[name]['oip3']:.4f} dBm, script {found[f'oip3_{name}_dbm']} dBm")
         for figure in ("pfund", "pim3", "oip3"):
@@ -550,10 +556,10 @@ def test_cubic_deck_matches_the_hand_values(tmp_path):
     assert found["fund_slope"] == pytest.approx((HAND["hi"]["pfund"] - HAND["lo"]["pfund"]) / 10, abs=0.001)
 
 
-def test_test_writer_matches_ngspice(tmp_path):
-    """Raw files written by write_raw read back as the committed ngspice ones do."""
+def test_test_writer_matches_ngspice(stage, tmp_path):
+    """Raw files written by write_raw read back as those of ngspice do."""
     for name in ("lo.raw", "hi.raw"):
-        ngspice = spicelib.RawRead(str(CASES / name), verbose=False, dialect="ngspice")
+        ngspice = spicelib.RawRead(str(stage / name), verbose=False, dialect="ngspice")
         values = {vector: np.asarray(ngspice.get_wave(vector)) for vector in NAMES}
         ours = spicelib.RawRead(str(write_raw(tmp_path / name, values["time"], values)), verbose=False, dialect="ngspice")
         print(f"{name}: {ngspice.get_trace_names()}, {ngspice.get_len()} points from ngspice and from write_raw")
@@ -561,26 +567,26 @@ def test_test_writer_matches_ngspice(tmp_path):
         assert ngspice.get_len() == ours.get_len() == 3073
         for vector in NAMES:
             assert np.array_equal(ngspice.get_wave(vector), ours.get_wave(vector))
-        assert (CASES / name).read_bytes().split(b"Binary:\n")[1] == (tmp_path / name).read_bytes().split(b"Binary:\n")[1]
+        assert (stage / name).read_bytes().split(b"Binary:\n")[1] == (tmp_path / name).read_bytes().split(b"Binary:\n")[1]
 
 
-def test_cubic_deck_regenerates_the_raw_files(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice not found on PATH; the cubic deck cannot run"
-    shutil.copy(CASES / "cubic.sp", tmp_path)
-    print("running tests/cases/twotone/cubic.sp")
-    result = subprocess.run(
-        [ngspice, "-b", "cubic.sp"], cwd=tmp_path, capture_output=True, text=True,
-        env=dict(os.environ, OMP_NUM_THREADS="1"),
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    (tmp_path / "run.log").write_text(result.stdout + result.stderr)
-    assert post.report(tmp_path) == post.report(case_folder(tmp_path / "committed"))
+@pytest.mark.parametrize("name", ["lo.raw", "hi.raw"])
+def test_cubic_deck_writes_both_levels(stage, name):
+    raw = spicelib.RawRead(str(stage / name), verbose=False, dialect="ngspice")
+    print(f"{name}: {raw.get_plot_name().strip()}, {raw.get_trace_names()}, {raw.get_len()} points")
+    assert raw.get_plot_name().strip() == "Transient Analysis (linearized)"
+    assert raw.get_trace_names() == list(NAMES)
+    assert raw.get_len() == 3073
+
+
+def test_ngspice_log_reads_as_the_deck_echoes(stage, tmp_path):
+    print(f"report of {stage} with the run.log of ngspice and with the echoes of cubic.sp")
+    assert post.report(stage) == post.report(case_folder(stage, tmp_path / "echoes"))
 
 
 # the script as signoff runs it
-def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
-    folder = case_folder(tmp_path)
+def test_main_reads_the_run_folder(stage, tmp_path, monkeypatch, capsys):
+    folder = case_folder(stage, tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     assert post.main(["twotone_post"]) == 0
     out = capsys.readouterr().out
@@ -594,9 +600,9 @@ def test_main_fails_without_signoff_dir(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_script_runs_as_signoff_calls_it(tmp_path):
+def test_script_runs_as_signoff_calls_it(stage, tmp_path):
     python = ROOT / ".venv" / "bin" / "python"
-    folder = case_folder(tmp_path / "run")
+    folder = case_folder(stage, tmp_path / "run")
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     print(f"{python.relative_to(ROOT)} benches/twotone_post.py with SIGNOFF_DIR holding the cubic stage")
     result = subprocess.run([str(python), "benches/twotone_post.py"], cwd=ROOT, capture_output=True, text=True, env=env)

@@ -1,5 +1,5 @@
 L pad two-port for the ac post script tests
-* This deck generates sweep.raw and f0.raw beside it (ngspice -b lpad.sp in this folder).
+* The tests copy this deck to a temporary folder and run ngspice -b lpad.sp there, which writes sweep.raw and f0.raw.
 * The 100 ohm series arm and 100 ohm shunt arm at port 2 give S11 = 5/11, S22 = 1/11 and S21 = S12 = 4/11.
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 rseries p1 p2 100

@@ -1,5 +1,5 @@
 Cubic two-tone stage for the twotone post script tests
-* This deck generates lo.raw and hi.raw beside it (ngspice -b cubic.sp in this folder).
+* The tests copy this deck to a temporary folder and run ngspice -b cubic.sp there, which writes lo.raw and hi.raw.
 * Two tones of equal available power from a 50 ohm source reach a matched 50 ohm input,
 * so each tone at v(in) has half the EMF. The B-source gives y = x + 0.1 x^3 of x = v(in),
 * and the 50 ohm series arm into the 50 ohm load halves it again at v(out).

@@ -1,6 +1,6 @@
 * one sg13_lv_nmos at set terminal voltages
-* Generates op.raw here: copy the kit's .spiceinit in, then run
-*   PDK=ihp-sg13g2 ngspice -b run.sp
+* The tests copy this deck, cells.spice and the kit's .spiceinit to a temporary folder
+* and run PDK=ihp-sg13g2 ngspice -b run.sp there, which writes op.raw.
 .lib cornerMOSlv.lib mos_tt
 .include cells.spice
 x1 D G S B one

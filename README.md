@@ -40,7 +40,7 @@ The user guide in doc/user_guide.rst gives the options, ports and limits, the in
 
 ## The driver
 
-The 2.4 GHz driver is an xschem schematic (xschem/driver.sch) built from two merged three-device stacks, an rppd bias network with a replica and cap_cmim capacitors. `make driver` netlists it into build/driver/driver.spice, and `signoff run signoff/driver.toml` runs its op and ac benches at every corner with mismatch. The driver is not laid out yet, so its rows are met on the schematic only. doc/driver.rst gives the schematic, the device table and the figures.
+The 2.4 GHz driver is an xschem schematic (xschem/driver.sch) built from two merged three-device stacks, an rppd bias network with a replica and cap_cmim capacitors. `make driver` netlists it into build/driver/driver.spice, and `signoff run signoff/driver.toml` runs its benches at every corner: operating point and small signal with 40 mismatch samples, a power sweep with the stress of every device, a supply ramp and two tones. The driver is not laid out yet, so its rows are met on the schematic only. doc/driver.rst gives the schematic, the device table and the figures, and doc/compression_study.rst compares the two ways the plan named to keep the devices within their rating.
 
 ## Open items
 
