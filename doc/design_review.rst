@@ -16,7 +16,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - A near-threshold stack biased at 0.5 V on a 3.3 V supply compresses only near 1.9 V of swing per side, where the drain peaks at 5.0 to 5.2 V and the worst device sees 1.05 to 1.3 times its 1.65 V rating. The three drain-source voltages add up at the crest, so no gate-capacitor division helps above 4.95 V of drain.
      - high
      - Study two ways on the schematic before layout: a dropping resistor to a stack supply near 2.75 V, and a bias high in class AB that compresses by cut-off. Budget: drain peak at most 4.7 V and every gated pair at most 1.6 V at the first 0.5 dB step past P1dB, at all five corners.
-     - The pout bench with stress on the schematic at the five corners (doc/driver.rst): at commit d952d7d the drain peaks at 4.44 V at most and the worst device reaches 1.55 V (0.94 of its rating) at the first step past P1dB. tests/test_pout_post.py, test_one_device_transient_matches_hand_values, holds the stress script to a one-device ngspice transient within 1%. tests/test_review_cases.py, test_near_threshold_stack_is_overstressed, keeps a 380 um stack at 0.5 V on a plain 3.3 V rail (tests/cases/r1_near_threshold) and requires its stress above 1 (1.52 at tt, driven 12 dB harder than the bench, because it expands past the bench's top step).
+     - The pout bench with stress on the schematic at the five corners (doc/driver.rst): at commit d952d7d the drain peaks at 4.44 V at most and the worst device reaches 1.55 V (0.94 of its rating) at the first step past P1dB. tests/test_pout_post.py, test_one_device_transient_matches_hand_values, holds the stress script to a one-device ngspice transient within 1%. tests/test_review_cases.py, test_near_threshold_stack_is_overstressed, keeps a 380 um stack at 0.5 V on a plain 3.3 V rail as a case (tests/cases/r1_near_threshold, its netlist written from the built driver by crumb.study.near_threshold_netlist) and requires its stress above 1 (1.52 at tt, driven 12 dB harder than the bench, because it expands past the bench's top step).
    * - R2
      - A ladder holding the M1 gate at 0.5 V draws 2.9 to 3.1 times the tt current at ff_hot, 45 to 49 mA against the 25 mA row, and loses about 8 dB of gain at ss_cold.
      - high
@@ -51,7 +51,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - The plan's bench budgets add up to about 62 minutes of single-thread simulation before DRC, LVS and extraction, and a 760 um driver costs about 1.8 s per 2.4 GHz period.
      - medium
      - Share one transient between pout and stress, cap each transient near 300 periods per corner and the extracted driver near 300 instances, and keep the budget in instance-periods.
-     - The whole .ci/run is timed under ``taskset -c 0,1`` after each step that adds a bench and logged in doc/benchmark.rst (75 s with the cint bench). The driver's transient benches, which carry the risk, are not built yet. Pending as crumb:review:R8.
+     - The whole .ci/run is timed under ``taskset -c 0,1`` after each step that adds a bench and logged in doc/benchmark.rst. pout and stress share one transient of 280 RF periods a corner, and the two-tone runs take 288. At commit 9c72ffe, with every driver bench on the schematic, the run took 904 s. The runs on the extracted driver are step 7. Pending as crumb:review:R8.
    * - R9
      - At ss_cold the near-threshold stack first expands by 5.3 dB and compresses about 9 dB above the tt drive, so a sweep range set at tt ends first and its last step would be reported as P1dB.
      - medium
@@ -81,7 +81,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - With 10 pF on each tap, a 20 ns supply ramp gave M3 about 2.14 V of VDS, because the taps lag while the drain follows VDD.
      - medium
      - Keep the tap time constants far below 1 us (taps under 1 pF).
-     - The taps hold 0.49 pF fed through 6.3 and 11.4 kohm (time constants of about 3 and 6 ns). The startup bench runs at every corner, and its worst ratio is 0.633 (ss_cold), reached at the end of the ramp. The 20 ns case of the crossings study is not run yet. Pending as crumb:review:R13.
+     - The taps hold 0.49 pF fed through 6.3 and 11.4 kohm (time constants of about 3 and 6 ns). The startup bench runs at every corner, and its worst ratio is 0.633 (ss_cold), reached at the end of the ramp. A 20 ns ramp, run once and reported in doc/driver.rst, gives 0.948 at worst (M3 at ss_cold).
    * - R14
      - The differential two-port of the area-limited design gave mu = 1.0003 at 0.1 GHz, so parasitics or another balun model can take it under 1.
      - medium

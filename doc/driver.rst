@@ -29,7 +29,7 @@ M1 of each side is biased from the diode-connected replica MR1 and MR2 (two 5 um
 
 The gates of M2 and M3 must track their own VGS with body effect, because all devices share the substrate. A divider RLA, RLB and RLC from VS sets X2 and X3 at the wanted source voltages of M2 and M3. The diode-connected devices MD2 and MD3 (2 um each) sit on X2 and X3 and are fed from VS through RF2 and RF3 at about the current density of the stack, so the taps are T2 = X2 + VGS(MD2) and T3 = X3 + VGS(MD3), each with the body effect of the device it copies. T2 and T3 are held by CT2 and CT3 and reach each gate through RG2P, RG2N, RG3P and RG3N. The divider was set at tt, by an operating-point sweep with the bench loading, for a split of 30, 34 and 36% of the drain voltage.
 
-The gate capacitors C2 (300 fF) and C3 (90 fF) set how the drain swing divides over the three devices. They are smaller than the gate capacitance of the devices they hold, so each upper gate follows part of the swing. They were chosen on the power sweep at the five corners, with the drain load (the 6 nH bench inductor and the 900 fF series capacitors COP and CON) chosen at the same time: a higher load raises the gain but lowers P1dB and raises the stress. With four times C3 (the fault top_cap_4x) the top device takes most of the swing, and the stress row fails at every corner (1.05 to 1.28).
+The gate capacitors C2 (300 fF) and C3 (90 fF) set how the drain swing divides over the three devices. They are no larger than the gate capacitance of the device each one holds, so each upper gate follows part of the swing. They were chosen on the power sweep at the five corners, with the drain load (the 6 nH bench inductor and the 900 fF series capacitors COP and CON) chosen at the same time: a higher load raises the gain but lowers P1dB and raises the stress. With four times C3 (the fault top_cap_4x) the top device takes most of the swing, and the stress row fails at every corner (1.05 to 1.28).
 
 Devices
 -------
@@ -190,7 +190,9 @@ ff_cold   0.600        1000 ns    0
 ff_hot    0.588        1000 ns    0
 ========= ============ ========== ==========
 
-The worst pair is the drain-source voltage of an M3 device at the end of the ramp, where it reaches its DC value, so no device overshoots during the ramp. The ladder taps hold 0.49 pF each and follow the ramp within a few ns. The 20 ns ramp of the plan's crossings study is not run yet.
+The worst pair is the drain-source voltage of an M3 device at the end of the ramp, where it reaches its DC value, so no device overshoots during the 1 us ramp. The ladder taps hold 0.49 pF each and follow the ramp within a few ns.
+
+A 20 ns ramp was run once on the tree of commit d952d7d, with the deck's VDD source changed to ``pwl(0 0 20n {vdd})`` by ``sed`` into build/ramp20/startup.sp and ``signoff sim build/ramp20/ramp20.toml startup --schematic --samples 0`` (a copy of signoff/driver.toml naming that deck). There the taps lag the drain, and the worst pair is the drain-source voltage of M3 at the end of the ramp: 0.843 at tt, 0.948 at ss_cold (1.56 V), 0.917 at ss_hot, 0.775 at ff_cold and 0.753 at ff_hot, all within the rating. The settling figure of that run is not meaningful, because the deck still states a 1000 ns ramp.
 
 Two tones
 ---------

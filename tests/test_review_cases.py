@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from crumb import benchcheck, simrun
+from crumb import benchcheck, cli, simrun, study
 
 ROOT = Path(__file__).resolve().parents[1]
 R1 = ROOT / "tests" / "cases" / "r1_near_threshold"
@@ -51,8 +51,16 @@ def test_near_threshold_stack_is_overstressed():
     # Drive 12 dB harder, because this stack expands past the bench's top step before it compresses.
     louder, count = re.subn(r"^(Bsrc src GND V = )v\(env\)", r"\g<1>4*v(env)", deck, flags=re.M)
     assert count == 1, "the pout bench's source line was not found"
-    (ROOT / "build" / "r1").mkdir(parents=True, exist_ok=True)
-    (ROOT / "build" / "r1" / "pout_r1.sp").write_text(louder)
+    build = ROOT / "build" / "r1"
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "pout_r1.sp").write_text(louder)
+
+    # a 380 um stack at 0.5 V on the plain 3.3 V rail, as in the review's failing case
+    print("drawing a 76-finger stack and writing the R1 netlist from the built driver")
+    assert cli.main(["prim", "stack", "--n", "3", "--w", "5", "--fingers", "76", "--merged",
+                     "-o", str(build / "driver_stack.gds")]) == 0
+    driver = (ROOT / "build" / "driver" / "driver.spice").read_text()
+    (build / "driver.spice").write_text(study.near_threshold_netlist(driver, (build / "driver_stack.spice").read_text()))
     print("signoff sim of the R1 case on the pout bench at tt, 12 dB more drive")
     folder = simrun.run(str((R1 / "r1.toml").relative_to(ROOT)), "pout", corner="tt", root=ROOT, missed_ok=True)
     found = simrun.read(folder, corners=("tt",))

@@ -7,6 +7,15 @@ from crumb import simrun, study
 NETLIST = """.subckt driver INP INN DP DN OUTP OUTN VS VDD VSS
 XRDROP VDD VS VSS rppd w=24e-6 l=2e-6 m=1 b=0
 XRREF VDD VB1 VSS rppd w=1e-6 l=16.5e-6 m=1 b=0
+XMR1 VB1 VB1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+XMR2 VB1 VB1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+.ends
+* driver_stack: 3-device merged stack, 28 finger(s) of w=5u l=0.13u
+.subckt driver_stack D G1 G2 G3 S B
+.ends
+"""
+WIDE = """* driver_stack: 3-device merged stack, 76 finger(s) of w=5u l=0.13u
+.subckt driver_stack D G1 G2 G3 S B
 .ends
 """
 
@@ -44,3 +53,18 @@ def test_worst_pair_fails_without_its_note(tmp_path):
     path.write_text("stress_ratio = 0.9\n# gb_max_v from x1.xmd3 at step 2\n")
     with pytest.raises(simrun.SimError, match="no stress_ratio note"):
         study.worst_pair(path)
+
+
+def test_near_threshold_case_fixes_the_bias_and_swaps_the_stack():
+    text = study.near_threshold_netlist(NETLIST, WIDE)
+    print(text)
+    assert "VBIAS VB1 VSS 0.5" in text and "RBYPASS VDD VS 1m" in text
+    assert "XMR" not in text and "XRREF" not in text and "XRDROP" not in text
+    assert "76 finger(s)" in text and "28 finger(s)" not in text
+
+
+@pytest.mark.parametrize("line", ["XRDROP", "XRREF", "XMR2", "* driver_stack"])
+def test_near_threshold_case_fails_without_the_lines_it_changes(line):
+    text = "\n".join(row for row in NETLIST.splitlines() if not row.startswith(line))
+    with pytest.raises(ValueError):
+        study.near_threshold_netlist(text, WIDE)

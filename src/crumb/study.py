@@ -19,6 +19,17 @@ def way2_netlist(text):
     return text
 
 
+def near_threshold_netlist(text, stack):
+    """R1 case: M1 held at 0.5 V, no dropping resistor, and the given stack subcircuit in place of the driver's."""
+    text, shorted = re.subn(r"^XRDROP VDD VS VSS rppd .*$", "RBYPASS VDD VS 1m", text, flags=re.M)
+    text, fixed = re.subn(r"^XRREF VDD VB1 VSS rppd .*$", "VBIAS VB1 VSS 0.5", text, flags=re.M)
+    text, replicas = re.subn(r"^XMR\d VB1 VB1 VSS VSS .*\n", "", text, flags=re.M)
+    start = text.find("* driver_stack:")
+    if shorted != 1 or fixed != 1 or replicas != 2 or start < 0 or ".subckt driver_stack " not in stack:
+        raise ValueError("driver netlist or stack netlist not as expected for the R1 case")
+    return text[:start] + stack
+
+
 def write_way2(root):
     root = Path(root)
     folder = root / "build" / "study" / "way2"

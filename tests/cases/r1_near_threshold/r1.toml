@@ -1,11 +1,12 @@
-# R1 case: a near-threshold bias on a plain 3.3 V stack, run on the pout bench
+# R1 case: a near-threshold bias on a plain 3.3 V stack, run on the pout bench.
+# tests/test_review_cases.py writes the netlist and the louder deck into build/r1 before the run.
 include = "signoff/driver.limits.toml"
 name = "r1_near_threshold"
 
 [library]
 cells = ["driver"]
 layout = ""
-schematic = "tests/cases/r1_near_threshold/driver.spice"
+schematic = "build/r1/driver.spice"
 
 [[bench]]
 name = "pout"
