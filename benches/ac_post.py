@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
+
+from crumb import rawfile
 
 SWEEP_FILE = "sweep.raw"
 F0_FILE = "f0.raw"
@@ -26,43 +27,7 @@ class BenchError(Exception):
 
 def read_sparameters(path):
     """Return the frequencies in Hz and the S-parameter vectors {s_i_j: complex array} of one raw file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError("raw file missing")
-
-    # Any failure inside the reader means the file cannot be trusted, whatever its kind.
-    unreadable = "not a readable ngspice raw file"
-    try:
-        raw = RawRead(str(path), verbose=False, dialect="ngspice")
-        plots = raw.get_nr_plots()
-        names = raw.get_trace_names() if plots else []
-    except Exception as error:
-        raise BenchError(f"{unreadable} ({error})") from None
-    if plots == 0:
-        raise BenchError(f"{unreadable} (no plot found)")
-    if plots > 1:
-        raise BenchError(f"{plots} plots, not exactly one")
-
-    # ngspice may write the vectors in either case
-    by_name = {}
-    for name in names:
-        if name.lower() in by_name:
-            raise BenchError(f"vector {name} written twice")
-        by_name[name.lower()] = name
-    waves = {}
-    for vector in ("frequency",) + VECTORS:
-        if vector not in by_name:
-            raise BenchError(f"vector {vector} missing (the file has {', '.join(names)})")
-        try:
-            waves[vector] = np.asarray(raw.get_wave(by_name[vector]), dtype=complex)
-        except Exception as error:
-            raise BenchError(f"{unreadable} ({error})") from None
-
-    # check every value
-    for vector, wave in waves.items():
-        bad = np.flatnonzero(~np.isfinite(wave))
-        if bad.size:
-            raise BenchError(f"{vector} point {bad[0]} is {wave[bad[0]]}, not a finite number")
+    waves = rawfile.read_plot(path, ("frequency",) + VECTORS, BenchError, complex_values=True)
     frequency = waves.pop("frequency")
     if np.any(frequency.imag != 0):
         raise BenchError("frequency has an imaginary part")
