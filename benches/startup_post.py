@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """startup bench stress and settling"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -13,11 +14,32 @@ from crumb.stress import (
 
 BAND = 0.01
 HOLD = 0.25
+# A VS that ends below this fraction of VDD is taken as a dead or shorted stack supply and refused,
+# because the 1% band about a final value near 0 V shrinks to nothing and reads as settled.
+DEAD = 0.5
 
 
-def settle(time, wave, ramp_end):
+def supply():
+    """The corner's VDD, which the run ramps to, from SIGNOFF_VDD."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise BenchError("SIGNOFF_VDD is not set to the corner's supply")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD = {text} is not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD = {text} is not a supply voltage")
+    return vdd
+
+
+def settle(time, wave, ramp_end, vdd):
     """Time after the ramp from which the wave stays within 1% of its last value."""
     final = wave[-1]
+    if final < DEAD * vdd:
+        raise BenchError(
+            f"v(vs) ends at {final:.4f} V, below {DEAD:.0%} of the {vdd:g} V supply, so the stack has no supply"
+        )
     band = BAND * abs(final)
     after = np.flatnonzero(time >= ramp_end)
     error = np.abs(wave - final)
@@ -40,7 +62,7 @@ def settle(time, wave, ramp_end):
     return settled - ramp_end
 
 
-def run(folder):
+def run(folder, vdd):
     """Read a run folder and return the figure lines."""
     # read the netlist, the ramp and the waveforms
     found = circuit(folder)
@@ -66,7 +88,7 @@ def run(folder):
     lines += [f"gb_max_v = {abs(volts):.6g}", f"# gb_max_v from {path} at {at_ns:.1f} ns"]
 
     wave = np.broadcast_to(voltage(nodes, vs_net), time.shape)
-    lines.append(f"settle_ns = {settle(time, wave, ramp_ns * 1e-9) * 1e9:.6g}")
+    lines.append(f"settle_ns = {settle(time, wave, ramp_ns * 1e-9, vdd) * 1e9:.6g}")
     lines += [f"# {name} is defined twice, and ngspice kept the first definition" for name in found.redefined]
     return lines
 
@@ -77,7 +99,7 @@ def main(argv):
         print("startup_post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        lines = run(Path(folder))
+        lines = run(Path(folder), supply())
     except BenchError as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R9), a case raised in a second review of the plan (C1), the faults of the plan found in its schematic study (R10 to R14), and the findings of a fresh review of the changed plan (R15 to R17). Each has its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
+This table keeps the findings of the plan's design review (R1 to R9), a case raised in a second review of the plan (C1), the faults of the plan found in its schematic study (R10 to R14), the findings of a fresh review of the changed plan (R15 to R17), and those of a third review after the schematic steps (R18 to R21). Each has its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - A ladder holding the M1 gate at 0.5 V draws 2.9 to 3.1 times the tt current at ff_hot, 45 to 49 mA against the 25 mA row, and loses about 8 dB of gain at ss_cold.
      - high
      - Bias M1 from a diode-connected replica fed from VDD through rppd. Budget: at most 17 mA at tt and 1.4 times that at ff_hot.
-     - tests/test_driver.py, test_quiescent_current_follows_the_replica: the op bench on the schematic at the five corners holds Iq(ff_hot)/Iq(tt) at or below 1.4 (1.15 at commit d952d7d). The crossings ss_cold at 3.0 V (14.2 mA) and ff_hot at 3.6 V (23.9 mA) were run once and are in doc/driver.rst.
+     - tests/test_driver.py, test_quiescent_current_follows_the_replica: the op bench on the schematic at the five corners holds Iq(ff_hot)/Iq(tt) at or below 1.4 (1.15 at commit d952d7d). The other half of the budget, at most 17 mA at tt, is missed on the schematic: 18.58 mA at tt at commit d952d7d. The current row (25 mA) still holds at every corner and over the mismatch samples, 21.86 mA at worst. The crossings ss_cold at 3.0 V (14.2 mA) and ff_hot at 3.6 V (23.9 mA) were run once and are in doc/driver.rst.
    * - R3
      - All devices share the substrate, so M3 needs about 0.63 V of VGS at 2.07 V of VSB. Evenly spaced taps give a DC split of 1.02, 1.05 and 1.24 V, and M3 peaks at 1.74 V.
      - high
@@ -102,3 +102,23 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - medium
      - The rating reader takes DS from a printed DS entry where the specification has one, and otherwise applies the MOS rating to GS, GD and DS and says so. The pout bench also prints the margin against the model's stated range.
      - tests/test_rating.py reads the kit's specification (1.65 V for GS, GD and DS with a note, 12 V BVNPW for DB and SB) and texts with separate GS and DS lines, a decimal comma, a garbled or missing number and the made-up kit nokit. rating.model_limits reads the model's limits and its 1.5 V range, and the pout bench prints pout.ds_range_margin_v against that range (-0.05 V at ff_cold at commit d952d7d) beside the stress row, gating nothing.
+   * - R18
+     - Sized at the rppd density (1.2 mA/um), RDROP is 17.5 um wide for 21 mA, but its heads hold one row of contacts at 0.34 um pitch, so 51 contacts at 0.3 mA carry 15.3 mA, 27% short. The densities are stated for 105 C, and ff_hot and ss_hot run at 125 C.
+     - medium
+     - Draw RDROP at least I / 0.88 mA/um wide, or as parallel stripes. The current-path table counts head contacts as well as widths and states how it treats 125 C.
+     - Not built yet (step 7): the current-path table in doc/driver.rst and a test that holds the drawn widths and contact and via counts against it. Pending as crumb:review:R18.
+   * - R19
+     - With the 1:1.37 balun, 9 nH at Q = 10 and a matched pin, 20, 40 and 60 fF of added wiring per side give S11 of -24, -18 and -15 dB, and the M1 gate bus spans the same 28 fingers whose wiring is of the size of C3.
+     - medium
+     - Re-tune the input shunt capacitors and the series inductor (at most 10 nH) on the extracted netlist with the other re-tuned parts, and check S11 there.
+     - Not built yet: the input match is step 5 and its re-tune after extraction step 8. Pending as crumb:review:R19.
+   * - R20
+     - With reltol only in signoff's configuration, the CACE sweeps and a batch runner would simulate the same decks at ngspice's default tolerance, where OP1dB at ss_hot reads 10.44 dBm instead of 10.30 dBm and OIP3 at tt 0.65 dB high.
+     - medium
+     - Each bench schematic carries its own .options line, set per bench. The convergence record is repeated on the extracted netlist, and a test holds one CACE figure to signoff's within 0.05 dB.
+     - Not built yet (step 5, and step 8 on the extracted netlist). Pending as crumb:review:R20.
+   * - R21
+     - CI runs about 4,500 transient periods. At 0.48 s a period (about 300 extracted instances) that is about 18 minutes on two cores, at 1.8 s (about 1,100 instances with "rc") about 67 minutes, past the 60 minute limit, and the plan chose the extraction style only after the layout landed.
+     - medium
+     - Step 7 measures the pout time per period for "c" and "rc", chooses the style and times the whole .ci/run before the layout lands.
+     - Not built yet (step 7). Pending as crumb:review:R21.

@@ -178,7 +178,7 @@ Against the model's characterised drain-source range of 1.5 V, the worst VDS is 
 Start-up
 --------
 
-The startup bench (xschem/startup_tb.sch) ramps VDD from 0 to 3.3 V in 1 us with no RF and runs to 2 us. Its post script benches/startup_post.py prints startup.worst_ratio (the worst terminal-pair voltage of any device over its rating during the whole run), startup.gb_max_v and startup.settle_ns (the time after the ramp until VS stays within 1% of its final value for at least the last quarter of the run).
+The startup bench (xschem/startup_tb.sch) ramps VDD from 0 to 3.3 V in 1 us with no RF and runs to 2 us. Its post script benches/startup_post.py prints startup.worst_ratio (the worst terminal-pair voltage of any device over its rating during the whole run), startup.gb_max_v and startup.settle_ns (the time after the ramp until VS stays within 1% of its final value for at least the last quarter of the run). A VS that ends below half the corner's supply is refused as a dead stack supply, so the bench fails instead of reporting a settling time. The post script reads the corner's supply from SIGNOFF_VDD, which signoff sets, so you set it yourself when you run it by hand.
 
 ========= ============ ========== ==========
 corner    worst ratio  set at     settle (ns)
@@ -235,23 +235,27 @@ The two misses are listed in signoff/pending as crumb:crossing:ss_cold_3v0 and c
 Specification rows
 ------------------
 
-``signoff run signoff/driver.toml`` runs every row of the locked specification on the schematic. The driver has no layout yet, so every row stays open in signoff/pending even where the schematic meets it. At commit d952d7d the run ended SIGNOFF OPEN, and the fault top_cap_4x failed the stress row on the schematic at every corner (1.05 to 1.28), so it is caught.
+``signoff run signoff/driver.toml`` runs every row of the locked specification. The driver has no layout yet, so each row is judged on the schematic and stays open in signoff/pending even where the schematic meets it. The figures below come from ``bash .ci/run`` on a clean clone of commit 553e05f, which ended SIGNOFF OPEN driver. The margin is the distance from the worst figure to the limit, positive where the row is met.
 
-====================== ============================== ===========================
-row                    worst on the schematic         state
-====================== ============================== ===========================
-gain                   14.55 dB at ss_hot             met on the schematic
-gain_mismatch          16.27 dB at tt                 met on the schematic
-gain_mismatch_corners  14.38 dB at ss_hot             met on the schematic
-p1db                   10.44 dBm at ss_hot            met on the schematic
-stress                 0.940 at ff_cold               met on the schematic
-stress_startup         0.633 at ss_cold               met on the schematic
-iq                     21.35 mA at ff_hot             met on the schematic
-iq_mismatch            19.19 mA at tt                 met on the schematic
-iq_mismatch_corners    21.86 mA at ff_hot             met on the schematic
-stability              1.066 at ff_cold               met on the schematic
-pae (stretch)          14.5% at ff_hot                missed
-oip3 (stretch)         21.25 dBm at ss_hot            met on the schematic
-s11 (stretch)          -2.71 dB at ff_cold            missed
-area                   not measured                   no layout yet
-====================== ============================== ===========================
+====================== ================== ================ ================= ========== ====================== ===============
+row                    limit              worst figure     corner            margin     state                  run
+====================== ================== ================ ================= ========== ====================== ===============
+gain                   at least 10 dB     14.55 dB         ss_hot            4.55 dB    met on the schematic   553e05f, CI
+gain_mismatch          at least 10 dB     16.27 dB         tt, sample 16     6.27 dB    met on the schematic   553e05f, CI
+gain_mismatch_corners  at least 10 dB     14.38 dB         ss_hot, sample 16 4.38 dB    met on the schematic   553e05f, CI
+p1db                   at least 10 dBm    10.44 dBm        ss_hot            0.44 dB    met on the schematic   553e05f, CI
+stress                 at most 1.0        0.940            ff_cold           0.060      met on the schematic   553e05f, CI
+stress_startup         at most 1.0        0.633            ss_cold           0.367      met on the schematic   553e05f, CI
+iq                     at most 25 mA      21.35 mA         ff_hot            3.65 mA    met on the schematic   553e05f, CI
+iq_mismatch            at most 25 mA      19.19 mA         tt, sample 23     5.81 mA    met on the schematic   553e05f, CI
+iq_mismatch_corners    at most 25 mA      21.86 mA         ff_hot, sample 23 3.14 mA    met on the schematic   553e05f, CI
+stability              at least 1.0       1.066            ff_cold           0.066      met on the schematic   553e05f, CI
+area                   at most 20,000 um2 not measured                       none       no layout yet          553e05f, CI
+pae (stretch)          at least 15%       14.54%           ff_hot            -0.46%     missed                 553e05f, CI
+oip3 (stretch)         at least 20 dBm    21.25 dBm        ss_hot            1.25 dB    met on the schematic   553e05f, CI
+s11 (stretch)          at most -10 dB     -2.71 dB         ff_cold           -7.29 dB   missed                 553e05f, CI
+====================== ================== ================ ================= ========== ====================== ===============
+
+The p1db margin (0.44 dB) is under the plan's budget of 0.5 dB. These figures were simulated at ngspice's default tolerance. The two missed stretch rows are listed in signoff/pending as crumb:stretch:pae and crumb:stretch:s11. In the same run the fault top_cap_4x failed the stress row on the schematic, so it is caught.
+
+Each run of ``signoff run signoff/driver.toml`` leaves its figures in build/signoff/driver/. report.json holds the verdict and every check with its items and figures, and spec/table.md and spec/values.csv hold the row table with the least, greatest and worst figure of each row and where the worst one was found. The deck, log and post-script output of every corner and sample are in the bench's folder under spec/ (spec/pout/ff_cold/post.log, for example). ``signoff sim`` leaves the same files for one bench, in the folder it names on its last line.

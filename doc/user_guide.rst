@@ -1,6 +1,8 @@
 CRUMB user guide
 ================
 
+You run every command in this guide from the repository root, after ``make`` has built the virtual environment and you have activated it with ``source .venv/bin/activate``. That puts ``crumb`` on your PATH and lets ``python -m crumb.MODULE`` find the package.
+
 Stacked NMOS
 ------------
 
@@ -260,7 +262,13 @@ At tt, position 1 of the merged stack has 5.79 fF against 10.55 fF on the contac
 Hand check
 ~~~~~~~~~~
 
-``python -m crumb.cint MERGED.gds CONTACTED.gds MERGED.spice CONTACTED.spice`` computes the same figures from the drawn layouts and the kit's junction parameters, so it shares no input with the bench. Each island of a position is the finger width times Gat.b (merged) or Cnt.a + 2 Cnt.f (contacted), with two gate edges and two STI edges, and the island count of each position is taken from the GDS. Each junction component of the PSP model is evaluated at the node's reverse bias, C = CJOR (1 + V/VBIR)^-P, with CJORBOT, CJORSTI, CJORGAT and their VBIR and P read from the kit's model card at the process corner. Metal1 over the field adds wiring capacitance with the kit's Metal1-to-substrate area and perimeter coefficients from its Magic extraction file. The straps of the contacted stack lie wholly over their own diffusion, so that term is zero for these cells. The temperature shift of the built-in voltage between the model's reference (21 C) and 27 C is left out.
+::
+
+    signoff extract signoff/prims.toml stack3_merged stack3_contacted
+    python -m crumb.cint build/gds/stack3_merged.gds build/gds/stack3_contacted.gds \
+        build/extracted/stack3_merged.spice build/extracted/stack3_contacted.spice
+
+``python -m crumb.cint`` computes the same figures from the drawn layouts and the kit's junction parameters, so it shares no input with the bench. The two netlists are the extracted ones that ``signoff extract`` writes to build/extracted/. A schematic netlist, such as build/gds/stack3_merged.spice, has no junction areas or perimeters, and the command refuses it with a line that names build/extracted/ and exits with status 1. Each island of a position is the finger width times Gat.b (merged) or Cnt.a + 2 Cnt.f (contacted), with two gate edges and two STI edges, and the island count of each position is taken from the GDS. Each junction component of the PSP model is evaluated at the node's reverse bias, C = CJOR (1 + V/VBIR)^-P, with CJORBOT, CJORSTI, CJORGAT and their VBIR and P read from the kit's model card at the process corner. Metal1 over the field adds wiring capacitance with the kit's Metal1-to-substrate area and perimeter coefficients from its Magic extraction file. The straps of the contacted stack lie wholly over their own diffusion, so that term is zero for these cells. The temperature shift of the built-in voltage between the model's reference (21 C) and 27 C is left out.
 
 The extracted netlists are only held to the drawing: the extracted ad + as and STI edge of each position must lie within 2% of the drawn figures, or the hand check fails. A copy of the extracted netlists with as and ad doubled therefore fails, where before it moved the ratio from 0.549 to 0.515 and still passed. tests/test_cint.py holds the hand figures of position 1 at tt within 10% of the bench. In that test at commit aae19a5 the hand calculation gave 5.765 fF merged and 10.49 fF contacted against 5.795 and 10.55 fF from the bench, a ratio of 0.550 against 0.549.
 

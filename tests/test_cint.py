@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -86,6 +87,30 @@ def test_post_reports_channel_on_ratio():
     print(lines)
     assert "ratio_on = 0.7" in lines
     assert "ratio = 0.5" in lines
+
+
+@pytest.mark.parametrize(
+    "off, on, position",
+    [((6, 10, 4, 10), (8, 16, 7, 10), 1), ((4, 10, 6, 10), (7, 10, 8, 16), 2)],
+)
+def test_post_picks_the_channel_on_worst_apart_from_the_no_bias_worst(off, on, position):
+    # With the channel on, the other position is worse, and the larger merged figure is not on it.
+    lines = post.report(log(*off, on=on), 3.3)
+    print(f"no bias {off}, channel on {on}: {lines}")
+    assert f"worst_position = {position}" in lines
+    assert "ratio = 0.6" in lines
+    assert "ratio_on = 0.7" in lines
+
+
+@pytest.mark.parametrize("scale, passes", [(1 + 0.9e-4, True), (1 - 0.9e-4, True), (1 + 1.1e-4, False), (1 - 1.1e-4, False)])
+def test_post_sum_tolerance_limit(scale, passes):
+    text = replaced(log(5, 10, 4, 10), "merged_n1_ff", f"{5 * scale:.9g}")
+    print(f"merged_n1_ff at {scale:.5f} of its fingers' sum, tolerance {post.SUM_TOLERANCE:g}")
+    if passes:
+        assert "worst_position = 1" in post.report(text, 3.3)
+    else:
+        with pytest.raises(post.BenchError, match="add up"):
+            post.report(text, 3.3)
 
 
 # post script: missing or garbled figures
@@ -361,6 +386,32 @@ def test_strap_metal_over_the_field_counts_as_wiring(drawings, tmp_path):
     assert added == pytest.approx((cont * 0.02 * wiring.area + (cont + 0.04) * wiring.edge) * 1e15)
 
 
+def erased(source, folder, layer_name, box_um):
+    """Copy a GDS with one layer cut away inside a box."""
+    tech = kit.load()
+    layout = kdb.Layout()
+    layout.read(str(source))
+    cell = layout.top_cells()[0]
+    cell.flatten(True)
+    shapes = cell.shapes(layout.layer(*tech.layer(layer_name)))
+    kept = kdb.Region(shapes) - kdb.Region(kdb.DBox(*box_um).to_itype(layout.dbu))
+    shapes.clear()
+    shapes.insert(kept)
+    out = folder / f"erased_{source.name}"
+    layout.write(str(out))
+    return out
+
+
+def test_contacts_without_strap_metal_fail(drawings, tmp_path):
+    tech = kit.load()
+    island = first_island(drawings["contacted"], 1)
+    print(f"erasing the Metal1 strap over the position 1 island at x {island.left:g} um")
+    path = erased(drawings["contacted"], tmp_path, "Metal1.drawing", (island.left, island.bottom, island.right, island.top))
+    where = re.escape(f"island of position 1 at x {island.left:g} um")
+    with pytest.raises(cint.CintError, match=f"{where} has contacts but no Metal1 over them"):
+        cint.drawn_positions(path, "contacted", tech)
+
+
 def test_island_that_is_no_rectangle_fails(drawings, tmp_path):
     island = first_island(drawings["merged"], 1)
     print("adding a diffusion bump on top of a position 1 island")
@@ -468,6 +519,37 @@ def test_missing_netlist_fails(tmp_path):
         cint.check_extracted(tmp_path / "absent.spice", drawn_islands())
 
 
+# command line
+def test_main_refuses_schematic_netlists(drawings, capsys):
+    schematic = [drawings[style].with_suffix(".spice") for style in ("merged", "contacted")]
+    print(f"python -m crumb.cint on the generator's {', '.join(path.name for path in schematic)}")
+    status = cint.main([str(drawings["merged"]), str(drawings["contacted"]), *map(str, schematic)])
+    err = capsys.readouterr().err
+    print(f"exit {status}: {err.strip()}")
+    assert status != 0
+    assert err.startswith("cint: ") and err.count("\n") == 1
+    assert "is a schematic netlist" in err and "extracted netlist that signoff extract writes to build/extracted/" in err
+
+    print("the same as a command")
+    result = subprocess.run(
+        [sys.executable, "-m", "crumb.cint", str(drawings["merged"]), str(drawings["contacted"]), *map(str, schematic)],
+        capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")),
+    )
+    print(f"exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr == err
+
+
+def test_main_help_names_the_extracted_netlists(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        cint.main(["--help"])
+    out = " ".join(capsys.readouterr().out.split())
+    print(out)
+    assert stopped.value.code == 0
+    assert "signoff extract writes to build/extracted/" in out and "schematic netlist is refused" in out
+    assert "merged stack, from build/extracted/" in out and "contacted stack, from build/extracted/" in out
+
+
 # hand calculation against the bench, typical corner
 def require(tool):
     path = shutil.which(tool)
@@ -513,19 +595,21 @@ def bench(extracted, tmp_path_factory):
     return run_bench(extracted["netlists"], tmp_path_factory.mktemp("cint_run"))
 
 
-def hand_names(layouts, netlists, position=1):
+def hand_names(layouts, netlists):
+    """Hand figures of both positions under the bench's names, with the ratio of the worse position."""
     figures = cint.hand_figures(*layouts, *netlists, vdd=3.3, process="tt")
-    merged, contacted = figures[position]
-    return {
-        f"merged_n{position}_ff": merged,
-        f"contacted_n{position}_ff": contacted,
-        "ratio": merged / contacted,
-    }
+    names = {}
+    for position, (merged, contacted) in figures.items():
+        names[f"merged_n{position}_ff"] = merged
+        names[f"contacted_n{position}_ff"] = contacted
+    names["ratio"] = max(merged / contacted for merged, contacted in figures.values())
+    return names
 
 
 def test_hand_calculation_matches_bench(extracted, bench):
     hand = hand_names(extracted["layouts"], extracted["netlists"])
     print(f"hand {hand}")
+    assert sorted(hand) == ["contacted_n1_ff", "contacted_n2_ff", "merged_n1_ff", "merged_n2_ff", "ratio"]
     assert cint.compare(hand, bench) == []
 
 

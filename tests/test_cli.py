@@ -189,3 +189,34 @@ def test_missing_or_garbled_kit_count_fails(tmp_path, monkeypatch, capsys, value
     assert status == 2
     assert "nmos_maxNG" in err
     assert list(tmp_path.iterdir()) == []
+
+
+# commands of the plan that are not built yet
+ROOT = Path(__file__).resolve().parents[1]
+NOT_BUILT = [
+    ["prim", "ladder", "--taps", "4", "--r", "2k"],
+    ["prim", "capcol", "--c", "400f"],
+    ["prim", "pair"],
+    ["prim", "mirror", "--ratio", "4"],
+    ["block", "driver"],
+    ["signoff"],
+    ["linmodel", "--cells", "cascode,triple", "--freq", "2.4G"],
+]
+
+
+@pytest.mark.parametrize("argv", NOT_BUILT, ids=lambda argv: " ".join(argv[:2]))
+def test_unbuilt_command_names_its_pending_row(tmp_path, argv):
+    status, stdout, stderr = run_console(argv, tmp_path)
+    assert status == 2
+    assert stdout == "" and len(stderr.splitlines()) == 1
+    assert "not built yet" in stderr
+    row = stderr.split(" as ")[-1].rstrip(")\n")
+    pending = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
+    print(f"row {row}")
+    assert row in pending, f"{row} is not in signoff/pending; remove the stub once the command is built"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_every_unbuilt_command_is_tested():
+    assert {tuple(argv[:len(words)]) for argv in NOT_BUILT for words in cli.NOT_BUILT
+            if tuple(argv[:len(words)]) == words} == set(cli.NOT_BUILT)

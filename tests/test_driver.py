@@ -16,8 +16,9 @@ SPLIT_MV = 50
 IQ_RATIO = 1.4
 
 
-def iq_ratio(found):
-    return simrun.figure(found, "ff_hot", "iq_ma") / simrun.figure(found, "tt", "iq_ma")
+def iq_within(ratio):
+    # 23.8 / 17 reads 1.4000000000000001 in floating point
+    return ratio <= IQ_RATIO + 1e-12
 
 
 def write_runs(folder, by_corner, deck="iq_ma = 17\n", skip=()):
@@ -76,8 +77,25 @@ def test_iq_ratio_limit(tmp_path, ff_hot, passes):
     found = simrun.read(write_runs(tmp_path, {}, deck=""))
     found["tt"]["iq_ma"] = 17.0
     found["ff_hot"]["iq_ma"] = ff_hot
-    print(f"ratio {iq_ratio(found):.4f}")
-    assert (iq_ratio(found) <= IQ_RATIO + 1e-12) == passes
+    ratio = simrun.ratio(found, "iq_ma", "ff_hot", "tt")
+    print(f"ratio {ratio:.4f}")
+    assert ratio == pytest.approx(ff_hot / 17.0, rel=1e-12)
+    assert iq_within(ratio) == passes
+
+
+@pytest.mark.parametrize(
+    "tt, ff_hot, reason",
+    [(None, 20.0, "iq_ma missing at tt"), (17.0, None, "iq_ma missing at ff_hot"), (0.0, 20.0, "iq_ma at tt is 0"),
+     (-17.0, 20.0, "iq_ma at tt is -17")],
+)
+def test_iq_ratio_fails_without_both_currents(tmp_path, tt, ff_hot, reason):
+    found = simrun.read(write_runs(tmp_path, {}, deck=""))
+    for corner, value in (("tt", tt), ("ff_hot", ff_hot)):
+        if value is not None:
+            found[corner]["iq_ma"] = value
+    print(f"tt {tt}, ff_hot {ff_hot}: expecting {reason!r}")
+    with pytest.raises(simrun.SimError, match=reason):
+        simrun.ratio(found, "iq_ma", "ff_hot", "tt")
 
 
 # the driver schematic
@@ -96,9 +114,9 @@ def op_figures():
 def test_quiescent_current_follows_the_replica(op_figures):
     for corner in simrun.CORNERS:
         print(f"{corner}: {simrun.figure(op_figures, corner, 'iq_ma'):.2f} mA")
-    ratio = iq_ratio(op_figures)
+    ratio = simrun.ratio(op_figures, "iq_ma", "ff_hot", "tt")
     print(f"Iq(ff_hot)/Iq(tt) = {ratio:.3f}, limit {IQ_RATIO}")
-    assert ratio <= IQ_RATIO
+    assert iq_within(ratio)
 
 
 def test_split_within_50mv_at_every_corner(op_figures):

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 from spicelib import RawRead
 
-from crumb import cli, rating, stress
+from crumb import cli, rating, spice, stress
 from crumb import tech as kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -252,6 +252,31 @@ def test_one_device_ratio_matches_hand_value(one):
     print(f"worst: {path} {pair} {volts} V, ratio {ratio}, hand {1.2 / HAND_LIMIT}")
     assert (path, pair) == ("x1.xm1", "ds")
     assert ratio == pytest.approx(1.2 / HAND_LIMIT, rel=0.01)
+
+
+# quiescent current from the bench's own control block
+def bench_control():
+    text = (ROOT / "benches" / "op.sp").read_text()
+    blocks = re.findall(r"^\.control\b.*?^\.endc\b[^\n]*\n", text, flags=re.M | re.S | re.I)
+    assert len(blocks) == 1, f"benches/op.sp holds {len(blocks)} .control blocks, not one"
+    return blocks[0]
+
+
+def test_iq_of_a_known_load_matches_hand_value(tmp_path, ngspice_deck):
+    # 3.3 V across 330 ohm draws 10 mA
+    case = (CASES / "iq" / "run.sp").read_text()
+    assert case.count("\n.end\n") == 1
+    control = bench_control()
+    print(f"control block of benches/op.sp:\n{control}")
+    source = tmp_path / "iq"
+    source.mkdir()
+    (source / "run.sp").write_text(case.replace("\n.end\n", f"\n{control}.end\n"))
+    folder = ngspice_deck(source, "run.sp", ["op.raw"])
+    found = spice.figures((folder / "run.log").read_text())
+    assert "iq_ma" in found, "the control block of benches/op.sp printed no iq_ma"
+    iq = found["iq_ma"]
+    print(f"iq_ma = {iq}, hand 10 mA")
+    assert iq == pytest.approx(3.3 / 330 * 1000, rel=1e-6)
 
 
 # worst device, pair and position on a small netlist

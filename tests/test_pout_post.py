@@ -450,6 +450,21 @@ def test_time_step_other_than_32_points_fails(tmp_path, capsys):
     refused(folder, capsys, "time is not on a uniform step")
 
 
+@pytest.mark.parametrize("shift, passes", [(0.9e-3, True), (1.1e-3, False), (-1.1e-3, False)])
+def test_time_point_off_the_grid(tmp_path, capsys, shift, passes):
+    folder = run_folder(tmp_path)
+    time, vectors = waves()
+    spacing = 1 / (F0 * POINTS)
+    time[1000] += shift * spacing
+    write_raw(folder / "pout.raw", time, vectors)
+    print(f"pout.raw time point 1000 moved by {shift:g} of the sample spacing")
+    if passes:
+        status, _, _ = run_post(folder, capsys)
+        assert status == 0
+    else:
+        refused(folder, capsys, f"({abs(shift) * spacing:.3g} s off)")
+
+
 @pytest.mark.parametrize("vector, value", [("v(out)", math.nan), ("i(vdd)", math.inf), ("v(x1.g3)", -math.inf)])
 def test_non_finite_value_fails(tmp_path, capsys, vector, value):
     folder = run_folder(tmp_path)
@@ -480,6 +495,20 @@ def test_garbled_echo_fails(tmp_path, capsys, change, message):
     refused(folder, capsys, message)
 
 
+def test_window_of_the_whole_step_passes(tmp_path, capsys):
+    # The window then takes in the first two periods as well, where the output doubles
+    # (1.5 times the tone) and dp sits 0.5 V higher.
+    folder = run_folder(tmp_path, log=run_log(len(PIN_DBM), window_periods=PERIODS))
+    status, lines, _ = run_post(folder, capsys)
+    assert status == 0
+    values = figures(lines)
+    gain_ss = hand_point()[0] + 20 * math.log10(1.5)
+    print(f"hand: gain {gain_ss:.4f} dB over the whole step")
+    assert values["gain_ss_db"] == pytest.approx(gain_ss, abs=1e-4)
+    assert values["steps_to_compression"] == compression_step()
+    assert values["drain_peak_v"] == pytest.approx(DRAIN_V + DRAIN_SWING + 0.5, abs=1e-5)
+
+
 def test_missing_run_log_fails(tmp_path, capsys):
     folder = run_folder(tmp_path)
     (folder / "run.log").unlink()
@@ -489,6 +518,14 @@ def test_missing_run_log_fails(tmp_path, capsys):
 def test_no_output_fails(tmp_path, capsys):
     folder = run_folder(tmp_path, amplifier=lambda amplitude: 0 * amplitude)
     refused(folder, capsys, "no output power at step 0")
+
+
+@pytest.mark.parametrize("step", [1, 6])
+def test_input_that_falls_fails(tmp_path, capsys, step):
+    pin_dbm = list(PIN_DBM)
+    pin_dbm[step] = pin_dbm[step - 1] - 1
+    print(f"step {step} at {pin_dbm[step]} dBm, 1 dB below step {step - 1}")
+    refused(run_folder(tmp_path, pin_dbm), capsys, f"input power does not rise at step {step}")
 
 
 def test_unreadable_ratings_fail(tmp_path, capsys, monkeypatch):

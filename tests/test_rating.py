@@ -82,8 +82,10 @@ def test_separate_ds_line():
     ("garbled_letter.txt", "'x'"),
     ("two_vgs_lines.txt", "more than one VGS"),
     ("section_missing.txt", "section 2.1 NMOS not found"),
+    ("section_twice.txt", "section 2.1 NMOS appears 2 times"),
     ("breakdown_missing.txt", "no BVNPW"),
     ("breakdown_number_missing.txt", "no number"),
+    ("breakdown_two_numbers.txt", "2 numbers on the BVNPW line"),
     ("vgs_only_in_pmos.txt", "no VGS"),
 ])
 def test_bad_text_fails(name, words):
@@ -131,6 +133,7 @@ def test_model_limits_from_text():
     ("model_no_vsb.lib", "VSB_MAX"),
     ("model_garbled.lib", "1,6"),
     ("model_no_range.lib", "Maximum drain-source voltage"),
+    ("model_vgs_twice.lib", "VGS_MAX given twice"),
 ])
 def test_bad_model_text_fails(name, words):
     print(f"read {name}, expect a failure naming {words!r}")

@@ -28,6 +28,9 @@ def test_output_balun_has_centre_tap_return(bench):
         (lambda text: re.sub(r"^(RCTO \S+ \S+) 1m", r"\1 1.01", text, flags=re.M), "not an AC ground"),
         (lambda text: re.sub(r"^(RCTO \S+ \S+) 1m", r"\1 oops", text, flags=re.M), "not a number"),
         (lambda text: re.sub(r"^LO2 .*\n", "", text, flags=re.M), "LO2 not in the deck"),
+        (lambda text: re.sub(r"^LO2 cto OUTN ", "LO2 OUTP cto ", text, flags=re.M), "LO1 and LO2 share 2 nodes"),
+        (lambda text: re.sub(r"^LO2 cto OUTN ", "LO2 cto OUTP ", text, flags=re.M), "LO1 and LO2 share 2 nodes"),
+        (lambda text: re.sub(r"^RCTO cto GND ", "RCTO cto open ", text, flags=re.M), "centre tap cto has no return"),
     ],
 )
 def test_balun_without_centre_tap_return_fails(edit, reason):
@@ -42,6 +45,26 @@ def test_balun_without_centre_tap_return_fails(edit, reason):
 def test_return_just_inside_the_limit_passes():
     text = re.sub(r"^(RCTO \S+ \S+) 1m", r"\1 1.0", (ROOT / "benches" / "pout.sp").read_text(), flags=re.M)
     assert benchcheck.centre_tap(text)[1] == 1.0
+
+
+@pytest.mark.parametrize("first, second", [("1m", "10"), ("10", "1m")])
+def test_least_of_parallel_returns_decides(first, second):
+    returns = f"RCTO cto GND {first} m=1\nRCTP cto GND {second} m=1\n"
+    text, count = re.subn(r"^RCTO .*\n", returns, (ROOT / "benches" / "pout.sp").read_text(), flags=re.M)
+    assert count == 1
+    tap, ohms = benchcheck.centre_tap(text)
+    print(f"RCTO {first} and RCTP {second} from {tap} to GND: {ohms:g} ohm")
+    assert tap == "cto"
+    assert ohms == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("pattern, replacement", [(r"^RCTO cto GND ", "RCTO CTO gnd "), (r"^LO2 cto OUTN ", "LO2 CTO outn ")])
+def test_node_names_are_not_case_sensitive(pattern, replacement):
+    text, count = re.subn(pattern, replacement, (ROOT / "benches" / "pout.sp").read_text(), flags=re.M)
+    assert count == 1
+    tap, ohms = benchcheck.centre_tap(text)
+    print(f"{replacement.strip()}: centre tap {tap}, {ohms:g} ohm")
+    assert tap == "cto" and ohms == pytest.approx(1e-3)
 
 
 # R1: a near-threshold bias on a plain 3.3 V stack overstresses at its compression drive

@@ -94,6 +94,12 @@ def waves(vs=exponential_vs, pulses=(), stop_ns=STOP_NS):
     return time_ns * 1e-9, vectors
 
 
+@pytest.fixture(autouse=True)
+def corner_supply(monkeypatch):
+    """The supply that signoff sets for the post script, as at every corner of the driver."""
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+
+
 def run_folder(tmp_path, log=f"ramp_ns = {RAMP_NS:g}\n", **options):
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
@@ -217,6 +223,47 @@ def test_no_folder_fails(capsys, monkeypatch):
     assert status == 1 and "SIGNOFF_DIR" in err
 
 
+# dead stack supply
+def flat_after_the_ramp(final):
+    def vs(time_ns):
+        return final * np.minimum(time_ns / RAMP_NS, 1)
+    return vs
+
+
+@pytest.mark.parametrize("final, passes", [(1.651, True), (1.649, False)])
+def test_dead_supply_just_either_side_of_half_vdd(tmp_path, capsys, final, passes):
+    print(f"VS ends at {final} V against half of 3.3 V")
+    folder = run_folder(tmp_path, vs=flat_after_the_ramp(final))
+    if passes:
+        status, lines, _ = run_post(folder, capsys)
+        assert status == 0
+        assert figures(lines)["settle_ns"] == 0
+    else:
+        refused(folder, capsys, f"v(vs) ends at {final:.4f} V, below 50% of the 3.3 V supply")
+
+
+@pytest.mark.parametrize("vs", [
+    lambda time_ns: np.zeros(time_ns.shape),
+    lambda time_ns: 0.02 * np.minimum(time_ns / RAMP_NS, 1),
+    lambda time_ns: np.full(time_ns.shape, -0.1),
+], ids=["0 V", "20 mV", "below ground"])
+def test_stack_supply_that_stays_down_fails(tmp_path, capsys, vs):
+    refused(run_folder(tmp_path, vs=vs), capsys, "so the stack has no supply")
+
+
+@pytest.mark.parametrize("vdd, passes", [("5.79", True), ("5.81", False)])
+def test_dead_limit_follows_the_corner_supply(tmp_path, capsys, monkeypatch, vdd, passes):
+    # VS ends at 2.9 V, against limits of 2.895 and 2.905 V
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    print(f"SIGNOFF_VDD={vdd}, VS ends at {VS_V} V")
+    folder = run_folder(tmp_path, vs=flat_after_the_ramp(VS_V))
+    if passes:
+        status, lines, _ = run_post(folder, capsys)
+        assert status == 0 and figures(lines)["settle_ns"] == 0
+    else:
+        refused(folder, capsys, f"below 50% of the {vdd} V supply")
+
+
 # missing or garbled inputs
 def test_missing_raw_file_fails(tmp_path, capsys):
     folder = run_folder(tmp_path)
@@ -289,3 +336,21 @@ def test_unreadable_ratings_fail(tmp_path, capsys, monkeypatch):
 
     monkeypatch.setattr(rating, "load", refuse)
     refused(run_folder(tmp_path), capsys, "ratings: process specification missing")
+
+
+@pytest.mark.parametrize("vdd, message", [
+    (None, "SIGNOFF_VDD is not set"),
+    ("", "SIGNOFF_VDD =  is not a number"),
+    ("3.3V", "SIGNOFF_VDD = 3.3V is not a number"),
+    ("nan", "SIGNOFF_VDD = nan is not a supply voltage"),
+    ("inf", "SIGNOFF_VDD = inf is not a supply voltage"),
+    ("0", "SIGNOFF_VDD = 0 is not a supply voltage"),
+    ("-3.3", "SIGNOFF_VDD = -3.3 is not a supply voltage"),
+])
+def test_missing_or_garbled_supply_fails(tmp_path, capsys, monkeypatch, vdd, message):
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD")
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    print(f"SIGNOFF_VDD {'unset' if vdd is None else repr(vdd)}")
+    refused(run_folder(tmp_path), capsys, message)

@@ -88,10 +88,10 @@ def uniform(step=STEP, length_ns=50, points=None):
     return np.arange(points if points is not None else round(length_ns * 1e-9 / step) + 1) * step
 
 
-def level(path, tone_dbm, output, time=None, scales=(1.0, 1.0), names=NAMES, **grid):
+def level(path, tone_dbm, output, time=None, scales=(1.0, 1.0), names=NAMES, frequencies=(F1, F2), **grid):
     """One level's raw file: two tones of the EMF of this available power, each scaled, and v(out) = output(v(in), t)."""
     time = uniform(**grid) if time is None else time
-    tones = zip((F1, F2), PHASES, scales)
+    tones = zip(frequencies, PHASES, scales)
     source = emf(tone_dbm) * sum(scale * np.cos(2 * np.pi * f * time + phase) for f, phase, scale in tones)
     return write_raw(path, time, {"v(out)": output(source / 2, time), "v(src)": source}, names=names)
 
@@ -266,6 +266,24 @@ def test_tones_out_of_order_fail(tmp_path, f1, f2):
     print(f"f1 {f1:g} Hz, f2 {f2:g} Hz")
     with pytest.raises(post.BenchError, match="run.log: .*do not leave four separate tones"):
         post.report(folder)
+
+
+# 2f1-f2 at 0 Hz, then one period into the 40 ns window
+@pytest.mark.parametrize("f2, passes", [(2.4e9, False), (2.375e9, True)])
+def test_lower_product_must_lie_above_0_hz(tmp_path, f2, passes):
+    f1 = 1.2e9
+    folder = run_folder(tmp_path, frequencies=(f1, f2))
+    (folder / "run.log").write_text(log(f1=f1, f2=f2))
+    print(f"f1 {f1 / 1e9:g} GHz, f2 {f2 / 1e9:g} GHz: 2f1-f2 at {(2 * f1 - f2) / 1e6:g} MHz")
+    if passes:
+        found = figures(post.report(folder))
+        fund, im3 = closed_form(1, 0.1, emf(-10) / 2)
+        print(f"OIP3 {found['oip3_dbm']} dBm, hand {hand_oip3(fund, im3):.4f} dBm")
+        assert abs(found["oip3_dbm"] - hand_oip3(fund, im3)) < 0.1
+        assert found["im3_slope"] == pytest.approx(3, abs=0.01)
+    else:
+        with pytest.raises(post.BenchError, match=r"run.log: f1_hz = 1.2e\+09 and f2_hz = 2.4e\+09 do not leave four separate tones"):
+            post.report(folder)
 
 
 def test_window_of_a_rounded_step_fails(tmp_path):

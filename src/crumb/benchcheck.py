@@ -21,8 +21,9 @@ def elements(text):
         elif keyword == ".endc":
             inside_control = False
         elif not inside_control and not keyword.startswith("."):
+            # SPICE node names are not case-sensitive
             tokens = line.split()
-            found.append((tokens[0], tokens[1:3], tokens[3] if len(tokens) > 3 else ""))
+            found.append((tokens[0], [node.lower() for node in tokens[1:3]], tokens[3] if len(tokens) > 3 else ""))
     return found
 
 

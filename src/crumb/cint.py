@@ -17,6 +17,8 @@ DEVICE = "sg13_lv_nmos"
 MERGED = "merged"
 CONTACTED = "contacted"
 EXTRACT_TECH = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
+EXTRACTED = "build/extracted/"
+SIZES = ("ad", "as", "pd", "ps")
 
 
 class CintError(Exception):
@@ -245,6 +247,15 @@ def check_extracted(path, drawn, tolerance=0.02):
         cell = spice.read_subcircuit(path)
     except spice.SpiceError as error:
         raise CintError(str(error)) from None
+
+    # refuse the generator's own netlist, which carries no diffusion sizes
+    for device in cell.devices:
+        if device.model.lower() == DEVICE and not any(key in device.params for key in SIZES):
+            raise CintError(
+                f"{path} is a schematic netlist ({device.name} has no ad, as, pd or ps). "
+                f"Give the extracted netlist that signoff extract writes to {EXTRACTED}"
+            )
+
     for position, islands in sorted(drawn.items()):
         area, sti = extracted_junctions(cell, position)
         for name, extracted, expected in (("ad + as", area, islands.area), ("STI edge", sti, islands.sti_edge)):
@@ -303,12 +314,15 @@ def compare(hand, bench, tolerance=0.10):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m crumb.cint",
-        description="cint figures from the drawn stacks and the kit's junction model, held against the extracted netlists",
+        description=(
+            "cint figures from the drawn stacks and the kit's junction model, held against the extracted "
+            f"netlists that signoff extract writes to {EXTRACTED} (a schematic netlist is refused)"
+        ),
     )
     parser.add_argument("merged_layout", help="GDS of the merged stack")
     parser.add_argument("contacted_layout", help="GDS of the contacted stack")
-    parser.add_argument("merged_extracted", help="extracted netlist of the merged stack")
-    parser.add_argument("contacted_extracted", help="extracted netlist of the contacted stack")
+    parser.add_argument("merged_extracted", help=f"extracted netlist of the merged stack, from {EXTRACTED}")
+    parser.add_argument("contacted_extracted", help=f"extracted netlist of the contacted stack, from {EXTRACTED}")
     parser.add_argument("--vdd", type=float, default=3.3)
     parser.add_argument("--process", default="tt")
     args = parser.parse_args(argv)

@@ -12,6 +12,18 @@ from crumb.layout.common import write_atomic
 from crumb.layout.stack import CONTACTED, MERGED, ParamError, StackParams, check_params, draw_stack, netlist
 
 EXIT_REFUSED = 2
+PENDING = Path("signoff/pending")
+
+# commands of the plan that are not built yet, with their row in signoff/pending
+NOT_BUILT = {
+    ("prim", "ladder"): ("rppd ladder", "crumb:prim:ladder"),
+    ("prim", "capcol"): ("cap_cmim column", "crumb:prim:capcol"),
+    ("prim", "pair"): ("interdigitated pair", "crumb:prim:pair"),
+    ("prim", "mirror"): ("mirror with dummies", "crumb:prim:mirror"),
+    ("block",): ("driver layout", "crumb:block:driver"),
+    ("signoff",): ("sign-off with datasheet", "crumb:datasheet"),
+    ("linmodel",): ("power-series linearity model", "crumb:linmodel"),
+}
 
 
 class Refused(Exception):
@@ -147,6 +159,18 @@ def run_check_ring(args):
     return 0 if verdict.passed else 1
 
 
+def refuse_not_built(argv):
+    """Refuse a command of the plan that is not built yet, whatever options follow it."""
+    for words, (what, row) in NOT_BUILT.items():
+        if tuple(argv[:len(words)]) == words:
+            raise Refused(f"{' '.join(words)}: the {what} is not built yet (open in {PENDING} as {row})")
+
+
+def add_not_built(commands, words):
+    what, _ = NOT_BUILT[words]
+    commands.add_parser(words[-1], help=f"{what} (not built yet)", add_help=False)
+
+
 def build_parser():
     parser = Parser(prog="crumb", description="CRUMB layout primitives for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -165,6 +189,10 @@ def build_parser():
     stack.add_argument("-o", dest="output", required=True, help="output GDS; the netlist goes beside it")
     stack.set_defaults(run=run_stack)
 
+    for words in NOT_BUILT:
+        if words[0] == "prim":
+            add_not_built(prims, words)
+
     guard = prims.add_parser("ring", help="guard ring round an existing cell")
     guard.add_argument("--around", required=True, help="GDS of the cell to ring, with its .spice beside it")
     guard.add_argument("--kind", required=True, choices=ring.KINDS, help="ptap (substrate) or ntap (NWell) ring")
@@ -180,12 +208,18 @@ def build_parser():
     continuity = checks.add_parser("ring", help="guard ring closed in diffusion and Metal1 round every gate")
     continuity.add_argument("file", help="GDS to check")
     continuity.set_defaults(run=run_check_ring)
+
+    for words in NOT_BUILT:
+        if words[0] != "prim":
+            add_not_built(commands, words)
     return parser
 
 
 def main(argv=None):
     parser = build_parser()
+    argv = sys.argv[1:] if argv is None else list(argv)
     try:
+        refuse_not_built(argv)
         args = parser.parse_args(argv)
         status = args.run(args)
     except Refused as error:

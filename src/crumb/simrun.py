@@ -78,3 +78,11 @@ def worst(found, name, largest=True):
     values = [(corner, figure(found, corner, name)) for corner in found]
     pick = max if largest else min
     return pick(values, key=lambda item: item[1])
+
+
+def ratio(found, name, corner, reference):
+    """Return a figure at one corner over the same figure at a reference corner."""
+    base = figure(found, reference, name)
+    if base <= 0:
+        raise SimError(f"{name} at {reference} is {base:g}, so no ratio to it can be taken")
+    return figure(found, corner, name) / base

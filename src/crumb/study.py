@@ -8,6 +8,7 @@ from pathlib import Path
 from crumb import simrun
 
 WAY2_RREF_UM = 13.4
+COLUMNS = ("gain_ss_db", "op1db_dbm", "iq_ma", "pae_pct", "stress_ratio", "worst_vds_v", "worst")
 
 
 def way2_netlist(text):
@@ -37,7 +38,10 @@ def write_way2(root):
     netlist = way2_netlist((root / "build" / "driver" / "driver.spice").read_text())
     (folder / "driver.spice").write_text(netlist)
     config = (root / "signoff" / "driver.toml").read_text()
-    config = config.replace('schematic = "build/driver/driver.spice"', 'schematic = "build/study/way2/driver.spice"')
+    config, moved = re.subn(r'^schematic = "build/driver/driver.spice"$', 'schematic = "build/study/way2/driver.spice"',
+                            config, flags=re.M)
+    if moved != 1:
+        raise ValueError("signoff/driver.toml has no single schematic line naming build/driver/driver.spice")
     config = re.sub(r"\n\[\[fault\]\].*", "\n", config, flags=re.S)
     config = 'name = "way2"\n' + config
     (folder / "way2.toml").write_text(config)
@@ -53,9 +57,16 @@ def figures(config, root, corner=None, vdd=None):
         corners = (corner,) if corner else simrun.CORNERS
         found = simrun.read(folder, corners=corners)
         for name, values in found.items():
-            result.setdefault(name, {}).update(values)
+            result.setdefault(name, {}).update({f"{bench}.{key}": value for key, value in values.items()})
             if bench == "pout":
                 result[name]["worst"] = worst_pair(folder / name / "post.log")
+
+    # keep a figure under its plain name only where one bench prints it, such as iq_ma but not gb_max_v
+    for values in result.values():
+        names = [key.split(".", 1)[1] for key in values if "." in key]
+        for key in list(values):
+            if "." in key and names.count(key.split(".", 1)[1]) == 1:
+                values[key.split(".", 1)[1]] = values[key]
     return result
 
 
@@ -74,9 +85,9 @@ def table(title, found):
     lines = [title, "", "========= ========= ========= ======== ========= ======= ======== ==========",
              "corner    gain (dB) OP1dB     Iq (mA)  PAE (%)   stress  worst V  pair",
              "========= ========= ========= ======== ========= ======= ======== =========="]
-    for corner, values in found.items():
-        lines.append(f"{corner:<9} {values['gain_ss_db']:<9.2f} {values['op1db_dbm']:<9.2f} {values['iq_ma']:<8.2f} "
-                     f"{values['pae_pct']:<9.1f} {values['stress_ratio']:<7.3f} {values['worst_vds_v']:<8.3f} {values['worst']}")
+    for corner in found:
+        gain, op1db, iq, pae, stress, vds, worst = (simrun.figure(found, corner, name) for name in COLUMNS)
+        lines.append(f"{corner:<9} {gain:<9.2f} {op1db:<9.2f} {iq:<8.2f} {pae:<9.1f} {stress:<7.3f} {vds:<8.3f} {worst}")
     lines.append(lines[2])
     return "\n".join(lines)
 
@@ -85,10 +96,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m crumb.study", description="compression study of both ways")
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
-    way2 = write_way2(args.root).relative_to(Path(args.root).resolve() if Path(args.root).is_absolute() else Path(args.root))
-    print(table("way 1, dropping resistor (signoff/driver.toml)", figures("signoff/driver.toml", args.root)))
-    print()
-    print(table("way 2, no dropping resistor, bias raised (build/study/way2/way2.toml)", figures(way2, args.root)))
+    try:
+        way2 = write_way2(args.root).relative_to(Path(args.root))
+        print(table("way 1, dropping resistor (signoff/driver.toml)", figures("signoff/driver.toml", args.root)))
+        print()
+        print(table("way 2, no dropping resistor, bias raised (build/study/way2/way2.toml)", figures(way2, args.root)))
+    except (simrun.SimError, ValueError, OSError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

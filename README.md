@@ -15,6 +15,12 @@ On a fresh machine with the tools listed below, run from the repository root:
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs (make and poppler-utils) and then calls `make test`.
 
+`make` installs the package into .venv in editable mode, so the `crumb` command and `python -m crumb.MODULE` work from the tree once the environment is active:
+
+    source .venv/bin/activate
+
+Every example below and in doc/ assumes this step.
+
 ## Tools
 
 | tool | use |
