@@ -67,9 +67,9 @@ layouts: $(STACK_GDS) $(RING_GDS)
 
 # driver schematic: one merged stack per side, as crumb prim stack writes it, and the xschem netlist
 DRIVER := build/driver
-DRIVER_STACK := 3:5:28:merged
+DRIVER_STACK := 3:5:40:merged
 
-$(DRIVER)/driver_stack.gds: $(VENV)/installed $(SOURCES)
+$(DRIVER)/driver_stack.gds: $(VENV)/installed $(SOURCES) Makefile
 	$(CRUMB) prim stack --n $(call field,$(DRIVER_STACK),1) --w $(call field,$(DRIVER_STACK),2) \
 		--fingers $(call field,$(DRIVER_STACK),3) --$(call field,$(DRIVER_STACK),4) -o $@
 

@@ -67,6 +67,45 @@ def test_node_names_are_not_case_sensitive(pattern, replacement):
     assert tap == "cto" and ohms == pytest.approx(1e-3)
 
 
+# the input match of every driver bench: series inductors of at most 10 nH with their Q = 10 loss
+BENCHES = ["pout", "op", "ac", "twotone", "startup"]
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_bench_has_lossy_input_inductors(bench):
+    found = benchcheck.input_match((ROOT / "benches" / f"{bench}.sp").read_text())
+    for inductor, henries, resistor, ohms in found:
+        print(f"{bench}: {inductor} {henries * 1e9:g} nH with {resistor} {ohms:g} ohm")
+    assert [inductor for inductor, *_ in found] == ["LSP", "LSN"]
+
+
+def test_benches_share_one_input_match():
+    matches = {bench: benchcheck.input_match((ROOT / "benches" / f"{bench}.sp").read_text()) for bench in BENCHES}
+    ratios = {bench: re.findall(r"^\.param nin=(\S+)$", (ROOT / "benches" / f"{bench}.sp").read_text(), flags=re.M)
+              for bench in BENCHES}
+    print(matches, ratios)
+    assert len({tuple(found) for found in matches.values()}) == 1
+    assert len({tuple(found) for found in ratios.values()}) == 1 and len(ratios["pout"]) == 1
+
+
+@pytest.mark.parametrize(
+    "edit, reason",
+    [
+        (lambda text: re.sub(r"^RSP .*\n", "", text, flags=re.M), "node ipq"),
+        (lambda text: re.sub(r"^(RSP \S+ \S+) \S+", r"\1 1m", text, flags=re.M), "needs"),
+        (lambda text: re.sub(r"^LSN .*\n", "", text, flags=re.M), "node inb"),
+        (lambda text: re.sub(r"^LI1 ipb ", "LI1 INP ", text, flags=re.M), "no series input inductor"),
+    ],
+)
+def test_bench_without_its_input_inductors_fails(edit, reason):
+    text = (ROOT / "benches" / "pout.sp").read_text()
+    changed = edit(text)
+    assert changed != text
+    print(f"expecting {reason!r}")
+    with pytest.raises(benchcheck.BenchCheckError, match=reason):
+        benchcheck.input_match(changed)
+
+
 # R1: a near-threshold bias on a plain 3.3 V stack overstresses at its compression drive
 def test_near_threshold_stack_is_overstressed():
     assert shutil.which("signoff"), "signoff not found on PATH; the R1 case cannot run"

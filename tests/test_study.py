@@ -30,7 +30,7 @@ def test_way2_bypasses_the_dropping_resistor_and_raises_the_bias():
     text = study.way2_netlist(NETLIST)
     print(text)
     assert "RBYPASS VDD VS 1m" in text and "XRDROP" not in text
-    assert f"XRREF VDD VB1 VSS rppd w=1e-6 l={study.WAY2_RREF_UM}e-6" in text
+    assert "XRREF VDD VB1 VSS rppd w=1e-6 l=13.4e-6" in text
 
 
 @pytest.mark.parametrize("line", ["XRDROP", "XRREF"])

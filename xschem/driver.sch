@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} 340 0 0 0 {name=l9 lab=G2N}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l10 lab=G3N}
 C {devices/lab_pin.sym} 400 80 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/rppd.sym} -800 -400 0 0 {name=RDROP w=24e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -800 -400 0 0 {name=RDROP w=27e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 -430 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -800 -370 0 0 {name=l14 lab=VS}
-C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=RREF w=1e-6 l=16.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=RREF w=1e-6 l=28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -700 -430 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} -700 -370 0 0 {name=l16 lab=VB1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 -250 0 0 {name=MR1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -68,16 +68,22 @@ C {devices/lab_pin.sym} -300 -370 0 0 {name=l38 lab=G1P}
 C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=CINN model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -430 0 0 {name=l39 lab=INN}
 C {devices/lab_pin.sym} -200 -370 0 0 {name=l40 lab=G1N}
-C {sg13g2_pr/rppd.sym} -800 100 0 0 {name=RLC w=0.5e-6 l=9.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -300 -520 0 0 {name=CSHP model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 -550 0 0 {name=l87 lab=INP}
+C {devices/lab_pin.sym} -300 -490 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -200 -520 0 0 {name=CSHN model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -550 0 0 {name=l89 lab=INN}
+C {devices/lab_pin.sym} -200 -490 0 0 {name=l90 lab=VSS}
+C {sg13g2_pr/rppd.sym} -800 100 0 0 {name=RLC w=0.5e-6 l=9.98e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 70 0 0 {name=l41 lab=VS}
 C {devices/lab_pin.sym} -800 130 0 0 {name=l42 lab=X3}
-C {sg13g2_pr/rppd.sym} -800 200 0 0 {name=RLB w=0.5e-6 l=8.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -800 200 0 0 {name=RLB w=0.5e-6 l=8.38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 170 0 0 {name=l43 lab=X3}
 C {devices/lab_pin.sym} -800 230 0 0 {name=l44 lab=X2}
-C {sg13g2_pr/rppd.sym} -800 300 0 0 {name=RLA w=0.5e-6 l=4.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -800 300 0 0 {name=RLA w=0.5e-6 l=4.64e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 270 0 0 {name=l45 lab=X2}
 C {devices/lab_pin.sym} -800 330 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/rppd.sym} -650 100 0 0 {name=RF3 w=0.5e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -650 100 0 0 {name=RF3 w=0.5e-6 l=17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -650 70 0 0 {name=l47 lab=VS}
 C {devices/lab_pin.sym} -650 130 0 0 {name=l48 lab=T3}
 C {sg13g2_pr/sg13_lv_nmos.sym} -670 200 0 0 {name=MD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -85,7 +91,7 @@ C {devices/lab_pin.sym} -650 170 0 0 {name=l49 lab=T3}
 C {devices/lab_pin.sym} -690 200 0 0 {name=l50 lab=T3}
 C {devices/lab_pin.sym} -650 230 0 0 {name=l51 lab=X3}
 C {devices/lab_pin.sym} -650 200 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/rppd.sym} -500 100 0 0 {name=RF2 w=0.5e-6 l=22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 100 0 0 {name=RF2 w=0.5e-6 l=31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -500 70 0 0 {name=l53 lab=VS}
 C {devices/lab_pin.sym} -500 130 0 0 {name=l54 lab=T2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 200 0 0 {name=MD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,16 +117,16 @@ C {devices/lab_pin.sym} -40 130 0 0 {name=l68 lab=G2P}
 C {sg13g2_pr/rppd.sym} 40 100 0 0 {name=RG2N w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 40 70 0 0 {name=l69 lab=T2}
 C {devices/lab_pin.sym} 40 130 0 0 {name=l70 lab=G2N}
-C {sg13g2_pr/cap_cmim.sym} -200 250 0 0 {name=C3P model=cap_cmim w=7.695e-6 l=7.695e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 250 0 0 {name=C3P model=cap_cmim w=8.64e-6 l=8.64e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 220 0 0 {name=l71 lab=G3P}
 C {devices/lab_pin.sym} -200 280 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -120 250 0 0 {name=C3N model=cap_cmim w=7.695e-6 l=7.695e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -120 250 0 0 {name=C3N model=cap_cmim w=8.64e-6 l=8.64e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -120 220 0 0 {name=l73 lab=G3N}
 C {devices/lab_pin.sym} -120 280 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -40 250 0 0 {name=C2P model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -40 250 0 0 {name=C2P model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -40 220 0 0 {name=l75 lab=G2P}
 C {devices/lab_pin.sym} -40 280 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 40 250 0 0 {name=C2N model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 250 0 0 {name=C2N model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 220 0 0 {name=l77 lab=G2N}
 C {devices/lab_pin.sym} 40 280 0 0 {name=l78 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 -250 0 0 {name=COP model=cap_cmim w=24.44e-6 l=24.44e-6 m=1 spiceprefix=X}

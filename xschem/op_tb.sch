@@ -44,11 +44,11 @@ C {devices/ind.sym} 700 -10 0 0 {name=LO3 value=\{lbalun*4/nout/nout\} m=1}
 C {devices/lab_pin.sym} 700 -40 0 0 {name=b26 lab=out}
 C {devices/gnd.sym} 700 20 0 0 {name=b27 lab=GND}
 C {devices/ind.sym} -600 -60 0 0 {name=LI1 value=\{lbalun\} m=1}
-C {devices/lab_pin.sym} -600 -90 0 0 {name=b28 lab=INP}
+C {devices/lab_pin.sym} -600 -90 0 0 {name=b28 lab=ipb}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=b29 lab=cti}
 C {devices/ind.sym} -600 40 0 0 {name=LI2 value=\{lbalun\} m=1}
 C {devices/lab_pin.sym} -600 10 0 0 {name=b30 lab=cti}
-C {devices/lab_pin.sym} -600 70 0 0 {name=b31 lab=INN}
+C {devices/lab_pin.sym} -600 70 0 0 {name=b31 lab=inb}
 C {devices/res.sym} -520 -10 0 0 {name=RCTI value=1m m=1}
 C {devices/lab_pin.sym} -520 -40 0 0 {name=b32 lab=cti}
 C {devices/gnd.sym} -520 20 0 0 {name=b33 lab=GND}
@@ -63,12 +63,13 @@ value="
 .lib cornerCAP.lib cap_typ
 .include build/driver/driver_stack.spice
 "}
-C {devices/code_shown.sym} -1000 -380 0 0 {name=BENCH only_toplevel=true value="* supply, Q = 10 drain inductors at 2.4 GHz, ideal baluns
+C {devices/code_shown.sym} -1000 -380 0 0 {name=BENCH only_toplevel=true value="* supply, Q = 10 drain and input inductors at 2.4 GHz, ideal baluns, simulator tolerance
+.options reltol=1e-4
 .param vdd=3.3
 .param ldrain=6n
 .param rdrain=\{ldrain*6.283185307*2.4e9/10\}
 .param lbalun=10u
-.param nin=2.828427
+.param nin=1.371
 .param nout=1.414213562
 KO12 LO1 LO2 1
 KO13 LO1 LO3 1
@@ -91,3 +92,15 @@ echo iq_ma = $&iq
 write op.raw
 .endc
 "}
+C {devices/ind.sym} -450 -200 0 0 {name=LSP value=9.2n m=1}
+C {devices/lab_pin.sym} -450 -230 0 0 {name=b60 lab=ipb}
+C {devices/lab_pin.sym} -450 -170 0 0 {name=b61 lab=ipq}
+C {devices/res.sym} -450 -120 0 0 {name=RSP value=13.87 m=1}
+C {devices/lab_pin.sym} -450 -150 0 0 {name=b62 lab=ipq}
+C {devices/lab_pin.sym} -450 -90 0 0 {name=b63 lab=INP}
+C {devices/ind.sym} -350 -200 0 0 {name=LSN value=9.2n m=1}
+C {devices/lab_pin.sym} -350 -230 0 0 {name=b66 lab=inb}
+C {devices/lab_pin.sym} -350 -170 0 0 {name=b67 lab=inq}
+C {devices/res.sym} -350 -120 0 0 {name=RSN value=13.87 m=1}
+C {devices/lab_pin.sym} -350 -150 0 0 {name=b68 lab=inq}
+C {devices/lab_pin.sym} -350 -90 0 0 {name=b69 lab=INN}

@@ -7,14 +7,19 @@ from pathlib import Path
 
 from crumb import simrun
 
-WAY2_RREF_UM = 13.4
+# way 2 shortens RREF to this fraction of its length, which raises the replica current by about a quarter
+WAY2_RREF_SCALE = 13.4 / 16.5
 COLUMNS = ("gain_ss_db", "op1db_dbm", "iq_ma", "pae_pct", "stress_ratio", "worst_vds_v", "worst")
 
 
 def way2_netlist(text):
     """Way 2: the dropping resistor bypassed and the replica current raised, so the stage sits high in class AB."""
     text, shorted = re.subn(r"^XRDROP VDD VS VSS rppd .*$", "RBYPASS VDD VS 1m", text, flags=re.M)
-    text, raised = re.subn(r"^(XRREF VDD VB1 VSS rppd w=\S+) l=\S+", rf"\1 l={WAY2_RREF_UM}e-6", text, flags=re.M)
+
+    def shorten(match):
+        return f"{match.group(1)} l={float(match.group(2)) * 1e6 * WAY2_RREF_SCALE:.4g}e-6"
+
+    text, raised = re.subn(r"^(XRREF VDD VB1 VSS rppd w=\S+) l=(\S+)", shorten, text, flags=re.M)
     if shorted != 1 or raised != 1:
         raise ValueError("driver netlist has no single XRDROP and XRREF line to change")
     return text
