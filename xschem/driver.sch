@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 340 0 0 0 {name=l9 lab=G2N}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l10 lab=G3N}
 C {devices/lab_pin.sym} 400 80 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/rppd.sym} -800 -400 0 0 {name=RDROP w=27e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -800 -400 0 0 {name=RDROP w=32e-6 l=2.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 -430 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -800 -370 0 0 {name=l14 lab=VS}
 C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=RREF w=1e-6 l=28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -99,10 +99,10 @@ C {devices/lab_pin.sym} -500 170 0 0 {name=l55 lab=T2}
 C {devices/lab_pin.sym} -540 200 0 0 {name=l56 lab=T2}
 C {devices/lab_pin.sym} -500 230 0 0 {name=l57 lab=X2}
 C {devices/lab_pin.sym} -500 200 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=CT3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=CT3 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 170 0 0 {name=l59 lab=T3}
 C {devices/lab_pin.sym} -400 230 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -320 200 0 0 {name=CT2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -320 200 0 0 {name=CT2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -320 170 0 0 {name=l61 lab=T2}
 C {devices/lab_pin.sym} -320 230 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/rppd.sym} -200 100 0 0 {name=RG3P w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -123,10 +123,10 @@ C {devices/lab_pin.sym} -200 280 0 0 {name=l72 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -120 250 0 0 {name=C3N model=cap_cmim w=8.64e-6 l=8.64e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -120 220 0 0 {name=l73 lab=G3N}
 C {devices/lab_pin.sym} -120 280 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -40 250 0 0 {name=C2P model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -40 250 0 0 {name=C2P model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -40 220 0 0 {name=l75 lab=G2P}
 C {devices/lab_pin.sym} -40 280 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 40 250 0 0 {name=C2N model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 250 0 0 {name=C2N model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 220 0 0 {name=l77 lab=G2N}
 C {devices/lab_pin.sym} 40 280 0 0 {name=l78 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 -250 0 0 {name=COP model=cap_cmim w=24.44e-6 l=24.44e-6 m=1 spiceprefix=X}
