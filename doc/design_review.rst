@@ -16,17 +16,17 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - A near-threshold stack biased at 0.5 V on a 3.3 V supply compresses only near 1.9 V of swing per side, where the drain peaks at 5.0 to 5.2 V and the worst device sees 1.05 to 1.3 times its 1.65 V rating. The three drain-source voltages add up at the crest, so no gate-capacitor division helps above 4.95 V of drain.
      - high
      - Study two ways on the schematic before layout: a dropping resistor to a stack supply near 2.75 V, and a bias high in class AB that compresses by cut-off. Budget: drain peak at most 4.7 V and every gated pair at most 1.6 V at the first 0.5 dB step past P1dB, at all five corners.
-     - The pout bench with stress on the schematic at the five corners (doc/driver.rst): at commit d952d7d the drain peaks at 4.44 V at most and the worst device reaches 1.55 V (0.94 of its rating) at the first step past P1dB. tests/test_pout_post.py, test_one_device_transient_matches_hand_values, holds the stress script to a one-device ngspice transient within 1%. tests/test_review_cases.py, test_near_threshold_stack_is_overstressed, keeps a 380 um stack at 0.5 V on a plain 3.3 V rail as a case (tests/cases/r1_near_threshold, its netlist written from the built driver by crumb.study.near_threshold_netlist) and requires its stress above 1 (1.52 at tt, driven 12 dB harder than the bench, because it expands past the bench's top step).
+     - The pout bench with stress on the schematic at the five corners (doc/driver.rst): at commit dfe01d8 the drain peaks at 4.51 V at most and the worst device reaches 1.558 V (0.944 of its rating) at the first step past P1dB. tests/test_pout_post.py, test_one_device_transient_matches_hand_values, holds the stress script to a one-device ngspice transient within 1%. tests/test_review_cases.py, test_near_threshold_stack_is_overstressed, keeps a 380 um stack at 0.5 V on a plain 3.3 V rail as a case (tests/cases/r1_near_threshold, its netlist written from the built driver by crumb.study.near_threshold_netlist) and requires its stress above 1 (1.52 at tt at commit d952d7d and 1.61 with the input match of step 5 in the test run of commit e3ea71d, driven 12 dB harder than the bench, because it expands past the bench's top step).
    * - R2
      - A ladder holding the M1 gate at 0.5 V draws 2.9 to 3.1 times the tt current at ff_hot, 45 to 49 mA against the 25 mA row, and loses about 8 dB of gain at ss_cold.
      - high
      - Bias M1 from a diode-connected replica fed from VDD through rppd. Budget: at most 17 mA at tt and 1.4 times that at ff_hot.
-     - tests/test_driver.py, test_quiescent_current_follows_the_replica: the op bench on the schematic at the five corners holds Iq(ff_hot)/Iq(tt) at or below 1.4 (1.15 at commit d952d7d). The other half of the budget, at most 17 mA at tt, is missed on the schematic: 18.58 mA at tt at commit d952d7d. The current row (25 mA) still holds at every corner and over the mismatch samples, 21.86 mA at worst. The crossings ss_cold at 3.0 V (14.2 mA) and ff_hot at 3.6 V (23.9 mA) were run once and are in doc/driver.rst.
+     - tests/test_driver.py, test_quiescent_current_follows_the_replica: the op bench on the schematic at the five corners holds Iq(ff_hot)/Iq(tt) at or below 1.4 (1.17 at commit dfe01d8). The other half of the budget, at most 17 mA at tt, was missed at commit d952d7d (18.58 mA) and is met at commit dfe01d8 (16.69 mA). The current row (25 mA) holds at every corner and over the mismatch samples, 20.43 mA at worst. The crossings ss_cold at 3.0 V (14.2 mA) and ff_hot at 3.6 V (23.9 mA) were run once and are in doc/driver.rst.
    * - R3
      - All devices share the substrate, so M3 needs about 0.63 V of VGS at 2.07 V of VSB. Evenly spaced taps give a DC split of 1.02, 1.05 and 1.24 V, and M3 peaks at 1.74 V.
      - high
      - Take the tap ratios from a typical-corner operating-point sweep with body effect. Every device's VDS must lie within 50 mV of its target at every corner.
-     - tests/test_driver.py, test_split_within_50mv_at_every_corner: the op bench prints the largest distance of any stack device's VDS from its share, and the test holds it at or below 50 mV at the five corners (26.2 mV at worst, ss_cold, at commit d952d7d).
+     - tests/test_driver.py, test_split_within_50mv_at_every_corner: the op bench prints the largest distance of any stack device's VDS from its share, and the test holds it at or below 50 mV at the five corners (29.1 mV at worst, ff_hot, at commit dfe01d8).
    * - R4
      - A merged stack written as three devices with ng = 8 on two internal nets fails LVS, because each uncontacted island touches only its own finger's gates and extraction finds 24 devices on 16 internal nets.
      - high
@@ -56,17 +56,17 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - At ss_cold the near-threshold stack first expands by 5.3 dB and compresses about 9 dB above the tt drive, so a sweep range set at tt ends first and its last step would be reported as P1dB.
      - medium
      - Take P1dB against each corner's small-signal gain, sweep each corner until compression within a fixed count of steps, and fail the bench when the sweep never compresses.
-     - benches/pout_post.py takes P1dB against the first step of each corner and fails when no step compresses by 1 dB. tests/test_pout_post.py, test_sweep_that_expands_and_never_compresses_fails, and test_compression_is_judged_against_the_first_step. The R1 case above fails in this way at the bench's own drive (gain 6.9 dB rising to 11.2 dB, no compression).
+     - benches/pout_post.py takes P1dB against the first step of each corner and fails when no step compresses by 1 dB. tests/test_pout_post.py, test_sweep_that_expands_and_never_compresses_fails, and test_compression_is_judged_against_the_first_step. At commit d952d7d the R1 case above failed in this way at the bench's own drive (gain 6.9 dB rising to 11.2 dB, no compression).
    * - C1
      - Mismatch runs only at tt, where the current row has 47% of slack. With the budget of 17 mA at tt and 23.8 mA at ff_hot, a 6 mV replica offset raises the current by about 6%: the sample reads 18.0 mA at tt and passes, while the same die at ff_hot draws 25.2 mA. Every row is green and the block misses its current limit. Gain has the same gap at its weakest corner.
      - high
      - Run the 40 op samples at ff_hot as well, and the 40 ac samples at the corner of lowest nominal gain, against the same limits, through signoff where it can select the corner and through ``make mc`` where it cannot.
-     - The locked rows gain_mismatch_corners and iq_mismatch_corners of signoff/driver.toml run 40 samples at each of the five corners. On the schematic at commit d952d7d the least gain is 14.38 dB (ss_hot) and the largest current 21.86 mA (ff_hot). They run again on the extracted layout at step 7.
+     - The locked rows gain_mismatch_corners and iq_mismatch_corners of signoff/driver.toml run 40 samples at each of the five corners. On the schematic at commit dfe01d8 the least gain is 14.81 dB (ss_hot) and the largest current 20.43 mA (ff_hot). They run again on the extracted layout at step 7.
    * - R10
      - A design that met every electrical row used 200 pF on VS, 20 pF on the replica and 10 pF on each ladder tap, over 0.17 mm2 of MIM against the 0.02 mm2 area row.
      - high
      - VS carries no decoupling, the replica gate has a MOS capacitor and the taps about 0.5 pF of MIM.
-     - doc/driver.rst lists every capacitor with its value and drawn area (3,608 um2 of MIM and 200 um2 of MOS gate). The area row needs the layout. Pending as crumb:review:R10.
+     - doc/driver.rst lists every capacitor with its value and drawn area (3,356 um2 of MIM and 200 um2 of MOS gate at commit dfe01d8). The area row needs the layout. Pending as crumb:review:R10.
    * - R11
      - With a floating 100 ohm differential load, the class-AB current at 2f0 is common-mode and rings on the drain inductors, and the drains peaked at 6.3 V at tt.
      - high
@@ -76,32 +76,32 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - At tt with 22.7 mA and no dropping resistor, OP1dB is 14.7 dBm but M2 reaches 1.76 V of VDS, because cut-off compression is soft.
      - high
      - Build the driver for way 1, the dropping resistor, and keep way 2 as the comparison of the compression study.
-     - doc/compression_study.rst, from ``python -m crumb.study`` at commit d952d7d: way 2 takes a device past its rating at every corner (stress 1.01 to 1.18) and draws up to 26.5 mA, way 1 meets the p1db, stress and current rows at the five corners. The driver is built for way 1.
+     - doc/compression_study.rst, from ``python -m crumb.study`` at commit e3ea71d: way 2 takes a device past its rating at every corner (stress 1.023 to 1.153) and draws up to 24.01 mA, and way 1 meets the p1db, stress and current rows at the five corners. The driver is built for way 1.
    * - R13
      - With 10 pF on each tap, a 20 ns supply ramp gave M3 about 2.14 V of VDS, because the taps lag while the drain follows VDD.
      - medium
      - Keep the tap time constants far below 1 us (taps under 1 pF).
-     - The taps hold 0.49 pF fed through 6.3 and 11.4 kohm (time constants of about 3 and 6 ns). The startup bench runs at every corner, and its worst ratio is 0.633 (ss_cold), reached at the end of the ramp. A 20 ns ramp, run once and reported in doc/driver.rst, gives 0.948 at worst (M3 at ss_cold).
+     - The taps hold 218 fF fed through 8.9 and 16.1 kohm (time constants of about 1.9 and 3.5 ns). The startup bench runs at every corner, and its worst ratio is 0.651 (ss_cold, commit dfe01d8), reached at the end of the ramp. A 20 ns ramp, run once at commit e3ea71d and reported in doc/driver.rst, gives 0.956 at worst (M3 at ss_cold). With the taps at 489 fF, as first built in step 5, the same ramp gave 1.125, which is why they were cut.
    * - R14
      - The differential two-port of the area-limited design gave mu = 1.0003 at 0.1 GHz, so parasitics or another balun model can take it under 1.
      - medium
      - The ac bench prints the least mu and its frequency. Add low-frequency loss where it is thin.
-     - benches/ac_post.py prints ac.mu_min and ac.mu_freq_ghz, and tests/test_ac_post.py holds the mu calculation against hand-computed two-ports just above and just below 1 and fails a sweep with a missing point. On the schematic mu was 1.0003 at 0.1 GHz until ROP and RON added loss at the outputs, and is 1.066 at worst (ff_cold, 3.55 GHz) at commit d952d7d. The run after extraction is step 7. Pending as crumb:review:R14.
+     - benches/ac_post.py prints ac.mu_min and ac.mu_freq_ghz, and tests/test_ac_post.py holds the mu calculation against hand-computed two-ports just above and just below 1 and fails a sweep with a missing point. On the schematic mu was 1.0003 at 0.1 GHz until ROP and RON added loss at the outputs, and is 1.082 at worst (ss_hot, 0.1 GHz) at commit dfe01d8. The run after extraction is step 7. Pending as crumb:review:R14.
    * - R15
      - A series pair of MOS capacitors on VS floats at its midpoint, and leakage put 1.73 to 2.22 V across one oxide.
      - high
      - VS carries no decoupling, MOS capacitors stay on low-voltage nodes, and every capacitor device of the block is a device of the stress and start-up rows.
-     - The MOS capacitors MCAP1 and MCAP2 sit on the replica gate (0.61 to 0.75 V). tests/test_driver.py, test_probed_devices_are_the_block_devices, holds that the op bench probes every MOS device of the driver netlist (174, the MOS capacitors included), and tests/test_op_post.py holds the same on a fixture of the netlist.
+     - The MOS capacitors MCAP1 and MCAP2 sit on the replica gate (0.61 to 0.75 V). tests/test_driver.py, test_probed_devices_are_the_block_devices, holds that the op bench probes every MOS device of the driver netlist (246 at commit dfe01d8, the MOS capacitors included), and tests/test_op_post.py holds the same on a fixture of the netlist.
    * - R16
      - Taps at fixed ratios of VS, tuned at tt, miss the 50 mV split by up to 96 mV over corners and crossings, because VGS2 and VGS3 move by 0.1 to 0.3 V while the taps follow only VS.
      - medium
      - Each upper gate bias follows the VGS of its device through a diode-connected sg13_lv_nmos with its body effect.
-     - The taps are T2 = X2 + VGS(MD2) and T3 = X3 + VGS(MD3), with X2 and X3 on a divider of VS. The R3 test holds the split at the five corners (26.2 mV at worst). The crossings gave 50.5 mV at ss_cold and 3.0 V and 45.2 mV at ff_hot and 3.6 V, and the first is listed as crumb:crossing:ss_cold_3v0.
+     - The taps are T2 = X2 + VGS(MD2) and T3 = X3 + VGS(MD3), with X2 and X3 on a divider of VS. The R3 test holds the split at the five corners (29.1 mV at worst at commit dfe01d8). The crossings gave 42.7 mV at ss_cold and 3.0 V and 48.1 mV at ff_hot and 3.6 V at commit e3ea71d, both within the budget (50.5 mV at ss_cold and 3.0 V before step 5).
    * - R17
      - The process specification prints one LV MOS rating, the VGS line, and the plan applied it to DS as well. The model library states a maximum drain-source voltage of 1.5 V.
      - medium
      - The rating reader takes DS from a printed DS entry where the specification has one, and otherwise applies the MOS rating to GS, GD and DS and says so. The pout bench also prints the margin against the model's stated range.
-     - tests/test_rating.py reads the kit's specification (1.65 V for GS, GD and DS with a note, 12 V BVNPW for DB and SB) and texts with separate GS and DS lines, a decimal comma, a garbled or missing number and the made-up kit nokit. rating.model_limits reads the model's limits and its 1.5 V range, and the pout bench prints pout.ds_range_margin_v against that range (-0.05 V at ff_cold at commit d952d7d) beside the stress row, gating nothing.
+     - tests/test_rating.py reads the kit's specification (1.65 V for GS, GD and DS with a note, 12 V BVNPW for DB and SB) and texts with separate GS and DS lines, a decimal comma, a garbled or missing number and the made-up kit nokit. rating.model_limits reads the model's limits and its 1.5 V range, and the pout bench prints pout.ds_range_margin_v against that range (-0.058 V at ff_cold at commit dfe01d8) beside the stress row, gating nothing.
    * - R18
      - Sized at the rppd density (1.2 mA/um), RDROP is 17.5 um wide for 21 mA, but its heads hold one row of contacts at 0.34 um pitch, so 51 contacts at 0.3 mA carry 15.3 mA, 27% short. The densities are stated for 105 C, and ff_hot and ss_hot run at 125 C.
      - medium
@@ -111,12 +111,12 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - With the 1:1.37 balun, 9 nH at Q = 10 and a matched pin, 20, 40 and 60 fF of added wiring per side give S11 of -24, -18 and -15 dB, and the M1 gate bus spans the same 28 fingers whose wiring is of the size of C3.
      - medium
      - Re-tune the input shunt capacitors and the series inductor (at most 10 nH) on the extracted netlist with the other re-tuned parts, and check S11 there.
-     - Not built yet: the input match is step 5 and its re-tune after extraction step 8. Pending as crumb:review:R19.
+     - The input match is in every driver bench and the driver schematic (doc/driver.rst, Input match): 9.2 nH at Q = 10 per side with its loss resistor, a 59 fF cap_cmim from each pin to VSS and a 1:1.371 balun, S11 at most -26.5 dB at the five corners at commit dfe01d8. src/crumb/benchcheck.py input_match and tests/test_review_cases.py fail a bench deck without the inductors or their loss. The re-tune and S11 after extraction are step 8. Pending as crumb:review:R19.
    * - R20
      - With reltol only in signoff's configuration, the CACE sweeps and a batch runner would simulate the same decks at ngspice's default tolerance, where OP1dB at ss_hot reads 10.44 dBm instead of 10.30 dBm and OIP3 at tt 0.65 dB high.
      - medium
      - Each bench schematic carries its own .options line, set per bench. The convergence record is repeated on the extracted netlist, and a test holds one CACE figure to signoff's within 0.05 dB.
-     - Not built yet (step 5, and step 8 on the extracted netlist). Pending as crumb:review:R20.
+     - Each driver bench schematic carries its own ``.options`` line (reltol 1e-4, the two-tone bench 1e-5 with method=gear). ``python -m crumb.convergence`` runs every row figure at that tolerance and ten times tighter at tt and ss_hot, and doc/driver.rst gives the record at commit e3ea71d (largest move 0.015 dB). tests/test_convergence.py holds the comparison just inside and just past each bar in both orders. The record on the extracted netlist (step 8) and one CACE figure against signoff's (step 10) are not built yet. Pending as crumb:review:R20.
    * - R21
      - CI runs about 4,500 transient periods. At 0.48 s a period (about 300 extracted instances) that is about 18 minutes on two cores, at 1.8 s (about 1,100 instances with "rc") about 67 minutes, past the 60 minute limit, and the plan chose the extraction style only after the layout landed.
      - medium

@@ -1,7 +1,7 @@
 2.4 GHz stacked driver
 ======================
 
-The driver is a differential triple-cascode power cell. Each side is one merged stack of three sg13_lv_nmos devices in series, drawn by ``crumb prim stack`` as 28 fingers of 5 um (140 um per device and side, 174 MOS devices in the block with the bias devices). M1 is driven at its gate. M2 and M3 are common-gate devices whose gates sit on small cap_cmim capacitors, so the drain swing divides over the three devices. The stack is fed from VS, which the dropping resistor RDROP makes from VDD, and the drain inductors of the bench run from VS to DP and DN.
+The driver is a differential triple-cascode power cell. Each side is one merged stack of three sg13_lv_nmos devices in series, drawn by ``crumb prim stack`` as 40 fingers of 5 um (200 um per device and side, 246 MOS devices in the block with the bias devices). M1 is driven at its gate through a lumped input match. M2 and M3 are common-gate devices whose gates sit on small cap_cmim capacitors, so the drain swing divides over the three devices. The stack is fed from VS, which the dropping resistor RDROP makes from VDD, and the drain inductors of the bench run from VS to DP and DN.
 
 This document covers the schematic (xschem/driver.sch) and its figures on five benches: operating point, small signal, power sweep with device stress, start-up and two tones. The layout and the figures after extraction are not built yet and are listed in signoff/pending.
 
@@ -11,8 +11,8 @@ Ports
 ====== ========= =====================================================================
 port   direction description
 ====== ========= =====================================================================
-INP    input     RF input, positive side, DC-blocked inside the block by CINP
-INN    input     RF input, negative side, DC-blocked by CINN
+INP    input     RF input, positive side, shunted to VSS by CSHP and DC-blocked inside the block by CINP
+INN    input     RF input, negative side, shunted by CSHN and DC-blocked by CINN
 DP     inout     drain of the positive stack, fed from VS through the bench's drain inductor
 DN     inout     drain of the negative stack
 OUTP   output    RF output after the series capacitor COP
@@ -25,61 +25,104 @@ VSS    supply    ground and substrate
 Bias
 ----
 
-M1 of each side is biased from the diode-connected replica MR1 and MR2 (two 5 um devices, 1/14 of one side), fed from VDD through RREF. The replica gate VB1 reaches each M1 gate through RB1P or RB1N and is filtered by the MOS capacitors MCAP1 and MCAP2. The quiescent current therefore follows the replica and RREF, not a fixed gate voltage.
+M1 of each side is biased from the diode-connected replica MR1 and MR2 (two 5 um devices, 1/20 of one side), fed from VDD through RREF. The replica gate VB1 reaches each M1 gate through RB1P or RB1N and is filtered by the MOS capacitors MCAP1 and MCAP2. The quiescent current therefore follows the replica and RREF, not a fixed gate voltage. RREF (28 um long) sets 16.7 mA at tt, which is within the plan's budget of 17 mA.
 
-The gates of M2 and M3 must track their own VGS with body effect, because all devices share the substrate. A divider RLA, RLB and RLC from VS sets X2 and X3 at the wanted source voltages of M2 and M3. The diode-connected devices MD2 and MD3 (2 um each) sit on X2 and X3 and are fed from VS through RF2 and RF3 at about the current density of the stack, so the taps are T2 = X2 + VGS(MD2) and T3 = X3 + VGS(MD3), each with the body effect of the device it copies. T2 and T3 are held by CT2 and CT3 and reach each gate through RG2P, RG2N, RG3P and RG3N. The divider was set at tt, by an operating-point sweep with the bench loading, for a split of 30, 34 and 36% of the drain voltage.
+The gates of M2 and M3 must track their own VGS with body effect, because all devices share the substrate. A divider RLA, RLB and RLC from VS sets X2 and X3 at the wanted source voltages of M2 and M3. The diode-connected devices MD2 and MD3 (2 um each) sit on X2 and X3 and are fed from VS through RF2 and RF3 at about the current density of the stack, so the taps are T2 = X2 + VGS(MD2) and T3 = X3 + VGS(MD3), each with the body effect of the device it copies. T2 and T3 are held by CT2 and CT3 and reach each gate through RG2P, RG2N, RG3P and RG3N. The divider was set at tt, by operating-point runs with the bench loading, for a split of 30, 34 and 36% of the drain voltage. RF2 and RF3 were lengthened with the wider stack, so that the diodes run at the stack's lower current density and the split follows it over temperature.
 
-The gate capacitors C2 (300 fF) and C3 (90 fF) set how the drain swing divides over the three devices. They are no larger than the gate capacitance of the device each one holds, so each upper gate follows part of the swing. They were chosen on the power sweep at the five corners, with the drain load (the 6 nH bench inductor and the 900 fF series capacitors COP and CON) chosen at the same time: a higher load raises the gain but lowers P1dB and raises the stress. With four times C3 (the fault top_cap_4x) the top device takes most of the swing, and the stress row fails at every corner (1.05 to 1.28).
+The gate capacitors C2 (300 fF) and C3 (113 fF) set how the drain swing divides over the three devices. They are smaller than the gate capacitance of the device each one holds, so each upper gate follows part of the swing. They were chosen on the power sweep at the five corners together with RDROP, RREF and the device width (see Design attempts below). With four times C3 (the fault top_cap_4x) the top device takes most of the swing, and the stress row fails at every corner.
+
+Input match
+-----------
+
+Each input is matched to its half of the source with a low-pass L section. The series inductor is a bench element (9.2 nH at Q = 10, at most the plan's 10 nH), and the shunt capacitor is a cap_cmim inside the block (CSHP or CSHN, 59 fF) from the pin to VSS, ahead of the DC block. The input balun transforms the 50 ohm source to 94 ohm differential (1:1.371 in turns), 47 ohm per side. The inductor's reactance (139 ohm at 2.4 GHz) against the 47 ohm of source and 13.9 ohm of loss gives the section a Q of about 2.3. The match was tuned for the least S11 at tt on the ac bench, with the inductor, the shunt capacitor and the balun ratio, and it gives S11 of -26.5 dB at worst over the five corners.
+
+The inductor's loss is part of the bench. A series resistor of 2 pi f L / Q (13.87 ohm at 2.4 GHz) sits beside each input inductor, so the gain and S11 figures include it. src/crumb/benchcheck.py (input_match) holds every driver bench to this: each side must run from the balun through one inductor of at most 10 nH and its loss resistor to its pin, and the resistor must be within 1% of the Q = 10 loss. tests/test_review_cases.py runs that check on the five bench decks and on copies with the loss removed, the loss wrong or the inductor left out, which must fail.
 
 Devices
 -------
 
-The resistances follow the kit's rppd model: 260 ohm per square plus 35 ohm um at each contact. The capacitances follow the cap_cmim model: 1.5 fF/um2 and 40 aF/um of perimeter. The MOS capacitors were measured with ngspice at tt and 0.68 V of gate bias (1.2 pF each).
+The resistances follow the kit's rppd model: 260 ohm per square of the width plus 6 nm, and 35 ohm um at each head. The capacitances follow the cap_cmim model: 1.5 fF/um2 and 40 aF/um of perimeter. The MOS capacitors were measured with ngspice at tt and 0.68 V of gate bias (1.2 pF each).
 
 ========================= ================ =================== ================ ==========
 device                    kind             size (w x l, um)    value            area (um2)
 ========================= ================ =================== ================ ==========
-xsp, xsn                  merged stack     3 x 28 x 5 x 0.13   140 um/device
-RDROP                     rppd             24 x 2              24.6 ohm         48
-RREF                      rppd             1 x 16.5            4.33 kohm        16.5
+xsp, xsn                  merged stack     3 x 40 x 5 x 0.13   200 um/device
+RDROP                     rppd             32 x 2.42           21.8 ohm         77
+RREF                      rppd             1 x 28              7.31 kohm        28
 RB1P, RB1N                rppd             1 x 1               328 ohm          1 each
-RLA                       rppd             0.5 x 4.45          2.43 kohm        2.2
-RLB                       rppd             0.5 x 8.76          4.64 kohm        4.4
-RLC                       rppd             0.5 x 9.79          5.17 kohm        4.9
-RF2                       rppd             0.5 x 22            11.4 kohm        11
-RF3                       rppd             0.5 x 12            6.31 kohm        6
+RLA                       rppd             0.5 x 4.64          2.52 kohm        2.3
+RLB                       rppd             0.5 x 8.38          4.45 kohm        4.2
+RLC                       rppd             0.5 x 9.98          5.27 kohm        5.0
+RF2                       rppd             0.5 x 31            16.1 kohm        15.5
+RF3                       rppd             0.5 x 17            8.88 kohm        8.5
 RG2P, RG2N, RG3P, RG3N    rppd             0.5 x 10            5.28 kohm        5 each
 ROP, RON                  rppd             0.5 x 2             1.17 kohm        1 each
 MR1, MR2                  sg13_lv_nmos     5 x 0.13            replica
 MD2, MD3                  sg13_lv_nmos     2 x 0.13            level shift
 MCAP1, MCAP2              sg13_lv_nmos     10 x 10             1.2 pF each      100 each
 CINP, CINN                cap_cmim         25 x 25             942 fF           625 each
-CT2, CT3                  cap_cmim         18 x 18             489 fF           324 each
-C2P, C2N                  cap_cmim         14.09 x 14.09       300 fF           199 each
-C3P, C3N                  cap_cmim         7.695 x 7.695       90 fF            59 each
+CSHP, CSHN                cap_cmim         6.2 x 6.2           59 fF            38 each
+CT2, CT3                  cap_cmim         12 x 12             218 fF           144 each
+C2P, C2N                  cap_cmim         14.1 x 14.1         300 fF           199 each
+C3P, C3N                  cap_cmim         8.64 x 8.64         113 fF           75 each
 COP, CON                  cap_cmim         24.44 x 24.44       900 fF           597 each
 ========================= ================ =================== ================ ==========
 
-The areas are drawn device areas (for resistors the body only). The capacitors come to 3,608 um2 of MIM and 200 um2 of MOS gate, which leaves the 20,000 um2 area row within reach and is close to the plan's 8,000 um2 core budget once the stacks and wiring are added. The area row itself is measured on the layout.
+The areas are drawn device areas (for resistors the body only). The capacitors come to 3,356 um2 of MIM and 200 um2 of MOS gate, which leaves the 20,000 um2 area row within reach and is close to the plan's 8,000 um2 core budget once the stacks and wiring are added. The area row itself is measured on the layout.
 
-RDROP carries the whole stack current. The kit's process specification gives rppd a maximum current density of 1.2 mA per um of width (section 2.8, 11 years at 105 C), so the 24 um width carries 25 mA at 1.04 mA/um. At the highest current found on the schematic (21.9 mA, ff_hot with mismatch) it runs at 0.91 mA/um. rsil was not chosen because the specification limits its current by its contacts instead of giving a density.
+RDROP carries the whole stack current. The kit's process specification gives rppd a maximum current density of 1.2 mA per um of width (section 2.8, 11 years at 105 C), and each head of an rppd holds one row of contacts at 0.3 mA each, which limits a head to about 0.88 mA per um of width (design review R18). RDROP is therefore drawn 32 um wide and 2.42 um long, which has the resistance of the 27 um by 2 um resistor it was tuned as and carries 28.2 mA at 0.88 mA/um. The largest mean supply current on the pout bench, at the first step past P1dB, is 24.1 mA (ff_cold, 79.6 mW from 3.3 V), so the heads run at 0.75 mA/um there. The treatment of 125 C, where ff_hot and ss_hot run, belongs to the current-path table of the layout (step 7). rsil was not chosen because the specification limits its current by its contacts instead of giving a density.
 
-ROP and RON load the outputs at low frequency. Without them the output port of the two-port is nearly lossless below 1 GHz (the series output capacitor is open there), and mu sits at 1.0003 near 0.1 GHz. With 1.17 kohm on each output the least mu at 0.1 GHz is 1.08, at a cost of about 0.15 dB of gain. RB1P and RB1N also load the gates. At twice their length (656 ohm) the gain rises by about 1 dB, but mu falls to 0.94 near 2.5 GHz at ff_cold, so they stay at 328 ohm.
+ROP and RON load the outputs at low frequency. Without them the output port of the two-port is nearly lossless below 1 GHz (the series output capacitor is open there), and mu sits at 1.0003 near 0.1 GHz. With 1.17 kohm on each output the least mu at 0.1 GHz is 1.08, at a cost of about 0.15 dB of gain. RB1P and RB1N also load the gates. At twice their length (656 ohm) the gain rose by about 1 dB in the earlier design, but mu fell to 0.94 near 2.5 GHz at ff_cold, so they stay at 328 ohm. Shorter ones (226 and 174 ohm) were tried with the input match and cost 1 to 2 dB of gain for no P1dB (Design attempts).
 
 Bench elements
 --------------
 
-The benches (xschem/op_tb.sch and xschem/ac_tb.sch) hold only ideal or stated elements outside the block.
+The benches (xschem/op_tb.sch, ac_tb.sch, pout_tb.sch, startup_tb.sch and twotone_tb.sch) hold only ideal or stated elements outside the block, and every one holds the same elements.
 
 ================ ==========================================================================
 element          model
 ================ ==========================================================================
 LDP, LDN         6 nH drain inductors from VS, Q = 10 at 2.4 GHz as a series resistor (9.05 ohm)
+LSP, LSN         9.2 nH input inductors from the input balun to INP and INN, Q = 10 at 2.4 GHz as a series resistor (RSP, RSN, 13.87 ohm)
 output balun     ideal centre-tapped transformer, 100 ohm differential to the 50 ohm port, centre tap at ground
-input balun      ideal centre-tapped transformer, 1:2.83 in turns, 50 ohm port to 400 ohm differential
+input balun      ideal centre-tapped transformer, 1:1.371 in turns, 50 ohm port to 94 ohm differential
 ================ ==========================================================================
 
 The baluns are coupled inductors of 10 uH per half with a coupling of 1, so they are ideal down to 0.1 GHz. The centre tap of the output balun returns the common-mode current at 2f0 to ground through 1 mohm, which the stress row depends on (a floating centre tap let the drains ring to 6.3 V in the plan's study). tests/test_review_cases.py fails any bench whose output balun has no centre-tap return of 1 ohm or less.
+
+Simulator tolerance
+-------------------
+
+Each bench schematic sets its own tolerance with an ``.options`` line in its bench block, so the deck that signoff runs is the deck that you run in xschem or in a batch of your own. The op, ac, pout and startup benches run at reltol 1e-4. The two-tone bench runs at reltol 1e-5 with method=gear, because its third-order products lie about 62 dB under the tones. On the design of commit 758745d with the trial match (attempt 2 below), run once at tt with each setting, the default trapezoidal method gave OIP3 of 23.14, 22.70 and 22.85 dBm at reltol 1e-4, 1e-5 and 1e-6, 22.71 dBm at 1e-6 with the maximum step halved, and 22.71 dBm at 1e-7, so it did not settle steadily as the tolerance tightened. With method=gear it gave 22.69 dBm at 1e-5 and 22.69 dBm at 1e-6 (a move of 0.006 dB), in under half the time of the 1e-7 run (94 against 201 s).
+
+``python -m crumb.convergence`` holds every row figure to this. It copies each bench deck named in signoff/driver.toml with its reltol divided by ten into build/convergence/, runs both with ``signoff sim --schematic --samples 0`` at tt and ss_hot, and prints the table below. A figure counts as converged when it moves by no more than 0.05 dB (0.005 for the ratios, 0.05 mA for the current and 0.1 for PAE in %) and by less than its margin to the row's limit. The command exits 1 when a figure is not converged or a run fails.
+
+The figures below are from ``python -m crumb.convergence`` at commit e3ea71d (the design of this document; its bench decks differ from those of commit dfe01d8 only in the driver copy that signoff replaces). Loose is the figure at the bench's own tolerance, tight at ten times tighter, and the margin is the loose figure's distance to the row's limit.
+
+===================== ======= ============ ========== ========== ======= ======= ========== ===========
+figure                corner  limit        loose      tight      move    largest margin     converged
+===================== ======= ============ ========== ========== ======= ======= ========== ===========
+op.iq_ma              tt      at most 25   16.6946    16.6946    0.0000  0.05    8.3054     yes
+op.iq_ma              ss_hot  at most 25   14.9618    14.9618    0.0000  0.05    10.0382    yes
+ac.gain_db            tt      at least 10  16.9403    16.9403    0.0000  0.05    6.9403     yes
+ac.gain_db            ss_hot  at least 10  15.1210    15.1210    0.0000  0.05    5.1210     yes
+ac.s11_db             tt      at most -10  -49.5388   -49.5388   0.0000  0.05    39.5388    yes
+ac.s11_db             ss_hot  at most -10  -26.4729   -26.4729   0.0000  0.05    16.4729    yes
+ac.mu_min             tt      at least 1   1.0907     1.0907     0.0000  0.005   0.0907     yes
+ac.mu_min             ss_hot  at least 1   1.0825     1.0825     0.0000  0.005   0.0825     yes
+pout.op1db_dbm        tt      at least 10  12.3224    12.3272    0.0048  0.05    2.3224     yes
+pout.op1db_dbm        ss_hot  at least 10  11.1430    11.1465    0.0035  0.05    1.1430     yes
+pout.stress_ratio     tt      at most 1    0.9051     0.9052     0.0001  0.005   0.0949     yes
+pout.stress_ratio     ss_hot  at most 1    0.8418     0.8420     0.0002  0.005   0.1582     yes
+pout.pae_pct          tt      at least 15  21.5713    21.5905    0.0192  0.1     6.5713     yes
+pout.pae_pct          ss_hot  at least 15  17.7964    17.8121    0.0157  0.1     2.7964     yes
+startup.worst_ratio   tt      at most 1    0.6293     0.6293     0.0000  0.005   0.3707     yes
+startup.worst_ratio   ss_hot  at most 1    0.6354     0.6354     0.0000  0.005   0.3646     yes
+twotone.oip3_dbm      tt      at least 20  22.8975    22.8874    0.0101  0.05    2.8975     yes
+twotone.oip3_dbm      ss_hot  at least 20  20.8564    20.8716    0.0152  0.05    0.8564     yes
+===================== ======= ============ ========== ========== ======= ======= ========== ===========
+
+Every figure converged. The largest moves are 0.015 dB of OIP3 at ss_hot and 0.005 dB of OP1dB at tt, at least three times under the 0.05 dB bar and far under their margins.
 
 Running the benches
 -------------------
@@ -108,21 +151,21 @@ The ac bench runs the S-parameters of the two-port between the 50 ohm ports of t
 Operating point
 ---------------
 
-These are the figures of ``signoff run signoff/driver.toml`` on the schematic at commit d952d7d, nominal corners.
+These are the figures of ``signoff run signoff/driver.toml`` on the schematic at commit dfe01d8, nominal corners. The other tables of this section and the next four come from the same run.
 
 ========= ======= ====== ====== ====== ====== ============ ========
 corner    Iq (mA) VS (V) VDS1   VDS2   VDS3   split (mV)   DC ratio
 ========= ======= ====== ====== ====== ====== ============ ========
-tt        18.58   2.858  0.832  0.942  1.004  3.9          0.609
-ss_cold   16.30   2.879  0.826  0.945  1.038  26.2         0.629
-ss_hot    16.55   2.868  0.833  0.943  1.021  13.8         0.619
-ff_cold   20.90   2.847  0.832  0.939  0.986  6.5          0.598
-ff_hot    21.35   2.834  0.838  0.939  0.965  22.2         0.585
+tt        16.69   2.943  0.861  0.976  1.034  0.3          0.626
+ss_cold   14.46   2.964  0.854  0.980  1.068  23.3         0.647
+ss_hot    14.96   2.948  0.864  0.977  1.043  4.7          0.632
+ff_cold   18.71   2.937  0.861  0.975  1.020  8.1          0.618
+ff_hot    19.46   2.918  0.870  0.973  0.991  29.1         0.601
 ========= ======= ====== ====== ====== ====== ============ ========
 
-The current at ff_hot is 1.15 times that at tt, against the budget of 1.4. Every device's VDS lies within 26.2 mV of its share at the five corners, against the budget of 50 mV. The worst DC pair is the drain-source voltage of an M3 device, 1.04 V at ss_cold, 0.63 of the 1.65 V rating. The largest gate-to-bulk voltage is on MD3 (2.67 V at ss_cold), which has no rating.
+The current at ff_hot is 1.17 times that at tt, against the budget of 1.4, and the current at tt is within the budget of 17 mA. Every device's VDS lies within 29.1 mV of its share at the five corners, against the budget of 50 mV. The worst DC pair is the drain-source voltage of an M3 device, 1.07 V at ss_cold, 0.65 of the 1.65 V rating. The largest gate-to-bulk voltage is on MD3 (2.68 V at ss_cold), which has no rating.
 
-Over the 40 mismatch samples at each corner the current stays between 15.6 and 21.9 mA, so the current rows hold with 3.1 mA to spare at ff_hot. The split error over the mismatch samples is larger than at the nominal corners, because each finger is its own chain and the diodes MD2 and MD3 are small: a ``signoff sim signoff/driver.toml op --schematic`` run at commit d952d7d gave up to 54.8 mV at ss_cold and 51.3 mV at ff_hot. The 50 mV budget is held at the nominal corners only.
+Over the 40 mismatch samples at each corner the current stays between 13.4 and 20.4 mA, so the current rows hold with 4.6 mA to spare at ff_hot. The split error over the mismatch samples is larger than at the nominal corners, because each finger is its own chain of 5 um devices and the worst of 240 devices is reported: the same run gave up to 69.7 mV at ss_cold and 61.8 mV at ff_hot. The 50 mV budget is held at the nominal corners only.
 
 Small signal
 ------------
@@ -130,19 +173,19 @@ Small signal
 ========= ========== ========= ======= ================= ========
 corner    gain (dB)  S11 (dB)  mu min  at (GHz)          mu' min
 ========= ========== ========= ======= ================= ========
-tt        16.46      -3.11     1.091   0.1               1.044
-ss_cold   16.43      -3.16     1.083   0.1               1.056
-ss_hot    14.55      -3.44     1.082   0.1               1.056
-ff_cold   17.54      -2.71     1.066   3.55              1.033
-ff_hot    15.87      -3.03     1.099   0.1               1.033
+tt        16.94      -49.54    1.091   0.1               1.007
+ss_cold   17.00      -35.03    1.083   0.1               1.007
+ss_hot    15.12      -26.47    1.082   0.1               1.007
+ff_cold   18.09      -26.68    1.100   0.1               1.007
+ff_hot    16.43      -28.29    1.099   0.1               1.007
 ========= ========== ========= ======= ================= ========
 
-The gain row (at least 10 dB) holds with 4.5 dB to spare at ss_hot, and over the 40 mismatch samples at each corner the least gain is 14.38 dB (ss_hot). The stability row holds at every corner with the least mu 1.066 (ff_cold, 3.55 GHz). The stretch row for S11 (at most -10 dB) is missed: the gates are terminated only by the 328 ohm bias resistors, and a match to the 400 ohm differential source would cost gain.
+The gain row (at least 10 dB) holds with 5.1 dB to spare at ss_hot, and over the 40 mismatch samples at each corner the least gain is 14.81 dB (ss_hot). The stability row holds at every corner with the least mu 1.082 (ss_hot, 0.1 GHz). The stretch row for S11 (at most -10 dB) is met at every corner, -26.47 dB at worst (ss_hot).
 
 Power sweep and device stress
 -----------------------------
 
-The pout bench (xschem/pout_tb.sch) runs one transient at each corner. The available input power steps from -25 dBm in 4 dB steps to -13 dBm and then in 0.5 dB steps to +3 dBm, 35 steps of 8 RF periods each (280 periods). The post script benches/pout_post.py takes each step's last 4 periods as its steady state. It takes the output power and the input power from a Fourier component at 2.4 GHz, the DC power from the VDD supply, and the terminal voltages of every one of the 174 MOS devices.
+The pout bench (xschem/pout_tb.sch) runs one transient at each corner. The available input power steps from -25 dBm in 4 dB steps to -13 dBm and then in 0.5 dB steps to +3 dBm, 35 steps of 8 RF periods each (280 periods). The post script benches/pout_post.py takes each step's last 4 periods as its steady state. It takes the output power and the input power from a Fourier component at 2.4 GHz, the DC power from the VDD supply, and the terminal voltages of every one of the 246 MOS devices.
 
 ================== ==============================================================
 figure             meaning
@@ -164,16 +207,16 @@ A sweep in which no step compresses by 1 dB fails the bench, so a corner with ga
 ========= ========== =========== ======= ======= ======== ============= ========
 corner    gain (dB)  OP1dB (dBm) PAE (%) stress  worst V  set by        drain V
 ========= ========== =========== ======= ======= ======== ============= ========
-tt        16.45      11.75       19.4    0.881   1.453    M3 DS         4.20
-ss_cold   16.42      12.02       21.3    0.910   1.501    M3 DS         4.12
-ss_hot    14.54      10.44       15.8    0.802   1.323    M2 DS         3.90
-ff_cold   17.53      12.08       19.7    0.940   1.550    M3 DS         4.44
-ff_hot    15.86      10.66       14.5    0.888   1.465    M2 DS         4.17
+tt        16.92      12.32       21.6    0.905   1.493    M3 DS         4.31
+ss_cold   16.98      12.37       22.1    0.927   1.530    M3 DS         4.17
+ss_hot    15.10      11.14       17.8    0.842   1.389    M3 DS         4.04
+ff_cold   18.08      12.42       21.6    0.944   1.558    M3 DS         4.51
+ff_hot    16.42      11.50       17.8    0.905   1.492    M1 DS         4.38
 ========= ========== =========== ======= ======= ======== ============= ========
 
-The p1db row (at least 10 dBm) holds at every corner, with 0.44 dB to spare at ss_hot, which is less than the plan's 0.5 dB budget. The stress row holds at every corner, with the worst device at 0.94 of its rating (an M3 drain-source voltage at ff_cold). The worst device moves with the corner between M2 and M3. The stretch row for PAE (at least 15%) is missed at ff_hot (14.5%).
+The p1db row (at least 10 dBm) holds at every corner, with 1.14 dB to spare at ss_hot, and the plan's budget of 10.5 dBm with 0.64 dB. The stress row holds at every corner, with the worst device at 0.944 of its rating (an M3 drain-source voltage of 1.558 V at ff_cold), within the step's target of 0.97 and 1.6 V. The stretch row for PAE (at least 15%) is met at every corner, 17.8% at worst (ss_hot and ff_hot).
 
-Against the model's characterised drain-source range of 1.5 V, the worst VDS is 1.55 V at ff_cold and 1.50 V at ss_cold, so the margin (pout.ds_range_margin_v) is -0.05 V and -0.001 V there. The safe-operating-area ratio is 2.4 to 2.8 at every corner, set by the drain-to-bulk voltage of M3 (up to 4.4 V against the model's 1.6 V). In a merged stack on a common substrate the upper devices sit high above the bulk by construction, so this pair cannot meet the model's single-device limit. The process specification rates DB against the junction breakdown (12 V). Neither figure gates.
+Against the model's characterised drain-source range of 1.5 V, the worst VDS is 1.558 V at ff_cold and 1.530 V at ss_cold, so the margin (pout.ds_range_margin_v) is -0.058 V and -0.030 V there. The safe-operating-area ratio is 2.5 to 2.8 at every corner, set by the drain-to-bulk voltage of M3 (up to 4.5 V against the model's 1.6 V). In a merged stack on a common substrate the upper devices sit high above the bulk by construction, so this pair cannot meet the model's single-device limit. The process specification rates DB against the junction breakdown (12 V). Neither figure gates.
 
 Start-up
 --------
@@ -183,16 +226,16 @@ The startup bench (xschem/startup_tb.sch) ramps VDD from 0 to 3.3 V in 1 us with
 ========= ============ ========== ==========
 corner    worst ratio  set at     settle (ns)
 ========= ============ ========== ==========
-tt        0.612        1000 ns    0
-ss_cold   0.633        1000 ns    0
-ss_hot    0.623        1000 ns    0
-ff_cold   0.600        1000 ns    0
-ff_hot    0.588        1000 ns    0
+tt        0.629        1000 ns    0
+ss_cold   0.651        1000 ns    0
+ss_hot    0.635        1000 ns    0
+ff_cold   0.620        1000 ns    0
+ff_hot    0.603        1000 ns    0
 ========= ============ ========== ==========
 
-The worst pair is the drain-source voltage of an M3 device at the end of the ramp, where it reaches its DC value, so no device overshoots during the 1 us ramp. The ladder taps hold 0.49 pF each and follow the ramp within a few ns.
+The worst pair is the drain-source voltage of an M3 device at the end of the ramp, where it reaches its DC value, so no device overshoots during the 1 us ramp. The ladder taps hold 218 fF each and follow the ramp within a few ns.
 
-A 20 ns ramp was run once on the tree of commit d952d7d, with the deck's VDD source changed to ``pwl(0 0 20n {vdd})`` by ``sed`` into build/ramp20/startup.sp and ``signoff sim build/ramp20/ramp20.toml startup --schematic --samples 0`` (a copy of signoff/driver.toml naming that deck). There the taps lag the drain, and the worst pair is the drain-source voltage of M3 at the end of the ramp: 0.843 at tt, 0.948 at ss_cold (1.56 V), 0.917 at ss_hot, 0.775 at ff_cold and 0.753 at ff_hot, all within the rating. The settling figure of that run is not meaningful, because the deck still states a 1000 ns ramp.
+A 20 ns ramp was run once at commit e3ea71d, with the deck's VDD source changed to ``pwl(0 0 20n {vdd})`` by ``sed`` into build/ramp20/startup.sp and ``signoff sim build/ramp20/ramp20.toml startup --schematic --samples 0`` (a copy of signoff/driver.toml named ramp20 that points at that deck). There the taps lag the drain, and the worst pair is the drain-source voltage of M3 at the end of the ramp: 0.846 at tt, 0.956 at ss_cold (1.577 V), 0.905 at ss_hot, 0.787 at ff_cold and 0.755 at ff_hot, all within the rating. With the taps at 489 fF, as first built in this step, the same ramp gave 1.125 at ss_cold and 1.070 at ss_hot, so CT2 and CT3 were cut to 218 fF (time constants of about 3.5 and 1.9 ns with RF2 and RF3), which moved no row figure by more than 0.02 dB or 0.002 of stress on the attempts' bench runs. The settling figure of the 20 ns run is not meaningful, because the deck still states a 1000 ns ramp.
 
 Two tones
 ---------
@@ -202,60 +245,108 @@ The twotone bench (xschem/twotone_tb.sch) drives two equal tones at 2.375 and 2.
 ========= =========== =========== ========== =========
 corner    OIP3 (dBm)  IM3 (dBc)   fund slope IM3 slope
 ========= =========== =========== ========== =========
-tt        24.03       -65.2       0.99       3.06
-ss_cold   24.32       -65.8       0.99       3.09
-ss_hot    21.25       -63.4       0.99       3.01
-ff_cold   25.75       -66.5       0.99       3.15
-ff_hot    22.69       -63.7       0.99       3.05
+tt        22.90       -62.0       0.99       2.96
+ss_cold   22.54       -61.2       0.99       2.98
+ss_hot    20.86       -61.5       0.99       2.88
+ff_cold   24.06       -62.0       0.99       3.02
+ff_hot    22.49       -62.2       0.99       2.97
 ========= =========== =========== ========== =========
 
-OIP3 and IM3 are taken at -25 dBm per tone. The slopes of 1 and 3 show that both levels lie in the small-signal region. The stretch row for OIP3 (at least 20 dBm) holds at every corner.
+OIP3 and IM3 are taken at -25 dBm per tone. The slopes near 1 and 3 show that both levels lie in the small-signal region. The stretch row for OIP3 (at least 20 dBm) holds at every corner, with 0.86 dB to spare at ss_hot.
+
+Design attempts
+---------------
+
+The input match, converged tolerance and a new balance of the drain load, RDROP, C2 and C3 were found in the attempts below. Each was run with ``signoff sim BENCH --schematic --samples 0 --corner C`` for the op, ac and pout benches at the five corners, at reltol 1e-4, on netlists and bench decks edited from the schematic of commit 758745d by a scratch script that is not part of the project. The change column names the attempt it starts from. Attempts 14 to 17, 24 and 26 to 33 had the divider set again at tt for the 30, 34 and 36% split, and attempts 20 and 32 for 31, 33 and 36%, so their split column is taken against other shares than they were set for. Attempts 14 to 17 and 28 to 33 had the input's shunt capacitor and series inductor set again for the least S11 at tt. The figures are the worst over the five corners, with the corner that sets each. The last column gives, where it was run, OP1dB at ss_hot and 3.0 V and the stress at ff_hot and 3.6 V.
+
+=== ============================================= ============ ============= =========== ========= ======== ========== ========== ============
+no. change                                        P1dB (dBm)   stress        PAE (%)     gain (dB) S11 (dB) Iq tt (mA) split (mV) crossings
+=== ============================================= ============ ============= =========== ========= ======== ========== ========== ============
+1   commit 758745d, no input match                10.30 ss_hot 0.941 ff_cold 14.4 ff_hot 14.55     -2.7     18.6       26.2       not run
+2   the plan's trial match (9 nH, 150 fF, 1:1.37) 9.99 ss_hot  0.932 ff_cold 14.0 ff_hot 15.75     -25.7    18.6       26.2       not run
+3   2 with COP and CON 22 um (higher load)        10.15 ff_hot 1.032 ff_cold 13.5 ff_hot 16.55     -23.0    18.6       26.2       not run
+4   2 with COP and CON 27 um (lower load)         9.51 ss_hot  0.869 ff_cold 12.8 ss_hot 15.07     -22.8    18.6       26.2       not run
+5   2 with 5 nH drain inductors                   9.76 ss_hot  0.964 ff_cold 12.9 ff_hot 15.74     -22.2    18.6       33.2       not run
+6   2 with RDROP 30 um wide                       10.43 ss_hot 0.966 ff_cold 15.2 ff_hot 15.82     -25.7    18.8       34.3       not run
+7   2 with RREF 15 um (Iq 8% up)                  9.94 ss_hot  0.928 ff_cold 12.8 ff_hot 16.07     -26.4    20.0       37.8       not run
+8   2 with RREF 18 um (Iq 7% down)                10.05 ss_hot 0.939 ff_cold 15.0 ff_hot 15.44     -25.0    17.4       34.0       not run
+9   2 with RREF 20 um (Iq 14% down)               10.13 ss_hot 0.944 ff_cold 16.0 ss_hot 15.05     -24.2    16.0       48.1       not run
+10  2 with RREF 18 um, RDROP 27 um                10.29 ss_hot 0.958 ff_cold 15.7 ff_hot 15.48     -25.0    17.4       40.3       not run
+11  2 with 32 fingers, replica unchanged          10.31 ss_hot 0.919 ff_cold 12.8 ff_hot 16.13     -16.9    21.0       27.7       not run
+12  2 with 32 fingers, RREF 19 um                 10.46 ss_hot 0.938 ff_cold 14.6 ff_hot 15.65     -17.5    18.8       40.5       not run
+13  2 with 36 fingers, RREF 21 um                 10.85 ss_hot 0.939 ff_cold 14.8 ff_hot 15.43     -13.0    19.3       52.9       not run
+14  13 with divider and match retuned             10.44 ss_hot 0.927 ff_cold 14.1 ff_hot 15.88     -26.4    19.1       29.9       not run
+15  14 with RB1P and RB1N 226 ohm                 10.46 ss_hot 0.930 ff_cold 14.0 ff_hot 14.74     -25.8    19.1       29.9       not run
+16  14 with RB1P and RB1N 174 ohm                 10.48 ss_hot 0.935 ff_cold 13.9 ff_hot 13.86     -24.6    19.1       29.9       not run
+17  14 with RREF 23 um, RDROP 30 um               10.91 ss_hot 0.974 ff_cold 16.4 ff_hot 15.56     -26.8    17.9       32.7       not run
+18  17 with C3 8.2 um                             11.03 ss_hot 0.956 ff_cold 16.9 ff_hot 15.64     -27.1    17.9       32.7       not run
+19  17 with C2 13.3 um                            10.74 ss_hot 0.948 ff_cold 15.8 ff_hot 15.43     -25.0    17.9       32.7       not run
+20  17 with a split of 31, 33, 36%                11.10 ss_hot 0.958 ff_cold 16.8 ff_hot 15.61     -26.7    18.1       52.2       not run
+21  17 with RDROP 28 um                           10.77 ss_hot 0.963 ff_cold 16.0 ff_hot 15.54     -26.8    17.9       30.1       not run
+22  17 with C3 8.6 um                             11.11 ss_hot 0.978 ff_cold 17.2 ff_hot 15.70     -26.4    17.9       32.7       not run
+23  17 with C3 8.2 um, C2 13.7 um                 10.95 ss_hot 0.949 ff_cold 16.6 ff_hot 15.58     -26.6    17.9       32.7       not run
+24  17 with C3 8.2 um, RREF 25 um                 11.05 ss_hot 0.959 ff_cold 17.8 ss_hot 15.28     -26.0    16.7       34.3       not run
+25  23 with RREF 25 um                            10.96 ss_hot 0.956 ff_cold 17.5 ff_hot 15.22     -26.8    16.7       34.3       not run
+26  25 with RF2 31 um, RF3 17 um                  10.96 ss_hot 0.955 ff_cold 17.5 ff_hot 15.22     -26.8    16.7       27.6       9.83, 1.016
+27  26 with RDROP 27 um                           10.77 ss_hot 0.932 ff_cold 16.9 ff_hot 15.19     -26.7    16.6       27.2       9.61, 0.991
+28  27 with 40 fingers, RREF 28 um                10.98 ss_hot 0.927 ff_cold 17.1 ff_hot 14.99     -26.1    16.7       29.0       9.82, 0.995
+29  27 with 44 fingers, RREF 30.6 um              11.10 ss_hot 0.925 ff_cold 16.9 ff_hot 14.79     -25.2    16.9       30.4       9.94, 1.007
+30  28 with C3 8.64 um, C2 14.44 um               11.26 ss_hot 0.946 ff_cold 18.1 ff_hot 15.16     -26.7    16.7       29.0       10.12, 1.003
+31  30 with RDROP 28 um                           11.34 ss_hot 0.950 ff_cold 18.3 ff_hot 15.17     -26.7    16.7       30.4       10.20, 1.018
+32  30 with a split of 31, 33, 36%                11.45 ss_hot 0.948 ff_cold 18.6 ff_hot 15.23     -26.6    16.8       48.1       10.33, 1.007
+33  30 with C2 14.0 um                            11.15 ss_hot 0.942 ff_cold 17.8 ff_hot 15.11     -26.4    16.7       29.0       10.01, 0.990
+=== ============================================= ============ ============= =========== ========= ======== ========== ========== ============
+
+The trial match (attempt 2) cost 0.3 dB of OP1dB at ss_hot and brought S11 under -25 dB. A higher drain load (3) raised the gain but took the stress past 1 at ff_cold, and a lower one (4, 5) lost P1dB. A lower current helped P1dB and PAE a little (8, 9), and a higher one hurt both (7). A wider stack at about the same current (12, 13) raised P1dB at ss_hot by 0.5 to 0.9 dB, but retuning the match for the wider gate gave most of it back (14). Lower gate bias resistors (15, 16) cost 1 to 2 dB of gain and bought no P1dB, so a lower Q of the match did not help. RDROP and C3 trade P1dB at ss_hot against stress at ff_cold (17 to 22), and C2 and the split move both as well (19, 20, 32, 33). The wider level-shift feeds (26) cut the split error at ff_hot from 34.3 to 27.6 mV. Attempt 33 met every row and the step's targets at the five corners and held both supply crossings in those runs, OP1dB 10.01 dBm at ss_hot and 3.0 V against the 10 dBm row and stress 0.990 at ff_hot and 3.6 V against 1.0, so both crossing margins were thin. After these attempts RDROP was redrawn 32 um wide and 2.42 um long, with the same resistance, for its head contacts (Devices), the tap capacitors CT2 and CT3 were cut from 489 to 218 fF for a 20 ns supply ramp (Start-up), and C2 was raised from 14.0 to 14.1 um to win back the P1dB that the smaller taps cost at ss_hot and 3.0 V. The crossings of that design (Supply crossings) leave ss_hot at 3.0 V 0.006 dB short of the row.
 
 Compression study
 -----------------
 
-The plan named two ways to keep the devices within their rating at the compression drive: a dropping resistor to a stack supply below VDD (way 1), and a bias high in class AB with no dropping resistor (way 2). doc/compression_study.rst gives both on the project's pout bench at the five corners. Way 2 takes a device past its rating at every corner (stress 1.01 to 1.18) and draws up to 26.5 mA, past the 25 mA row, so the driver is built for way 1.
+The plan named two ways to keep the devices within their rating at the compression drive: a dropping resistor to a stack supply below VDD (way 1), and a bias high in class AB with no dropping resistor (way 2). doc/compression_study.rst gives both on the project's pout bench at the five corners. Way 2 gives 1.9 to 2.5 dB more OP1dB but takes a device past its rating at every corner (stress 1.023 to 1.153), so the driver is built for way 1.
 
 Supply crossings
 ----------------
 
-These cases were run once with ``signoff sim signoff/driver.toml BENCH --schematic --samples 0 --corner C --at vdd=V`` at commit d952d7d, each with its corner's own resistor and capacitor models.
+These cases were run once with ``signoff sim signoff/driver.toml BENCH --schematic --samples 0 --corner C --at vdd=V`` at commit e3ea71d, each with its corner's own resistor and capacitor models. The limits are the rows' (p1db at least 10 dBm, stress at most 1.0, iq at most 25 mA) and the plan's 50 mV budget for the split.
 
-========================= ============================================================ ===========
-case                      figures                                                      state
-========================= ============================================================ ===========
-ss_cold at 3.0 V, op      Iq 14.2 mA, worst VDS 50.5 mV off its share                   misses the 50 mV budget
-ff_hot at 3.6 V, op       Iq 23.9 mA, worst VDS 45.2 mV off its share                   holds
-ss_hot at 3.0 V, pout     OP1dB 9.26 dBm, stress 0.726                                  misses the p1db row
-ff_hot at 3.6 V, pout     OP1dB 11.67 dBm, stress 0.989 (M2 DS, 1.63 V)                 holds, 0.011 to spare
-========================= ============================================================ ===========
+========================= ============================================================ ========================= =================
+case                      figures                                                      margin                    state
+========================= ============================================================ ========================= =================
+ss_cold at 3.0 V, op      Iq 12.59 mA, worst VDS 42.7 mV off its share (M3)             7.3 mV on the split       holds
+ff_hot at 3.6 V, op       Iq 21.82 mA, worst VDS 48.1 mV off its share (M3)             3.18 mA, 1.9 mV           holds
+ss_hot at 3.0 V, pout     OP1dB 9.994 dBm, stress 0.764, PAE 16.9%                      -0.006 dB on p1db         misses the p1db row
+ff_hot at 3.6 V, pout     OP1dB 12.51 dBm, stress 0.992 (M2 DS, 1.638 V)                0.008 on stress           holds
+ss_cold at 3.0 V, pout    OP1dB 11.25 dBm, stress 0.853                                 1.25 dB on p1db           holds
+ff_cold at 3.6 V, pout    OP1dB 13.40 dBm, stress 1.034 (M3 DS, 1.706 V)                -0.034 on stress          misses the stress row
+20 ns ramp, startup       worst ratio 0.956 at ss_cold (M3 DS, 1.577 V at 20 ns)        0.044 on stress_startup   holds
+========================= ============================================================ ========================= =================
 
-The two misses are listed in signoff/pending as crumb:crossing:ss_cold_3v0 and crumb:crossing:ss_hot_3v0. The other crossings of the plan are not run yet.
+The plan's crossings are ss_cold and ff_hot at 3.0 V and ff_hot at 3.6 V, with the two passive crossings not run yet. ss_cold at 3.0 V for pout and ff_cold at 3.6 V were added here, because the binding corners of P1dB and stress at 3.3 V are ss_hot and ff_cold. The supply range trades the two against each other through VS, which a resistive dropper moves with VDD, and the built design sits between them with less than 0.01 of margin at ss_hot and 3.0 V and at ff_hot and 3.6 V (attempts 26 to 33 above). The two misses are listed in signoff/pending as crumb:crossing:ss_hot_3v0 and crumb:crossing:ff_cold_3v6.
 
 Specification rows
 ------------------
 
-``signoff run signoff/driver.toml`` runs every row of the locked specification. The driver has no layout yet, so each row is judged on the schematic and stays open in signoff/pending even where the schematic meets it. The figures below come from ``bash .ci/run`` on a clean clone of commit 553e05f, which ended SIGNOFF OPEN driver. The margin is the distance from the worst figure to the limit, positive where the row is met.
+``signoff run signoff/driver.toml`` runs every row of the locked specification. The driver has no layout yet, so each row is judged on the schematic and stays open in signoff/pending even where the schematic meets it. The figures below come from ``signoff run signoff/driver.toml`` at commit dfe01d8, which ended SIGNOFF OPEN driver. The margin is the distance from the worst figure to the limit, positive where the row is met.
 
 ====================== ================== ================ ================= ========== ====================== ===============
 row                    limit              worst figure     corner            margin     state                  run
 ====================== ================== ================ ================= ========== ====================== ===============
-gain                   at least 10 dB     14.55 dB         ss_hot            4.55 dB    met on the schematic   553e05f, CI
-gain_mismatch          at least 10 dB     16.27 dB         tt, sample 16     6.27 dB    met on the schematic   553e05f, CI
-gain_mismatch_corners  at least 10 dB     14.38 dB         ss_hot, sample 16 4.38 dB    met on the schematic   553e05f, CI
-p1db                   at least 10 dBm    10.44 dBm        ss_hot            0.44 dB    met on the schematic   553e05f, CI
-stress                 at most 1.0        0.940            ff_cold           0.060      met on the schematic   553e05f, CI
-stress_startup         at most 1.0        0.633            ss_cold           0.367      met on the schematic   553e05f, CI
-iq                     at most 25 mA      21.35 mA         ff_hot            3.65 mA    met on the schematic   553e05f, CI
-iq_mismatch            at most 25 mA      19.19 mA         tt, sample 23     5.81 mA    met on the schematic   553e05f, CI
-iq_mismatch_corners    at most 25 mA      21.86 mA         ff_hot, sample 23 3.14 mA    met on the schematic   553e05f, CI
-stability              at least 1.0       1.066            ff_cold           0.066      met on the schematic   553e05f, CI
-area                   at most 20,000 um2 not measured                       none       no layout yet          553e05f, CI
-pae (stretch)          at least 15%       14.54%           ff_hot            -0.46%     missed                 553e05f, CI
-oip3 (stretch)         at least 20 dBm    21.25 dBm        ss_hot            1.25 dB    met on the schematic   553e05f, CI
-s11 (stretch)          at most -10 dB     -2.71 dB         ff_cold           -7.29 dB   missed                 553e05f, CI
+gain                   at least 10 dB     15.12 dB         ss_hot            5.12 dB    met on the schematic   dfe01d8
+gain_mismatch          at least 10 dB     16.58 dB         tt, sample 9      6.58 dB    met on the schematic   dfe01d8
+gain_mismatch_corners  at least 10 dB     14.81 dB         ss_hot, sample 9  4.81 dB    met on the schematic   dfe01d8
+p1db                   at least 10 dBm    11.14 dBm        ss_hot            1.14 dB    met on the schematic   dfe01d8
+stress                 at most 1.0        0.944            ff_cold           0.056      met on the schematic   dfe01d8
+stress_startup         at most 1.0        0.651            ss_cold           0.349      met on the schematic   dfe01d8
+iq                     at most 25 mA      19.46 mA         ff_hot            5.54 mA    met on the schematic   dfe01d8
+iq_mismatch            at most 25 mA      17.77 mA         tt, sample 6      7.23 mA    met on the schematic   dfe01d8
+iq_mismatch_corners    at most 25 mA      20.43 mA         ff_hot, sample 6  4.57 mA    met on the schematic   dfe01d8
+stability              at least 1.0       1.082            ss_hot            0.082      met on the schematic   dfe01d8
+area                   at most 20,000 um2 not measured                       none       no layout yet          dfe01d8
+pae (stretch)          at least 15%       17.80%           ss_hot            2.80%      met on the schematic   dfe01d8
+oip3 (stretch)         at least 20 dBm    20.86 dBm        ss_hot            0.86 dB    met on the schematic   dfe01d8
+s11 (stretch)          at most -10 dB     -26.47 dB        ss_hot            16.47 dB   met on the schematic   dfe01d8
 ====================== ================== ================ ================= ========== ====================== ===============
 
-The p1db margin (0.44 dB) is under the plan's budget of 0.5 dB. These figures were simulated at ngspice's default tolerance. The two missed stretch rows are listed in signoff/pending as crumb:stretch:pae and crumb:stretch:s11. In the same run the fault top_cap_4x failed the stress row on the schematic, so it is caught.
+Every row is met on the schematic at the five corners and over the mismatch samples, and so is each of this step's targets: P1dB at least 10.5 dBm (11.14 dBm), stress at most 0.97 with every gated pair at most 1.6 V (0.944, 1.558 V), S11 at most -15 dB (-26.47 dB), gain at least 14 dB over mismatch (14.81 dB), mu at least 1.05 (1.082) and PAE at least 15% (17.80%). In the same run the fault top_cap_4x failed the stress row on the schematic at every corner (1.108 to 1.270), so it is caught. The figures are converged at the benches' tolerance (Simulator tolerance).
 
 Each run of ``signoff run signoff/driver.toml`` leaves its figures in build/signoff/driver/. report.json holds the verdict and every check with its items and figures, and spec/table.md and spec/values.csv hold the row table with the least, greatest and worst figure of each row and where the worst one was found. The deck, log and post-script output of every corner and sample are in the bench's folder under spec/ (spec/pout/ff_cold/post.log, for example). ``signoff sim`` leaves the same files for one bench, in the folder it names on its last line.

@@ -46,7 +46,7 @@ The user guide in doc/user_guide.rst gives the options, ports and limits, the in
 
 ## The driver
 
-The 2.4 GHz driver is an xschem schematic (xschem/driver.sch) built from two merged three-device stacks, an rppd bias network with a replica and cap_cmim capacitors. `make driver` netlists it into build/driver/driver.spice, and `signoff run signoff/driver.toml` runs its benches at every corner: operating point and small signal with 40 mismatch samples, a power sweep with the stress of every device, a supply ramp and two tones. The driver is not laid out yet, so its rows are met on the schematic only. doc/driver.rst gives the schematic, the device table and the figures, and doc/compression_study.rst compares the two ways the plan named to keep the devices within their rating.
+The 2.4 GHz driver is an xschem schematic (xschem/driver.sch) built from two merged three-device stacks of 40 fingers, an rppd bias network with a replica, cap_cmim capacitors and a lumped input match whose series inductors are bench elements. `make driver` netlists it into build/driver/driver.spice, and `signoff run signoff/driver.toml` runs its benches at every corner: operating point and small signal with 40 mismatch samples, a power sweep with the stress of every device, a supply ramp and two tones. The driver is not laid out yet, so its rows are met on the schematic only. Each bench schematic sets its own simulator tolerance, and `python -m crumb.convergence` runs every row figure at that tolerance and at ten times tighter. doc/driver.rst gives the schematic, the device table, the figures and the convergence record, and doc/compression_study.rst compares the two ways the plan named to keep the devices within their rating.
 
 ## Open items
 
