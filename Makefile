@@ -35,10 +35,10 @@ field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
 RING_GDS := $(foreach s,$(RINGED),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all layouts driver benches check-rings signoff test sizes clean
+.PHONY: all layouts driver benches check-rings check-ladders check-antenna signoff test sizes clean
 .DELETE_ON_ERROR:
 
-all: check-rings signoff
+all: check-rings check-ladders check-antenna signoff
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -65,6 +65,42 @@ $(foreach s,$(RINGED),$(eval $(call ring_rule,$(s))))
 
 layouts: $(STACK_GDS) $(RING_GDS)
 
+# rppd ladders: four taps at 2 kohm, the driver's divider RLA, RLB, RLC as 4, 7 and 8 units of 637 ohm,
+# and the 2 kohm ladder drawn without its tap inside a ptap ring on VSS
+LADDER_GDS := $(GDS)/ladder_4x2k.gds $(GDS)/ladder_divider.gds $(GDS)/ladder_4x2k_ring.gds
+
+$(GDS)/ladder_4x2k.gds: $(VENV)/installed $(SOURCES) | $(GDS)
+	$(CRUMB) prim ladder --taps 4 --r 2k -o $@
+
+$(GDS)/ladder_divider.gds: $(VENV)/installed $(SOURCES) | $(GDS)
+	$(CRUMB) prim ladder --segments 4,7,8 --unit-r 637 -o $@
+
+$(GDS)/ladder_4x2k_ring.gds: $(VENV)/installed $(SOURCES) | $(GDS)
+	$(CRUMB) prim ladder --taps 4 --r 2k --no-tap -o $(GDS)/ladder_4x2k_core.gds
+	$(CRUMB) prim ring --around $(GDS)/ladder_4x2k_core.gds --kind ptap --net VSS -o $@
+
+layouts: $(LADDER_GDS)
+
+# drawn tap ratios of every ladder against its netlist, which LVS does not compare
+check-ladders: $(LADDER_GDS)
+	@status=0; for gds in $(LADDER_GDS); do echo "crumb check ladder $$gds"; \
+		$(CRUMB) check ladder $$gds || status=1; done; exit $$status
+
+# cap_cmim columns, cell:capacitance at tt
+CAPCOLS := \
+	capcol_400f:400f \
+	capcol_113f:113f \
+	capcol_942f:942f
+CAPCOL_GDS := $(foreach c,$(CAPCOLS),$(GDS)/$(call field,$(c),1).gds)
+
+define capcol_rule
+$(GDS)/$(call field,$(1),1).gds: $(VENV)/installed $(SOURCES) | $(GDS)
+	$(CRUMB) prim capcol --c $(call field,$(1),2) -o $$@
+endef
+$(foreach c,$(CAPCOLS),$(eval $(call capcol_rule,$(c))))
+
+layouts: $(CAPCOL_GDS)
+
 # driver schematic: one merged stack per side, as crumb prim stack writes it, and the xschem netlist
 DRIVER := build/driver
 DRIVER_STACK := 3:5:40:merged
@@ -89,6 +125,10 @@ check-rings: $(RING_GDS)
 	@status=0; for gds in $(RING_GDS); do echo "crumb check ring $$gds"; \
 		$(CRUMB) check ring $$gds || status=1; done; exit $$status
 
+# the kit's antenna deck on every primitive
+check-antenna: $(STACK_GDS) $(RING_GDS) $(LADDER_GDS) $(CAPCOL_GDS)
+	$(CRUMB) check antenna $^
+
 # bench decks netlisted from xschem; the committed copy in benches/ must equal the built one
 BENCHES := cint op ac pout twotone startup
 BENCH_DECKS := $(foreach b,$(BENCHES),build/benches/$(b).sp)
@@ -110,7 +150,7 @@ signoff: layouts driver $(BENCH_DECKS)
 
 test: $(VENV)/installed driver $(BENCH_DECKS)
 	$(VENV)/bin/pytest -v -s
-	$(MAKE) check-rings signoff
+	$(MAKE) check-rings check-ladders check-antenna signoff
 
 # every n, style and finger count at a spread of widths and gate lengths, DRC and LVS only
 SIZES := build/sizes

@@ -187,20 +187,20 @@ Power sweep and device stress
 
 The pout bench (xschem/pout_tb.sch) runs one transient at each corner. The available input power steps from -25 dBm in 4 dB steps to -13 dBm and then in 0.5 dB steps to +3 dBm, 35 steps of 8 RF periods each (280 periods). The post script benches/pout_post.py takes each step's last 4 periods as its steady state. It takes the output power and the input power from a Fourier component at 2.4 GHz, the DC power from the VDD supply, and the terminal voltages of every one of the 246 MOS devices.
 
-================== ==============================================================
-figure             meaning
-================== ==============================================================
-pout.gain_ss_db    gain at the first step, the small-signal reference of this corner
-pout.op1db_dbm     output power where the gain first falls 1 dB below gain_ss_db, interpolated between the steps that bracket it
-pout.ip1db_dbm     the input power at that point
-pout.pae_pct       power-added efficiency at that point, VDD power with the replica and divider
-pout.stress_ratio  worst terminal-pair voltage (GS, GD, DS against the 1.65 V rating, DB and SB against BVNPW) of any device, over every step up to and including the first step past P1dB
-pout.soa_ratio     the same against the model library's safe-operating-area limits (1.6 V for all six pairs), printed only
-pout.ds_range_margin_v  1.5 V (the model's characterised drain-source range) minus the worst VDS, printed only
-pout.worst_vds_v   worst VDS of any device over the same steps
-pout.drain_peak_v  highest drain voltage over the same steps
-pout.gb_max_v      highest gate-to-bulk voltage, printed only
-================== ==============================================================
+======================== ==============================================================
+figure                   meaning
+======================== ==============================================================
+pout.gain_ss_db          gain at the first step, the small-signal reference of this corner
+pout.op1db_dbm           output power where the gain first falls 1 dB below gain_ss_db, interpolated between the steps that bracket it
+pout.ip1db_dbm           the input power at that point
+pout.pae_pct             power-added efficiency at that point, VDD power with the replica and divider
+pout.stress_ratio        worst terminal-pair voltage (GS, GD, DS against the 1.65 V rating, DB and SB against BVNPW) of any device, over every step up to and including the first step past P1dB
+pout.soa_ratio           the same against the model library's safe-operating-area limits (1.6 V for all six pairs), printed only
+pout.ds_range_margin_v   1.5 V (the model's characterised drain-source range) minus the worst VDS, printed only
+pout.worst_vds_v         worst VDS of any device over the same steps
+pout.drain_peak_v        highest drain voltage over the same steps
+pout.gb_max_v            highest gate-to-bulk voltage, printed only
+======================== ==============================================================
 
 A sweep in which no step compresses by 1 dB fails the bench, so a corner with gain expansion never reports its last step as P1dB.
 

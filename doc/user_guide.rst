@@ -20,14 +20,14 @@ A substrate tap strip under the cell ties the bulk, unless ``--no-tap`` leaves i
 
 The table gives the coupling between the ports of the extracted stacks (w 4 um, 8 fingers), summed from the capacitors that ``signoff extract signoff/prims.toml stack3_merged stack3_contacted`` wrote. Before is commit e5a4995, where G1 and G3 were contacted above the drain bus. After is commit aae19a5.
 
-================ ================ ================ ================ ================
-pair             merged, before   merged, after    contacted, before contacted, after
-================ ================ ================ ================ ================
-D to G1          1.74 fF          0.16 fF          2.22 fF          0.07 fF
-G1 to G3         1.56 fF          2.44 fF          1.89 fF          2.56 fF
-D to G2          0.20 fF          1.80 fF          0.09 fF          2.17 fF
-D to G3          0.36 fF          0.26 fF          0.37 fF          0.25 fF
-================ ================ ================ ================ ================
+========== ================== ================== ================== ==================
+pair       merged, before     merged, after      contacted, before  contacted, after
+========== ================== ================== ================== ==================
+D to G1    1.74 fF            0.16 fF            2.22 fF            0.07 fF
+G1 to G3   1.56 fF            2.44 fF            1.89 fF            2.56 fF
+D to G2    0.20 fF            1.80 fF            0.09 fF            2.17 fF
+D to G3    0.36 fF            0.26 fF            0.37 fF            0.25 fF
+========== ================== ================== ================== ==================
 
 The drain-to-input coupling falls by a factor of 10 or more. G1 to G3 rises, because the two buses below the row now run side by side 0.22 um apart and G3's Metal2 jumps cross the G1 bus. D to G2 rises, because the drain straps cross the G2 bus. In the driver, G2 and G3 sit on gate capacitors, so these couplings load the input and the drain towards nodes that carry only part of the swing.
 
@@ -132,7 +132,7 @@ Guard ring
 
     crumb prim ring --around F.gds --kind ptap|ntap [--width W] [--net NAME] [-o OUT.gds]
 
-The top cell of OUT.gds holds F flattened, so F's port labels stay in the top cell, and a ring of tap diffusion with a contact row and a closed Metal1 loop over it. A ptap ring is P+ diffusion under pSD and ties the substrate. An ntap ring is diffusion inside an NWell ring. Each side of the ring sits at the kit's minimum spacing from F, set by whichever rule binds on that side (Activ space, pSD to N+ diffusion or to an NFET gate, GatPoly to Activ, Metal1 space with the wide-metal rule where it applies, and the NWell rules for ntap). The command prints the binding rule of each side.
+The top cell of OUT.gds holds F flattened, so F's port labels stay in the top cell, and a ring of tap diffusion with a contact row and a closed Metal1 loop over it. A ptap ring is P+ diffusion under pSD and ties the substrate. An ntap ring is diffusion inside an NWell ring. Each side of the ring sits at the kit's minimum spacing from F, set by whichever rule binds on that side (Activ space, pSD to N+ diffusion or to an NFET gate, GatPoly to Activ, Metal1 space with the wide-metal rule where it applies, EXTBlock to pSD round an rppd for ptap, and the NWell rules for ntap). The command prints the binding rule of each side.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +216,116 @@ These cells of signoff/prims.toml are drawn with ``--no-tap`` and a ptap ring of
 
 All have w = 4 um and 8 fingers. Round stack3_merged the ring clears the row by Act.b (0.21 um) at the sides and by M1.e (0.22 um, the wide-metal space of the buses) above and below.
 
+Capacitor column
+----------------
+
+``crumb prim capcol`` draws a capacitor of a given value as a column of equal cap_cmim units and writes the layout and its subcircuit from the same parameters.
+
+::
+
+    crumb prim capcol --c C [--unit U] [-o OUT.gds]
+
+Each unit is a square of MIM over Metal5 with an array of Vmim vias up to TopMetal1, as the kit's cmim PCell draws it. The units are placed one above the other at the MIM spacing (MIM.b, 0.6 um). One Metal5 rectangle under the whole column is the bottom plate of every unit, and one TopMetal1 strip over the via arrays ties the top plates. The kit's model puts the top plate first, so the first port of every instance is PLUS.
+
+Without ``-o`` the command writes build/capcol/capcol_C.gds and .spice, with C in fF and a decimal point written as p (``--c 400f`` gives capcol_400f.gds, ``--c 113.5f`` gives capcol_113p5f.gds, and a ``--unit`` adds _uU). It prints the path in every case, so ``crumb prim capcol --c 400f`` works as typed in an empty folder.
+
+Options
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - option
+     - meaning
+     - accepted
+   * - ``--c``
+     - capacitance at tt, with an SI suffix (400f, 1.2p) or in farads (4e-13)
+     - from 2.15 fF (one unit of the least square) to the kit's cmim_maxC (8 pF)
+   * - ``--unit``
+     - capacitance of one unit (default the value of a 10 um square, 151.6 fF)
+     - from 2.15 fF to 8 pF
+   * - ``-o``
+     - output GDS; the netlist is written beside it as .spice
+     - a name ending in .gds; missing folders are created
+
+A value that cannot be read, is zero or negative, or lies outside these limits is refused with one line that names the option, and the command exits with status 2 and writes nothing. Note that a negative value must be written as ``--c=-400f``, because the parser takes ``-400f`` for an option.
+
+Ports
+~~~~~
+
+======== ==================================================================
+port     net
+======== ==================================================================
+PLUS     top plates, the TopMetal1 strip (pin and label on TopMetal1)
+MINUS    bottom plates, the Metal5 plate (pin and label on its margin below the first unit)
+======== ==================================================================
+
+Unit size
+~~~~~~~~~
+
+The value of one unit of w by l um is taken from the kit's model at tt:
+
+    C = 1.5 fF/um2 x w l + 0.04 fF/um x 2 (w + l)
+
+The area term is cap_carea = 1.5E-15 of section cap_typ in libs.tech/ngspice/models/cornerCAP.lib (0.9 and 1.1 times that in cap_bcs and cap_wcs). The perimeter term is CJSW = 40E-18 of model cmim_core in capacitors_mod.lib, and it does not change with the corner. The cap_cmim subcircuit there passes w and l in um, so both terms are per um2 and per um. The temperature coefficients act only away from 27 C.
+
+The unit count is C / U rounded to the nearest whole number, at least 1. Where that would leave each unit below the least square, the count is rounded down instead. The side of the square for C divided by the count is solved from the model and rounded to the 5 nm grid, so that the column's model value lies within 1% of C, or the command is refused. In tests/test_capcol.py a sweep over the whole range in steps of 1.3%, with four unit choices at each step, stays within 0.41%.
+
+These rules of the kit's technology file (sg13g2_tech.json, Mim_*, TV1_* and TM1_*) bind the drawing:
+
+========================== ==================================================================
+rule                       effect
+========================== ==================================================================
+MIM.a, 1.14 um             least side, but 1.14 um squared is below MIM.f
+MIM.f, 1.3 um2             binds the least square at 1.145 um (2.15 fF)
+MIM.g, 5625 um2            never binds, because cmim_maxC allows only a 73 um square
+cmim_maxC, 8 pF            largest column and largest unit
+MIM.b, 0.6 um              space between units
+MIM.c, 0.6 um              Metal5 beyond every MIM edge
+MIM.d, 0.36 um             least MIM beyond every via; the arrays are centred as in the PCell
+TV1.a, 0.42 um             via size, at the PCell's spacing of 0.84 um
+TV1.d, 0.42 um             TopMetal1 beyond the via array
+TM1.a, 1.64 um             least top plate width; binds on units under 2.4 um (one via), and under 1.64 um the top plate overhangs the MIM
+========================== ==================================================================
+
+Extraction adds the coupling of the TopMetal1 strip to the bare Metal5 between and round the units, 0.4% on the signed-off columns. It is a larger share on small units, where the gaps are wide beside a unit and the top plate can overhang the MIM. In a scratch run of ``signoff run --only drc,lvs,pex`` on such cells, ten units of 1.58 um (``--c 40f --unit 4f``) extracted 1.29 fF of plate coupling (3.2%) and one least square 0.14 fF (6.5%). The value that the command reaches within 1% is the model value of the MIM alone.
+
+Bench
+~~~~~
+
+benches/capcol.sp measures each extracted column of signoff/prims.toml between its plates. It drives PLUS with a 1 V AC source at 2.4 GHz and holds MINUS at AC ground through a second source, and takes C = Im(I) / omega from the current in that source. The capacitance of either plate to the substrate therefore does not enter. The deck prints c_400f_ff, c_113f_ff and c_942f_ff. It includes the generator's netlists from build/gds and the kit's typical MIM model, so it also runs by itself in ngspice after ``make layouts``, with the kit's .spiceinit beside it, and then gives the model value of each column.
+
+The bench runs at tt only, as the stretch rows capcol_400f, capcol_113f and capcol_942f, because every column is sized at tt and cap_wcs and cap_bcs scale the area term by 1.1 and 0.9. The goals capcol_400f_ratio, capcol_113f_ratio and capcol_942f_ratio hold each figure over its request between 0.98 and 1.02.
+
+Signed-off columns
+~~~~~~~~~~~~~~~~~~
+
+signoff/prims.toml lists three columns, built by ``make`` from the CAPCOLS table in the Makefile with the default unit. capcol_113f and capcol_942f stand for the driver's C3 (an 8.64 um square, 113.35 fF) and CINP (a 25 um square, 941.5 fF). Each one is clean in DRC, matches its netlist in LVS and extracts. The figures below are those of ``signoff run signoff/prims.toml`` on commit e3ea71d with the capcol generator added, which gave SIGNOFF PASS.
+
+============= ======= ===== ========= ========= ========== ======= ==========
+cell          --c     units side (um) model     extracted  ratio   area (um2)
+============= ======= ===== ========= ========= ========== ======= ==========
+capcol_400f   400f    3     9.375     400.0 fF  401.78 fF  1.0044  322.8
+capcol_113f   113f    1     8.625     112.97 fF 113.40 fF  1.0035  96.53
+capcol_942f   942f    6     10.175    941.5 fF  945.73 fF  1.0040  742.22
+============= ======= ===== ========= ========= ========== ======= ==========
+
+Hand check
+~~~~~~~~~~
+
+tests/test_capcol.py reads every MIM rectangle back from the drawn GDS, sums the area and perimeter terms of the model over them, and holds the sum against the bench's figure on the columns that ``signoff extract`` wrote. The simulated value may lie at most 0.3% below the hand figure and 0.8% above it, to leave room for the plate coupling. On the same tree the test printed these figures.
+
+============= =========== =========== ===================
+cell          hand        simulated   simulated over hand
+============= =========== =========== ===================
+capcol_400f   400.01 fF   401.78 fF   +0.44%
+capcol_113f   112.97 fF   113.40 fF   +0.38%
+capcol_942f   941.54 fF   945.73 fF   +0.45%
+============= =========== =========== ===================
+
+Without the perimeter term the hand figures fall 1.0% to 1.2%, and the simulated values then lie 1.5% to 1.6% above them, so the test fails. It also fails with the area term doubled, with the simulated values halved, and with the bottom plates of capcol_400f cut from MINUS.
+
 Internal-node capacitance
 -------------------------
 
@@ -291,3 +401,210 @@ Two patches under tests/faults change the merged stack and must fail the row. ``
      - ratio 0.602 to 0.609, caught
 
 The one-island fault is caught by less than 0.01 at its weakest corner.
+
+rppd ladder
+-----------
+
+``crumb prim ladder`` draws a string of identical rppd units (the kit's unsalicided p+ poly resistor) in series, with a tap at each end and between segments, and writes the layout and its subcircuit from the same parameters.
+
+::
+
+    crumb prim ladder --taps N --r R [--unit-r RU] [--names A,B,...] [--no-tap] [-o OUT.gds]
+    crumb prim ladder --segments S1,S2,... --unit-r RU [--taps N] [--names A,B,...] [--no-tap] [-o OUT.gds]
+
+The units stand side by side, each a straight body with a contact head at either end, as the kit's rppd PCell draws it with no bend. Neighbouring units are joined head to head in Metal1, at the top and the bottom in turn, so the current snakes along the row. One SalBlock, EXTBlock and pSD cover all the bodies. The units are 0.18 um apart (Gat.b, which is also the kit's least poly space of a bent rppd), which also clears the contact bars and the head pads. A substrate tap strip under the row ties the bodies to B, unless ``--no-tap`` leaves it out for a ring. Every unit is its own rppd device, so the tap ratios follow the unit counts and, to first order, do not move with the sheet resistance, the head resistance or the temperature.
+
+Options
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - option
+     - meaning
+     - accepted
+   * - ``--taps``
+     - ports along the string, both ends counted, so N taps make N - 1 segments
+     - 2 or more, and at most one more than the number of units allowed
+   * - ``--r``
+     - resistance of each segment when all are equal, ohm
+     - a whole multiple of the unit
+   * - ``--unit-r``
+     - resistance of one unit, ohm (default ``--r``, one unit per segment)
+     - 394 ohm to 508 kohm, the rppd of 0.5 um width between the kit's length limits
+   * - ``--segments``
+     - unequal segments as whole numbers of units, from the first tap
+     - counts of 1 or more, with ``--unit-r`` and without ``--r``
+   * - ``--names``
+     - tap names from the first tap (default T0 to Tn)
+     - one plain SPICE name per tap, all different, none equal to B or of the internal form nJ_K
+   * - ``--no-tap``
+     - leave out the substrate tap strip
+     - optional
+   * - ``-o``
+     - output GDS; the netlist is written beside it as .spice
+     - a name ending in .gds; default under build/ladder/, missing folders are created
+
+A ladder holds at most 101 units, the stripes of the kit's largest bent rppd (rppd_maxB 100). Values take the suffixes k and meg (2k, 2.5k, 0.2meg). M is refused, because SPICE reads it as milli. A value that is garbled, zero, negative or outside the range is refused with one line that names the option, and exit status 2. Nothing is written then.
+
+With ``--segments`` there is no single segment resistance, so ``--r`` is refused there and the unit is given with ``--unit-r``. ``--taps`` may be left out with ``--segments``. When it is given, it must equal the number of segments plus one.
+
+Without ``-o``, the output goes to build/ladder/ under a name made from the parameters, and the command prints its path.
+
+======================================== ================================
+command                                  default output
+======================================== ================================
+``--taps 4 --r 2k``                      build/ladder/ladder_4x2k.gds
+``--taps 4 --r 2.5k``                    build/ladder/ladder_4x2p5k.gds
+``--taps 4 --r 2k --unit-r 1k``          build/ladder/ladder_4x2k_u1k.gds
+``--segments 4,7,8 --unit-r 637``        build/ladder/ladder_s4_7_8x637.gds
+======================================== ================================
+
+Ports
+~~~~~
+
+======== ============================================================
+port     net
+======== ============================================================
+T0       first end of the string (bottom head of the leftmost unit)
+T1 to Tn joint after each segment, and the far end of the string
+B        substrate under every unit, through the tap strip (or the guard ring)
+======== ============================================================
+
+Every port is a Metal1 pin shape with a text label in the top cell. A tap between segments is labelled on the Metal1 joint between the two units, so it lies at the top or the bottom of the row depending on how many units come before it. With ``--no-tap``, ``crumb prim ring --around F.gds --kind ptap --net VSS`` puts the ladder in a ring and renames B to VSS on every unit, as it does for the bulk of a stack. The ring also clears the ladder's EXTBlock by EXTB.c (0.31 um).
+
+Unit size
+~~~~~~~~~
+
+The unit width is the kit's minimum, 0.5 um (Rppd.a and rppd_minW). It is the width of the driver's divider resistors, and it gives the least area for a given resistance. The length then follows from the unit resistance and the kit's ngspice model, and is rounded to the 5 nm grid:
+
+    R = Rsh l / (w + dw) + 2 Rhead / w
+
+============= ========================= ===========================================================
+figure        value                     source
+============= ========================= ===========================================================
+Rsh           260 ohm/sq (typical)      rsh_rppd in cornerRES.lib, res_typ (234 at res_bcs, 286 at res_wcs)
+dw            0.012 um                  weff = w + 0.006e-6 of the rppd subcircuit in resistors_mod.lib, and xw = 0.006 of its res_rppd model card
+Rhead         35 ohm um                 rzspec = 35e-6 of the rppd subcircuit, so 70 ohm per head at 0.5 um
+============= ========================= ===========================================================
+
+The model card adds its xw to the subcircuit's weff, which already holds 0.006 um, so the width that ngspice divides by is w + 0.012 um. A single rppd of 0.5 um by 3.62 um simulated to 1978.3 ohm in ngspice at 27 C with res_typ, the figure this formula gives. The kit's PCell figure (CbResCalc, with rppdG2_rspec 260, rppdG2_lwd 0.006u and rppd_rzspec 35e-6 from sg13g2_tech.json) uses w + 0.006 um and reads 1.1% higher at 0.5 um. The generator sizes the unit with the simulated figure, and reads all three figures from the kit's model files at run time.
+
+========== ============ =============================
+--unit-r   l (um)       unit at typical (ohm)
+========== ============ =============================
+394        0.5          393.9, the least unit
+637        0.98         637.7
+2k         3.665        2001.1
+508k       1000         507952, the greatest unit
+========== ============ =============================
+
+Netlist
+~~~~~~~
+
+The subcircuit holds one rppd per unit, named XRj_k for unit k of segment j, with m=1 and b=0 as the kit's own netlists write them. The nets inside segment j are nj_1 and onwards.
+
+::
+
+    .subckt ladder_4x2k T0 T1 T2 T3 B
+    XR0_0 T0 T1 B rppd w=0.5u l=3.665u m=1 b=0
+    XR1_0 T1 T2 B rppd w=0.5u l=3.665u m=1 b=0
+    XR2_0 T2 T3 B rppd w=0.5u l=3.665u m=1 b=0
+    .ends
+
+The driver's divider
+~~~~~~~~~~~~~~~~~~~~
+
+The divider under the driver's supply is RLA, RLB and RLC (xschem/driver.sch), 0.5 um wide and 4.64, 8.38 and 9.98 um long. ``--segments 4,7,8 --unit-r 637`` comes within 2.2% of each. Every split of fewer units misses one of them by more (2, 4 and 5 units miss RLA by 9%). The lowest tap is T1 (X2 in the driver) and the next is T2 (X3).
+
+============ ================== ================== ===========
+resistor     driver (kohm)      ladder (kohm)      error
+============ ================== ================== ===========
+RLA          2.496              2.551 (4 units)    +2.2%
+RLB          4.395              4.464 (7 units)    +1.5%
+RLC          5.208              5.101 (8 units)    -2.0%
+ratio at X2  0.2063             0.2105             +2.0%
+ratio at X3  0.5696             0.5789             +1.6%
+============ ================== ================== ===========
+
+The driver's figures are the model's at typical. The ladder's own ratios (4/19 and 11/19) are what its goals hold.
+
+Tap ratio bench and goals
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's LVS merges series resistors before it compares them, so it cannot tell which unit of a segment a tap follows. The ladder bench checks the ratios on the extracted cells. benches/ladder.sp grounds the first tap of each ladder, puts the last at the corner's supply, leaves the inner taps open and prints each inner tap's voltage over the span as ``NAME_ratio_K`` and the span's resistance as ``NAME_r_kohm``. The post script benches/ladder_post.py reads each cell's design ratios from its netlist in build/gds (units below the tap over all units), and prints each tap's error and the largest one as ``NAME_ratio_error_pct``. It fails when a tap's ratio is missing or printed twice, when the netlist's units differ in size or do not form one string through every tap in order, or when a number is garbled.
+
+signoff runs a bench only for a specification row, so each ladder has a stretch row on its largest error (ladder_4x2k_ratio and ladder_divider_ratio in signoff/prims.toml), and a goal on that row holds it at 1% or less.
+
+Drawn ratio check
+~~~~~~~~~~~~~~~~~
+
+``crumb check ladder FILE.gds`` follows the drawn string through its head poly, contacts and Metal1, sizes each body from the drawing and the model, and holds each tap's ratio and the end-to-end resistance within 1% of the netlist beside the layout. A unit whose two heads lie on one net is counted as shorted. A failure starts with ``ladder ratio off:`` or ``ladder resistance off:``. The command exits 0 when all agree, 1 when one is off, and 2 when it cannot run. ``make check-ladders`` runs it on every ladder cell.
+
+Hand check
+~~~~~~~~~~
+
+::
+
+    signoff extract signoff/prims.toml ladder_4x2k ladder_divider
+    python -m crumb.ratios build/gds/ladder_4x2k.gds build/gds/ladder_divider.gds
+
+``python -m crumb.ratios`` computes the end-to-end resistance and the inner tap ratios from the drawn bodies and the model figures above. It reads only the port order from the netlist beside the layout. tests/test_ladder.py runs the bench on the extracted netlists at tt and holds each ratio within 0.5% and each resistance within 1% of the hand figures. Doubling every length in the extracted netlist, or swapping two taps in its port list, fails that comparison. In that test the figures were:
+
+====================== =========== ===========
+figure                 hand        bench
+====================== =========== ===========
+ladder_4x2k_r_kohm     6.0034      6.00392
+ladder_4x2k_ratio_1    0.333333    0.333332
+ladder_4x2k_ratio_2    0.666667    0.666666
+ladder_divider_r_kohm  12.1155     12.1157
+ladder_divider_ratio_1 0.210526    0.210526
+ladder_divider_ratio_2 0.578947    0.578946
+====================== =========== ===========
+
+Planted faults
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - change
+     - result
+   * - ladder_short
+     - Metal1 from head to head over every unit of the second segment
+     - LVS fails, T1 and T2 shorted
+   * - ladder_short_unit
+     - Metal1 over the first unit of the second segment, where it holds more than one unit
+     - ``make check-ladders`` prints ``ladder ratio off`` (tap 1 +5.6%, tap 2 -4.0% on ladder_divider)
+
+signoff takes no fault on a goal, so ladder_short_unit is held by the drawn ratio check. Run by hand on a patched copy, the goal on spec.ladder_divider_ratio also failed at 5.56%, and LVS failed too, because it compares the merged length of the segment (6.86 um in the netlist, 5.88 um drawn).
+
+Signed-off cells
+~~~~~~~~~~~~~~~~
+
+signoff/prims.toml lists the ladder cells below, built by ``make`` from the rules in the Makefile. Each one is clean in DRC, matches its netlist in LVS and extracts. The figures are those of ``signoff run signoff/prims.toml`` on commit e3ea71d with the ladder generator added in the working tree, before it was committed.
+
+================== ========================================== ============ ============== ================
+cell               command                                    area (um2)   wiring (fF)    largest error
+================== ========================================== ============ ============== ================
+ladder_4x2k        ``--taps 4 --r 2k``                        12.55        2.35           0.0004%
+ladder_divider     ``--segments 4,7,8 --unit-r 637``          37.71        8.06           0.0002%
+ladder_4x2k_ring   ``--taps 4 --r 2k --no-tap``, ptap ring    22.41        2.60           not benched
+================== ========================================== ============ ============== ================
+
+The largest error is the same at all five corners.
+
+Antenna check
+-------------
+
+signoff does not judge antennas, so ``make`` runs the kit's KLayout antenna deck (libs.tech/klayout/tech/drc/rule_decks/antenna.drc under the kit) on every primitive it builds, and the build fails on any violation.
+
+::
+
+    crumb check antenna FILE.gds [FILE.gds ...]
+
+The command runs the deck once for each layout, in batch mode with one thread, and reads the report database it writes. It prints one line for each layout, ``antenna: FILE: clean, N rules run`` or ``antenna violation: FILE: N (RULE COUNT, ...)``. It exits 0 when every layout is clean, 1 when one has a violation, and 2 when it cannot run (a missing layout, no klayout on PATH, no deck in the kit, a deck that fails, or a report that is missing or cannot be read). ``make check-antenna`` runs it on every stack, ring, ladder and column of signoff/prims.toml, and ``make`` and ``make test`` run that target.
+
+tests/cases/antenna/long_wire.py writes a case for the deck: one minimum NMOS gate (0.13 by 0.15 um) tied to a 0.3 um Metal1 wire. The deck's limit for Metal1 over gate area without a diode is 200 (rule Ant.b_Metal1). tests/test_antenna.py draws a 12 um wire (ratio 189), which must pass, and a 13 um wire (ratio 205) and a 60 um wire, which must fail with one Ant.b_Metal1 violation, as must the command on either order of a clean and a failing layout. At the commit of this section every primitive of ``make check-antenna`` was clean.

@@ -194,8 +194,6 @@ def test_missing_or_garbled_kit_count_fails(tmp_path, monkeypatch, capsys, value
 # commands of the plan that are not built yet
 ROOT = Path(__file__).resolve().parents[1]
 NOT_BUILT = [
-    ["prim", "ladder", "--taps", "4", "--r", "2k"],
-    ["prim", "capcol", "--c", "400f"],
     ["prim", "pair"],
     ["prim", "mirror", "--ratio", "4"],
     ["block", "driver"],

@@ -6,8 +6,9 @@ import sys
 import tempfile
 from pathlib import Path
 
+from crumb import antenna, ratios, rppd
 from crumb import tech as kit
-from crumb.layout import inspect, ring, ringcheck
+from crumb.layout import capcol, inspect, ladder, ring, ringcheck
 from crumb.layout.common import write_atomic
 from crumb.layout.stack import CONTACTED, MERGED, ParamError, StackParams, check_params, draw_stack, netlist
 
@@ -16,8 +17,6 @@ PENDING = Path("signoff/pending")
 
 # commands of the plan that are not built yet, with their row in signoff/pending
 NOT_BUILT = {
-    ("prim", "ladder"): ("rppd ladder", "crumb:prim:ladder"),
-    ("prim", "capcol"): ("cap_cmim column", "crumb:prim:capcol"),
     ("prim", "pair"): ("interdigitated pair", "crumb:prim:pair"),
     ("prim", "mirror"): ("mirror with dummies", "crumb:prim:mirror"),
     ("block",): ("driver layout", "crumb:block:driver"),
@@ -119,6 +118,31 @@ def run_stack(args):
     print(f"crumb prim stack: wrote {out} and {spice_path} ({params.n} x {params.fingers} finger(s), {style})")
 
 
+def run_ladder(args):
+    tech = kit.load()
+    try:
+        request = ladder.from_options(
+            args.taps, args.r, args.unit_r, args.segments, args.names, not args.no_tap, ladder.max_units(tech)
+        )
+        unit = ladder.size_unit(request, tech, rppd.read("typ"))
+    except ParamError as error:
+        raise Refused(str(error)) from None
+    out = output_path(args.output or f"build/ladder/{ladder.default_name(request)}.gds")
+
+    params = request.params
+    layout, _ = ladder.draw_ladder(params, unit, tech, out.stem)
+    spice = ladder.netlist(params, unit, out.stem)
+    make_folder(out)
+    spice_path = out.with_suffix(".spice")
+    write_atomic(out, lambda path: layout.write(path))
+    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    segments = ",".join(str(count) for count in params.segments)
+    print(
+        f"crumb prim ladder: wrote {out} and {spice_path} ({params.taps} taps, segments of {segments} unit(s), "
+        f"unit w {unit.w / 1000:g} um l {unit.l / 1000:g} um, {unit.r:.1f} ohm at typical)"
+    )
+
+
 def run_ring(args):
     around = Path(args.around)
     out = output_path(args.output or around.with_name(f"{around.stem}_ring.gds"))
@@ -151,12 +175,46 @@ def run_ring(args):
     )
 
 
+def run_capcol(args):
+    tech = kit.load()
+    try:
+        requested = capcol.parse_value(args.c, "--c")
+        unit = None if args.unit is None else capcol.parse_value(args.unit, "--unit")
+        rules = capcol.Rules.from_tech(tech)
+        column = capcol.plan(requested, unit, capcol.kit_model("tt"), rules)
+    except ParamError as error:
+        raise Refused(str(error)) from None
+    out = output_path(args.output or capcol.default_path(requested, unit))
+
+    layout = capcol.draw_column(column, tech, out.stem)
+    spice = capcol.netlist(column, out.stem)
+    spice_path = out.with_suffix(".spice")
+    make_folder(out)
+    write_atomic(out, lambda path: layout.write(path))
+    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    square = f"{column.side_nm / 1000:g} um square" + (f" at {column.binding}" if column.binding else "")
+    print(
+        f"crumb prim capcol: wrote {out} and {spice_path} ({column.count} x {square}, "
+        f"{column.value:.4g} fF at tt, {column.off:+.2%} off {column.requested:.4g} fF)"
+    )
+
+
 def run_check_ring(args):
     tech = kit.load()
     verdict = ringcheck.check(Path(args.file), tech)
     for line in verdict.lines:
         print(line)
     return 0 if verdict.passed else 1
+
+
+def run_check_ladder(args):
+    try:
+        passed, lines = ratios.check(args.file)
+    except ratios.RatioError as error:
+        raise Refused(f"check ladder: {error}") from None
+    for line in lines:
+        print(line)
+    return 0 if passed else 1
 
 
 def refuse_not_built(argv):
@@ -169,6 +227,20 @@ def refuse_not_built(argv):
 def add_not_built(commands, words):
     what, _ = NOT_BUILT[words]
     commands.add_parser(words[-1], help=f"{what} (not built yet)", add_help=False)
+
+
+def run_check_antenna(args):
+    status = 0
+    for path in args.files:
+        try:
+            verdict = antenna.check(path)
+        except antenna.AntennaError as error:
+            print(f"antenna: cannot run: {error}", file=sys.stderr)
+            return EXIT_REFUSED
+        for line in verdict.lines():
+            print(line)
+        status = status or (0 if verdict.passed else 1)
+    return status
 
 
 def build_parser():
@@ -189,9 +261,27 @@ def build_parser():
     stack.add_argument("-o", dest="output", required=True, help="output GDS; the netlist goes beside it")
     stack.set_defaults(run=run_stack)
 
+    resistors = prims.add_parser("ladder", help="rppd units in series with taps between segments")
+    resistors.add_argument("--taps", type=int, help="ports along the string, both ends counted")
+    resistors.add_argument("--r", help="resistance of each segment when all are equal, ohm (2k, 2.5k, 500)")
+    resistors.add_argument("--unit-r", help="resistance of one rppd unit, ohm (default --r, one unit per segment)")
+    resistors.add_argument("--segments", help="units per segment from the first tap, such as 4,7,8; needs --unit-r")
+    resistors.add_argument("--names", help="tap names from the first tap, comma separated (default T0 to Tn)")
+    resistors.add_argument("--no-tap", action="store_true", help="leave out the substrate tap, for a cell placed in a ring")
+    resistors.add_argument("-o", dest="output", help="output GDS, default under build/ladder/; the netlist goes beside it")
+    resistors.set_defaults(run=run_ladder)
+
     for words in NOT_BUILT:
         if words[0] == "prim":
             add_not_built(prims, words)
+
+    column = prims.add_parser("capcol", help="column of cap_cmim units with tied plates")
+    column.add_argument("--c", required=True, help="capacitance at tt, such as 400f or 1.2p")
+    column.add_argument("--unit", help="unit capacitance, such as 100f (default a 10 um square)")
+    column.add_argument(
+        "-o", dest="output", help="output GDS, default build/capcol/capcol_C.gds; the netlist goes beside it"
+    )
+    column.set_defaults(run=run_capcol)
 
     guard = prims.add_parser("ring", help="guard ring round an existing cell")
     guard.add_argument("--around", required=True, help="GDS of the cell to ring, with its .spice beside it")
@@ -208,6 +298,12 @@ def build_parser():
     continuity = checks.add_parser("ring", help="guard ring closed in diffusion and Metal1 round every gate")
     continuity.add_argument("file", help="GDS to check")
     continuity.set_defaults(run=run_check_ring)
+    drawn = checks.add_parser("ladder", help="drawn tap ratios and resistance of a ladder against its netlist")
+    drawn.add_argument("file", help="GDS to check, with its .spice beside it")
+    drawn.set_defaults(run=run_check_ladder)
+    antennas = checks.add_parser("antenna", help="the kit's antenna deck, no violation allowed")
+    antennas.add_argument("files", nargs="+", help="GDS files to check")
+    antennas.set_defaults(run=run_check_antenna)
 
     for words in NOT_BUILT:
         if words[0] != "prim":
@@ -225,7 +321,7 @@ def main(argv=None):
     except Refused as error:
         print(f"crumb: {error}", file=sys.stderr)
         return EXIT_REFUSED
-    except (kit.KitError, inspect.LayoutError) as error:
+    except (kit.KitError, inspect.LayoutError, rppd.ModelError) as error:
         print(f"crumb: {error}", file=sys.stderr)
         return EXIT_REFUSED
     except OSError as error:

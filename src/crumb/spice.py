@@ -213,10 +213,11 @@ def own_lines(lines, supplied):
     return kept
 
 
-def run_deck(deck, includes, folder, process="tt", vdd=3.3, temp=27):
+def run_deck(deck, includes, folder, process="tt", vdd=3.3, temp=27, res=None):
     """Run a bench deck on the given netlists at one corner and return ngspice's output.
 
     The deck's own .lib, .include, .temp and vdd lines are replaced by this corner's.
+    With res (typ, bcs or wcs), the kit's resistor corner is loaded too.
     """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -235,6 +236,8 @@ def run_deck(deck, includes, folder, process="tt", vdd=3.3, temp=27):
             raise SpiceError(f"{path}: netlist missing")
 
     header = [f".lib cornerMOSlv.lib mos_{process}"]
+    if res:
+        header.append(f".lib cornerRES.lib res_{res}")
     header += [f".include {Path(path).resolve()}" for path in includes]
     header += [f".param vdd={vdd}", f".temp {temp}"]
     body = own_lines(lines[1:], {"vdd"})

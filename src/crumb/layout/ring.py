@@ -139,6 +139,7 @@ class Rules:
     psd_nactiv_space: int
     psd_nwell_nactiv_space: int
     psd_gate_space: int
+    extblock_psd_space: int
     psd_hole_area: float
     activ_hole_area: float
     nwell_enclosure: int
@@ -164,6 +165,7 @@ class Rules:
             psd_nactiv_space=to_nm(tech.rule("pSD_d")),
             psd_nwell_nactiv_space=to_nm(tech.rule("pSD_d1")),
             psd_gate_space=to_nm(tech.rule("pSD_j")),
+            extblock_psd_space=to_nm(tech.rule("EXTB_c")),
             psd_hole_area=tech.rule("pSD_l") * 1e6,
             activ_hole_area=tech.rule("Act_e") * 1e6,
             nwell_enclosure=to_nm(tech.rule("NW_e")),
@@ -243,6 +245,7 @@ def clearances(core_layout, core_cell, tech, kind, rules, width_nm):
             ("pSD_d", region_reach(nactiv), rules.psd_nactiv_space, offset),
             ("pSD_j", region_reach(ngate), rules.psd_gate_space, offset),
             ("pSD_b", region_reach(psd), rules.psd_space, offset),
+            ("EXTB_c", region_reach(layer("EXTBlock.drawing")), rules.extblock_psd_space, offset),
             ("NW_f", region_reach(nwell), rules.nwell_ptie_space, 0),
         ]
     else:
@@ -419,7 +422,7 @@ def join_continuations(lines):
 
 
 def nmos_bulks(body):
-    """Bulk nets of the NMOS devices on the body's element lines, lower case to first spelling."""
+    """Bulk nets of the NMOS devices and rppd bodies on the element lines, lower case to first spelling."""
     bulks = {}
     for line in body:
         tokens = line.split()
@@ -429,6 +432,9 @@ def nmos_bulks(body):
         nodes, model = found
         if "nmos" in tokens[model].lower() and len(nodes) == 4:
             bulks.setdefault(tokens[nodes[3]].lower(), tokens[nodes[3]])
+        # an rppd's third terminal is the substrate under it
+        if tokens[model].lower() == "rppd" and len(nodes) == 3:
+            bulks.setdefault(tokens[nodes[2]].lower(), tokens[nodes[2]])
     return bulks
 
 

@@ -2,7 +2,7 @@
 
 CRUMB (Compact RF Unit-cell and Matching Blocks) is a Python library of layout primitives for the IHP SG13G2 process: stacked transistors, pairs, mirrors, rppd ladders, cap_cmim columns and guard rings, each drawn with klayout.db together with the SPICE subcircuit of the same devices. The library is being built towards the smallest 2.4 GHz differential triple-cascode stacked driver that can be assembled from these primitives and signed off after extraction over corners and mismatch.
 
-The first primitive is the stacked NMOS, in two diffusion styles. A merged stack leaves its internal nodes as bare diffusion at minimum gate spacing, and a contacted stack contacts and straps every internal node at minimum rules. Both are written as one series chain of sg13_lv_nmos per finger, so the two styles hold identical transistors.
+Four primitives are built: the stacked NMOS, the guard ring, the rppd ladder and the cap_cmim column. The stacked NMOS comes in two diffusion styles. A merged stack leaves its internal nodes as bare diffusion at minimum gate spacing, and a contacted stack contacts and straps every internal node at minimum rules. Both are written as one series chain of sg13_lv_nmos per finger, so the two styles hold identical transistors. The interdigitated pair and the mirror are not built yet.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ On a fresh machine with the tools listed below, run from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | creates the virtual environment in .venv, builds every layout and netlist into build/, and runs `signoff run` on every configuration (signoff/prims.toml and signoff/driver.toml) |
+| `make` | creates the virtual environment in .venv, builds every layout and netlist into build/, runs the ring continuity, ladder ratio and antenna checks on the primitives, and runs `signoff run` on every configuration (signoff/prims.toml and signoff/driver.toml) |
 | `make test` | the same, with the unit tests first |
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs (make and poppler-utils) and then calls `make test`.
@@ -42,7 +42,14 @@ This writes stack3_merged.gds and stack3_merged.spice. The cell and subcircuit a
     crumb prim ring --around build/gds/core.gds --kind ptap -o build/gds/stack3_merged_ring.gds
     crumb check ring build/gds/stack3_merged_ring.gds
 
-The user guide in doc/user_guide.rst gives the options, ports and limits, the internal-node capacitance bench and its results.
+## Drawing a ladder or a capacitor
+
+    crumb prim ladder --taps 4 --r 2k
+    crumb prim capcol --c 400f
+
+Without -o each command writes under build/ (build/ladder/ and build/capcol/) and prints the path. Values take SI suffixes. `crumb check antenna FILE.gds` runs the kit's antenna deck on a layout.
+
+The user guide in doc/user_guide.rst gives the options, ports and limits of every command, the internal-node capacitance bench, the ladder and column benches and their results.
 
 ## The driver
 
