@@ -51,7 +51,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - The plan's bench budgets add up to about 62 minutes of single-thread simulation before DRC, LVS and extraction, and a 760 um driver costs about 1.8 s per 2.4 GHz period.
      - medium
      - Share one transient between pout and stress, cap each transient near 300 periods per corner and the extracted driver near 300 instances, and keep the budget in instance-periods.
-     - The whole .ci/run is timed under ``taskset -c 0,1`` after each step that adds a bench and logged in doc/benchmark.rst. pout and stress share one transient of 280 RF periods a corner, and the two-tone runs take 288. At commit 9c72ffe, with every driver bench on the schematic, the run took 904 s. The runs on the extracted driver are step 7. Pending as crumb:review:R8.
+     - The whole .ci/run is timed under ``taskset -c 0,1`` after each step that adds a bench and logged in doc/benchmark.rst. pout and stress share one transient of 280 RF periods a corner, and the two-tone runs take 288. At commit 9c72ffe, with every driver bench on the schematic, the run took 904 s, and at commit 7a6fe9f, with the 40-finger driver, the input match and the tighter two-tone tolerance, 1382 s. The runs on the extracted driver are step 7. Pending as crumb:review:R8.
    * - R9
      - At ss_cold the near-threshold stack first expands by 5.3 dB and compresses about 9 dB above the tt drive, so a sweep range set at tt ends first and its last step would be reported as P1dB.
      - medium
