@@ -301,7 +301,7 @@ The bench runs at tt only, as the stretch rows capcol_400f, capcol_113f and capc
 Signed-off columns
 ~~~~~~~~~~~~~~~~~~
 
-signoff/prims.toml lists three columns, built by ``make`` from the CAPCOLS table in the Makefile with the default unit. capcol_113f and capcol_942f stand for the driver's C3 (an 8.64 um square, 113.35 fF) and CINP (a 25 um square, 941.5 fF). Each one is clean in DRC, matches its netlist in LVS and extracts. The figures below are those of ``signoff run signoff/prims.toml`` on commit e3ea71d with the capcol generator added, which gave SIGNOFF PASS.
+signoff/prims.toml lists three columns, built by ``make`` from the CAPCOLS table in the Makefile with the default unit. capcol_113f and capcol_942f stand for the driver's C3 (an 8.64 um square, 113.35 fF) and CINP (a 25 um square, 941.5 fF). Each one is clean in DRC, matches its netlist in LVS and extracts. The figures below are those of ``signoff run signoff/prims.toml`` at commit 488485d, which gave SIGNOFF PASS.
 
 ============= ======= ===== ========= ========= ========== ======= ==========
 cell          --c     units side (um) model     extracted  ratio   area (um2)
@@ -584,7 +584,7 @@ signoff takes no fault on a goal, so ladder_short_unit is held by the drawn rati
 Signed-off cells
 ~~~~~~~~~~~~~~~~
 
-signoff/prims.toml lists the ladder cells below, built by ``make`` from the rules in the Makefile. Each one is clean in DRC, matches its netlist in LVS and extracts. The figures are those of ``signoff run signoff/prims.toml`` on commit e3ea71d with the ladder generator added in the working tree, before it was committed.
+signoff/prims.toml lists the ladder cells below, built by ``make`` from the rules in the Makefile. Each one is clean in DRC, matches its netlist in LVS and extracts. The figures are those of ``signoff run signoff/prims.toml`` at commit 488485d, which gave SIGNOFF PASS.
 
 ================== ========================================== ============ ============== ================
 cell               command                                    area (um2)   wiring (fF)    largest error
@@ -607,4 +607,4 @@ signoff does not judge antennas, so ``make`` runs the kit's KLayout antenna deck
 
 The command runs the deck once for each layout, in batch mode with one thread, and reads the report database it writes. It prints one line for each layout, ``antenna: FILE: clean, N rules run`` or ``antenna violation: FILE: N (RULE COUNT, ...)``. It exits 0 when every layout is clean, 1 when one has a violation, and 2 when it cannot run (a missing layout, no klayout on PATH, no deck in the kit, a deck that fails, or a report that is missing or cannot be read). ``make check-antenna`` runs it on every stack, ring, ladder and column of signoff/prims.toml, and ``make`` and ``make test`` run that target.
 
-tests/cases/antenna/long_wire.py writes a case for the deck: one minimum NMOS gate (0.13 by 0.15 um) tied to a 0.3 um Metal1 wire. The deck's limit for Metal1 over gate area without a diode is 200 (rule Ant.b_Metal1). tests/test_antenna.py draws a 12 um wire (ratio 189), which must pass, and a 13 um wire (ratio 205) and a 60 um wire, which must fail with one Ant.b_Metal1 violation, as must the command on either order of a clean and a failing layout. At the commit of this section every primitive of ``make check-antenna`` was clean.
+tests/cases/antenna/long_wire.py writes a case for the deck: one minimum NMOS gate (0.13 by 0.15 um) tied to a 0.3 um Metal1 wire. The deck's limit for Metal1 over gate area without a diode is 200 (rule Ant.b_Metal1). tests/test_antenna.py draws a 12 um wire (ratio 189), which must pass, and a 13 um wire (ratio 205) and a 60 um wire, which must fail with one Ant.b_Metal1 violation, as must the command on either order of a clean and a failing layout. ``make check-antenna`` at commit 488485d found every one of its 23 primitives clean.
