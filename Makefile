@@ -101,6 +101,36 @@ $(foreach c,$(CAPCOLS),$(eval $(call capcol_rule,$(c))))
 
 layouts: $(CAPCOL_GDS)
 
+# interdigitated pairs, cell:type:finger width:fingers per side:option
+PAIRS := \
+	pair_nmos:nmos:2:8: \
+	pair_pmos:pmos:2:8: \
+	pair_nmos_cc:nmos:2:8:--common-centroid
+PAIR_GDS := $(foreach p,$(PAIRS),$(GDS)/$(call field,$(p),1).gds)
+
+define pair_rule
+$(GDS)/$(call field,$(1),1).gds: $(VENV)/installed $(SOURCES) | $(GDS)
+	$(CRUMB) prim pair --type $(call field,$(1),2) --w $(call field,$(1),3) \
+		--fingers $(call field,$(1),4) $(call field,$(1),5) -o $$@
+endef
+$(foreach p,$(PAIRS),$(eval $(call pair_rule,$(p))))
+
+# current mirrors, cell:type:ratio:finger width:fingers per unit; mirror_replica is the driver's MR1 and MR2
+MIRRORS := \
+	mirror_nmos_1x4:nmos:4:5:2 \
+	mirror_pmos_1x4:pmos:4:5:2 \
+	mirror_replica:nmos:0:5:2
+MIRROR_GDS := $(foreach m,$(MIRRORS),$(GDS)/$(call field,$(m),1).gds)
+
+define mirror_rule
+$(GDS)/$(call field,$(1),1).gds: $(VENV)/installed $(SOURCES) | $(GDS)
+	$(CRUMB) prim mirror --type $(call field,$(1),2) --ratio $(call field,$(1),3) \
+		--w $(call field,$(1),4) --fingers $(call field,$(1),5) -o $$@
+endef
+$(foreach m,$(MIRRORS),$(eval $(call mirror_rule,$(m))))
+
+layouts: $(PAIR_GDS) $(MIRROR_GDS)
+
 # driver schematic: one merged stack per side, as crumb prim stack writes it, and the xschem netlist
 DRIVER := build/driver
 DRIVER_STACK := 3:5:40:merged
@@ -126,7 +156,7 @@ check-rings: $(RING_GDS)
 		$(CRUMB) check ring $$gds || status=1; done; exit $$status
 
 # the kit's antenna deck on every primitive
-check-antenna: $(STACK_GDS) $(RING_GDS) $(LADDER_GDS) $(CAPCOL_GDS)
+check-antenna: $(STACK_GDS) $(RING_GDS) $(LADDER_GDS) $(CAPCOL_GDS) $(PAIR_GDS) $(MIRROR_GDS)
 	$(CRUMB) check antenna $^
 
 # bench decks netlisted from xschem; the committed copy in benches/ must equal the built one

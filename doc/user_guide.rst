@@ -596,6 +596,269 @@ ladder_4x2k_ring   ``--taps 4 --r 2k --no-tap``, ptap ring    22.41        2.60 
 
 The largest error is the same at all five corners.
 
+Interdigitated pair
+-------------------
+
+``crumb prim pair`` draws two matched devices, A and B, both sg13_lv_nmos or both sg13_lv_pmos, interleaved on a shared diffusion row, and writes the layout and its subcircuit from the same parameters.
+
+::
+
+    crumb prim pair --type nmos|pmos --w W --fingers F [--l L] [--common-centroid] [--no-tap] [-o OUT.gds]
+
+The fingers are placed in slots of two round a shared drain column, with a source column between neighbouring slots, so every finger has S on one side and its own drain on the other. On one row the slots follow the pattern ABBA, repeated, so that A and B share their centroid along the row. With ``--common-centroid`` the cell has two rows. The upper row holds half of each side in ABBA order and the lower row the same order with A and B exchanged (ABBA above BAAB), so the centroids also coincide across the rows. Every row ends in a dummy finger at each end, so that the outermost active fingers see the same neighbours as the inner ones.
+
+The gates of A are contacted above the row and those of B below it. The two fingers of a slot are joined by one poly bar whose contact sits over the drain column, and the bar's Metal1 pad lies on the gate bus, GA above the row and GB below it. The drains of A go up in Metal2, over GA, to the DA bus, and those of B down to the DB bus. Every source column goes up through Via1 and Via2 to a Metal3 bus over the row, so S crosses no other net's metal. The wiring of B is therefore the mirror image of the wiring of A, and both gate buses and both drain buses have the same length. In the two-row cell, the buses of the two rows are joined in Metal4 (GA and DA at the left end, GB and DB at the right end), and the two source buses by a Metal3 line over the middle source column.
+
+The cell sits in a closed ring of the bulk's tap, drawn by the guard ring code at the kit's spacing: a ptap ring on B round an NMOS pair, and an ntap ring on NW round a PMOS pair. A PMOS pair sits in one NWell that covers the ring and encloses the PMOS diffusion by at least NW.c (0.31 um). All rules and layers are read from the kit at run time, as for the stack.
+
+Dummies
+~~~~~~~
+
+The gate and the outer diffusion of each dummy are tied in Metal1 to the ring, so to B in an NMOS cell and to NW in a PMOS cell. Its inner diffusion is the row's last source column. An NMOS dummy's gate therefore sits at the lowest potential of the cell and a PMOS dummy's at the highest, and the dummy stays off whatever the pair's common source does. Because the source and drain of a dummy lie on different nets (S and the bulk), LVS compares the dummies with the netlist instead of dropping them as shorted devices.
+
+``--no-tap`` leaves the ring out of an NMOS cell that will be placed in a guard ring (``crumb prim ring --around F.gds --kind ptap``). Such a cell has no bulk contact of its own, so its dummies are tied to S at the gate and at both diffusions, and netgen then drops them as shorted devices. ``--no-tap`` is refused for PMOS, because the NWell of an ntap ring drawn round the cell would not tie the cell's own well.
+
+Options
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - option
+     - meaning
+     - accepted
+   * - ``--type``
+     - device type
+     - nmos (sg13_lv_nmos) or pmos (sg13_lv_pmos)
+   * - ``--w``
+     - width of one finger, um, or with a suffix (500n, 2u)
+     - from the kit's minimum (0.15 um) to its maximum (10 um), on the 5 nm grid; below 0.3 um a multiple of 10 nm
+   * - ``--fingers``
+     - fingers of each side
+     - a multiple of 4, up to the kit's maximum (100)
+   * - ``--l``
+     - gate length, um, or with a suffix (default 0.13)
+     - from the kit's minimum (0.13 um) to its maximum (10 um), on the 5 nm grid
+   * - ``--common-centroid``
+     - two rows, ABBA above BAAB
+     - optional
+   * - ``--no-tap``
+     - leave out the ptap ring, dummies tied to S
+     - optional, NMOS only
+   * - ``-o``
+     - output GDS; the netlist is written beside it as .spice
+     - a name ending in .gds; default under build/pair/, missing folders are created
+
+The limits are the kit's nmos or pmos figures (minW, maxW, minL, maxL and maxNG) in its technology file. The finger count must be a multiple of 4, because each side fills an even number of two-finger slots, which ABBA needs on one row and which leaves a source column in the middle of each row of the two-row cell. A refused command prints one line that names the option and exits with status 2, and nothing is written. A value that is garbled, zero, negative, missing or past a limit is refused. A negative value must be written as ``--w=-2``, because the parser takes ``-2`` for an option. Outputs are written under a temporary name and renamed.
+
+Without ``-o`` the command writes build/pair/pair_TYPE_wW_fF.gds and .spice, with ``_lL`` for a gate length other than 0.13 um, ``_cc`` for two rows and ``_notap`` without the ring, a decimal point written as p. ``crumb prim pair --type nmos --w 2 --fingers 8`` writes build/pair/pair_nmos_w2_f8.gds and prints the path.
+
+Ports
+~~~~~
+
+======== ============================================================
+port     net
+======== ============================================================
+DA, DB   drains of A and B (Metal1 buses above and below the row)
+GA, GB   gates of A and B (Metal1 buses through the gate heads)
+S        common source (Metal3 bus over the row)
+B        substrate of an NMOS pair, through the ptap ring
+NW       NWell of a PMOS pair, through the ntap ring
+======== ============================================================
+
+Every port is a pin shape with a text label in the top cell. In the two-row cell the upper row's buses carry the labels.
+
+Netlist
+~~~~~~~
+
+The subcircuit holds one instance per finger, row by row from the left, named XA_k, XB_k and XDUMMY_k, with w equal to the finger width and ng = 1, and no multiplier. The dummies are written with their terminals as drawn.
+
+::
+
+    .subckt pair_nmos DA DB GA GB S B
+    XDUMMY_0 S B B B sg13_lv_nmos w=2u l=0.13u ng=1
+    XA_0 DA GA S B sg13_lv_nmos w=2u l=0.13u ng=1
+    XA_1 DA GA S B sg13_lv_nmos w=2u l=0.13u ng=1
+    XB_0 DB GB S B sg13_lv_nmos w=2u l=0.13u ng=1
+    ...
+
+Balance bench and goals
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Balance between the two sides is what the interdigitation is for. benches/pair.sp measures the extracted pair_nmos, pair_pmos and pair_nmos_cc at 2.4 GHz. It holds four copies of each cell, each copy with one of DA, DB, GA and GB driven by 1 V AC and every other net held at AC ground by its bias source, and takes C = -Im(I) / omega from the current in the driven net's source. Each figure is therefore the whole capacitance of that net to everything else: wiring, junctions and the devices' own capacitance at the bias. Both sides are biased alike in saturation, NMOS gates 0.7 V and drains 0.6 V above S and B at ground, and PMOS gates and drains as far below S and NW at 1.2 V. The deck prints pair_CELL_da_ff, _db_ff, _ga_ff and _gb_ff, and the difference of the two drains and of the two gates over their mean, in %, as pair_CELL_drain_mismatch_pct and pair_CELL_gate_mismatch_pct.
+
+signoff runs a bench only for a specification row, so each of these six differences has a stretch row (pair_nmos_drains, pair_nmos_gates and so on in signoff/prims.toml), and a goal on each row holds it at 2% or less at the worst of the five corners.
+
+Signed-off pairs
+~~~~~~~~~~~~~~~~
+
+signoff/prims.toml lists the pairs below, built by ``make`` from the PAIRS table in the Makefile. Each one is clean in the kit's DRC deck and its antenna deck, matches its netlist in LVS and extracts. The figures are those of ``signoff run signoff/prims.toml`` on commit 488485d with the pair and mirror generators added in the working tree, which gave SIGNOFF PASS.
+
+============== ==================================================== ========== ===========
+cell           options                                              area (um2) wiring (fF)
+============== ==================================================== ========== ===========
+pair_nmos      ``--type nmos --w 2 --fingers 8``                    58.71      20.58
+pair_pmos      ``--type pmos --w 2 --fingers 8``                    68.89      21.91
+pair_nmos_cc   ``--type nmos --w 2 --fingers 8 --common-centroid``  66.36      24.33
+============== ==================================================== ========== ===========
+
+The capacitances are those at tt, and the differences the largest of the five corners.
+
+============== ======= ======= ======= ======= ========== ==========
+cell           DA (fF) DB (fF) GA (fF) GB (fF) drains (%) gates (%)
+============== ======= ======= ======= ======= ========== ==========
+pair_nmos      19.154  19.138  23.730  23.689  0.084      0.179
+pair_pmos      16.395  16.379  18.129  18.089  0.101      0.233
+pair_nmos_cc   20.342  20.342  25.147  25.147  0.000      0.000
+============== ======= ======= ======= ======= ========== ==========
+
+Outside CI, a scratch run of ``signoff run --only drc,lvs`` on 74 pairs and mirrors of both types, with finger widths from 0.15 to 10 um, gate lengths from 0.13 to 10 um, pairs of 4 to 12 fingers a side on one and two rows, and mirrors from the reference alone to 1:8, found every cell clean, and ``crumb check antenna`` found no violation on any of them.
+
+The two-row cell's two sides agree to the six digits that the deck prints, because the cell is drawn so that a half turn about its centre exchanges the wiring of A and B. The one-row cells differ by 0.02 fF at the drains and 0.04 fF at the gates, which the extracted wiring gives as well (below).
+
+Hand check
+~~~~~~~~~~
+
+tests/test_pair.py draws the three cells, extracts them with ``signoff extract``, runs the bench at tt and compares the simulated differences DA - DB and GA - GB with the differences of the extracted wiring capacitors on the same nets. Every drain terminal of A and B carries the same junction area and perimeter in the extracted netlist, which the test checks, so the junctions cancel and the difference is the wiring's. The two may differ by 0.001 fF, for the deck's six printed digits, plus 2%. On the same tree the test printed these figures.
+
+============== =========== ============ ==============
+cell           difference  hand (fF)    simulated (fF)
+============== =========== ============ ==============
+pair_nmos      DA - DB     +0.01602     +0.0161
+pair_nmos      GA - GB     +0.04111     +0.0411
+pair_pmos      DA - DB     +0.01656     +0.0166
+pair_pmos      GA - GB     +0.04066     +0.0406
+pair_nmos_cc   DA - DB     0.00000      0.0000
+pair_nmos_cc   GA - GB     0.00000      0.0000
+============== =========== ============ ==============
+
+The comparison fails when omega is written as the frequency, and when the bench probes the same drain or the same gate twice. The hand figures come from the same Magic extraction that the bench simulates, so the check holds the bench's probes and arithmetic, not the extractor. A calculation from the drawn wires or a second extractor is not built.
+
+Current mirror
+--------------
+
+``crumb prim mirror`` draws a 1:N current mirror of sg13_lv_nmos or sg13_lv_pmos on one row, with the reference and the output interleaved round one centroid and a dummy at each end, and writes the layout and its subcircuit from the same parameters.
+
+::
+
+    crumb prim mirror --type nmos|pmos --ratio N --w W [--fingers F] [--l L] [--no-tap] [-o OUT.gds]
+
+A unit is F fingers of width W. The reference is one unit and the output N units, all in two-finger slots round shared drains as in the pair. The reference slots are spread evenly among the output slots and symmetrically about the middle of the row, so both halves share a centroid. A 1:4 mirror of two-finger units draws the slots OOROO, and a 1:1 mirror of four-finger units ORRO. A reference of an odd number of slots needs the middle slot, so a ratio N that is odd with F/2 odd cannot share a centroid, and is refused.
+
+Every gate is contacted above the row on the REF bus. The reference drains go up in Metal2 and land on that bus, which connects the reference as a diode, and the output drains go down to the OUT bus. The sources, the dummies, the ring and the NWell are drawn as for the pair, and the dummies are tied in the same way.
+
+The driver's replica
+~~~~~~~~~~~~~~~~~~~~
+
+MR1 and MR2 in xschem/driver.sch are two diode-connected sg13_lv_nmos of 5 by 0.13 um between VB1 and VSS. They are the reference half of a mirror whose output is the 40 fingers of M1 in each stack, which ``crumb prim stack`` draws and which the driver layout places apart from the replica. ``--ratio 0`` therefore draws the reference alone, with its dummies and its ring, and the cell has no OUT port. This keeps one command, one arrangement rule and one netlist form for every mirror, where a separate reference option would have needed a second form for the same devices. mirror_replica, drawn with ``crumb prim mirror --type nmos --ratio 0 --w 5``, holds MR1 and MR2 as one slot of two fingers. Its REF is VB1, and its S and B are VSS.
+
+Options
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - option
+     - meaning
+     - accepted
+   * - ``--type``
+     - device type
+     - nmos (sg13_lv_nmos) or pmos (sg13_lv_pmos)
+   * - ``--ratio``
+     - output units for one reference unit
+     - a whole number from 0 (the reference alone) while N x F stays within the kit's maximum (100) fingers
+   * - ``--w``
+     - width of one finger, um, or with a suffix (5u)
+     - as for the pair
+   * - ``--fingers``
+     - fingers of one unit (default 2)
+     - even, from 2 to the kit's maximum (100); a multiple of 4 for an odd ratio
+   * - ``--l``
+     - gate length, um, or with a suffix (default 0.13)
+     - as for the pair
+   * - ``--no-tap``
+     - leave out the ptap ring, dummies tied to S
+     - optional, NMOS only
+   * - ``-o``
+     - output GDS; the netlist is written beside it as .spice
+     - a name ending in .gds; default under build/mirror/, missing folders are created
+
+Refusals, outputs and values behave as for the pair. Without ``-o`` the command writes build/mirror/mirror_TYPE_1xN_wW_fF.gds, or mirror_TYPE_ref_wW_fF.gds for ``--ratio 0``, with the same endings as the pair for the gate length and ``--no-tap``.
+
+Ports
+~~~~~
+
+======== ============================================================
+port     net
+======== ============================================================
+REF      reference drain and every gate (Metal1 bus above the row)
+OUT      output drain (Metal1 bus below the row); absent at ``--ratio 0``
+S        common source (Metal3 bus over the row)
+B        substrate of an NMOS mirror, through the ptap ring
+NW       NWell of a PMOS mirror, through the ntap ring
+======== ============================================================
+
+The subcircuit holds one instance per finger, named XREF_k, XOUT_k and XDUMMY_k, as for the pair.
+
+::
+
+    .subckt mirror_nmos_1x4 REF OUT S B
+    XDUMMY_0 S B B B sg13_lv_nmos w=5u l=0.13u ng=1
+    XOUT_0 OUT REF S B sg13_lv_nmos w=5u l=0.13u ng=1
+    ...
+    XREF_0 REF REF S B sg13_lv_nmos w=5u l=0.13u ng=1
+    ...
+
+Ratio bench and goals
+~~~~~~~~~~~~~~~~~~~~~
+
+benches/mirror.sp measures the extracted mirror_nmos_1x4 and mirror_pmos_1x4 at the driver replica's current density, 0.042 mA per um of width (16.7 mA in the 2 x 200 um of M1 at tt), so 0.42 mA into the 10 um reference. A voltage-controlled source holds the output drain at the reference's diode voltage, so both halves see the same drain voltage, and 0 V sources in the two drains measure the currents. The PMOS mirror's sources and NWell sit at 1.2 V. The deck prints the output over the reference current as mirror_nmos_ratio and mirror_pmos_ratio, the reference's gate voltage as mirror_nmos_vgs_v and mirror_pmos_vsg_v, and the gate voltage of mirror_replica at the same current as replica_vgs_v, which is VB1 in the driver.
+
+The stretch rows mirror_nmos_ratio and mirror_pmos_ratio run at the five corners, and the goals mirror_nmos_ratio_over_n and mirror_pmos_ratio_over_n hold the worst corner within 2% of 4. The stretch rows mirror_nmos_sigma and mirror_pmos_sigma take the standard deviation of each ratio over 40 fixed-seed mismatch samples at tt.
+
+Signed-off mirrors
+~~~~~~~~~~~~~~~~~~
+
+signoff/prims.toml lists the mirrors below, built by ``make`` from the MIRRORS table in the Makefile. Each one is clean in the kit's DRC deck and its antenna deck, matches its netlist in LVS and extracts. The figures are those of the same ``signoff run signoff/prims.toml`` as for the pairs.
+
+================ ========================================= ========== ===========
+cell             options                                   area (um2) wiring (fF)
+================ ========================================= ========== ===========
+mirror_nmos_1x4  ``--type nmos --ratio 4 --w 5``           54.53      19.99
+mirror_pmos_1x4  ``--type pmos --ratio 4 --w 5``           65.06      21.23
+mirror_replica   ``--type nmos --ratio 0 --w 5``           23.94      5.34
+================ ========================================= ========== ===========
+
+========= ============ ============ ====================== ============
+corner    NMOS ratio   PMOS ratio   NMOS VGS, replica (V)  PMOS VSG (V)
+========= ============ ============ ====================== ============
+tt        4.00000      4.00000      0.6526                 0.7574
+ss_cold   4.00000      4.00000      0.7306                 0.8359
+ss_hot    4.00000      4.00000      0.6699                 0.8032
+ff_cold   4.00000      4.00000      0.6280                 0.7030
+ff_hot    4.00000      4.00000      0.5586                 0.6488
+========= ============ ============ ====================== ============
+
+Over the 40 mismatch samples at tt, the NMOS ratio had a mean of 4.027 and a standard deviation of 0.119 (3.0% of 4), from 3.773 to 4.252, and the PMOS ratio a mean of 3.986 and a standard deviation of 0.098 (2.4%), from 3.817 to 4.234.
+
+The ratio is 4 at every corner to the six digits printed. The extraction holds capacitance only, every finger has the same size and junctions, and the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits take no layout-stress parameters, so the extracted mirror can only differ from N through leakage. What the dummies and the shared centroid do against stress and gradients therefore does not show in these figures.
+
+Hand check
+~~~~~~~~~~
+
+tests/test_mirror.py reads every finger of the drawn mirrors back from the GDS with KLayout's device extraction, counts the reference and output fingers, sums their widths and compares that drawn ratio with the bench's ratio at tt on the netlists that ``signoff extract`` wrote, within 0.5%. On the same tree the test printed these figures.
+
+================ ================== ================== ======= =========
+cell             reference fingers  output fingers     drawn   simulated
+================ ================== ================== ======= =========
+mirror_nmos_1x4  2 of 5 um          8 of 5 um          4       4.00000
+mirror_pmos_1x4  2 of 5 um          8 of 5 um          4       4.00000
+================ ================== ================== ======= =========
+
+With one output finger taken out of the extracted netlist of mirror_nmos_1x4, the bench gave 3.5 and the comparison failed. The test also holds the deck's reference current at 0.042 mA per um of the drawn reference width.
+
 Antenna check
 -------------
 
@@ -605,6 +868,6 @@ signoff does not judge antennas, so ``make`` runs the kit's KLayout antenna deck
 
     crumb check antenna FILE.gds [FILE.gds ...]
 
-The command runs the deck once for each layout, in batch mode with one thread, and reads the report database it writes. It prints one line for each layout, ``antenna: FILE: clean, N rules run`` or ``antenna violation: FILE: N (RULE COUNT, ...)``. It exits 0 when every layout is clean, 1 when one has a violation, and 2 when it cannot run (a missing layout, no klayout on PATH, no deck in the kit, a deck that fails, or a report that is missing or cannot be read). ``make check-antenna`` runs it on every stack, ring, ladder and column of signoff/prims.toml, and ``make`` and ``make test`` run that target.
+The command runs the deck once for each layout, in batch mode with one thread, and reads the report database it writes. It prints one line for each layout, ``antenna: FILE: clean, N rules run`` or ``antenna violation: FILE: N (RULE COUNT, ...)``. It exits 0 when every layout is clean, 1 when one has a violation, and 2 when it cannot run (a missing layout, no klayout on PATH, no deck in the kit, a deck that fails, or a report that is missing or cannot be read). ``make check-antenna`` runs it on every stack, ring, ladder, column, pair and mirror of signoff/prims.toml, and ``make`` and ``make test`` run that target.
 
 tests/cases/antenna/long_wire.py writes a case for the deck: one minimum NMOS gate (0.13 by 0.15 um) tied to a 0.3 um Metal1 wire. The deck's limit for Metal1 over gate area without a diode is 200 (rule Ant.b_Metal1). tests/test_antenna.py draws a 12 um wire (ratio 189), which must pass, and a 13 um wire (ratio 205) and a 60 um wire, which must fail with one Ant.b_Metal1 violation, as must the command on either order of a clean and a failing layout. ``make check-antenna`` at commit 488485d found every one of its 23 primitives clean.

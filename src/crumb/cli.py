@@ -8,7 +8,7 @@ from pathlib import Path
 
 from crumb import antenna, ratios, rppd
 from crumb import tech as kit
-from crumb.layout import capcol, inspect, ladder, ring, ringcheck
+from crumb.layout import capcol, inspect, ladder, matched, mirror, pair, ring, ringcheck
 from crumb.layout.common import write_atomic
 from crumb.layout.stack import CONTACTED, MERGED, ParamError, StackParams, check_params, draw_stack, netlist
 
@@ -17,8 +17,6 @@ PENDING = Path("signoff/pending")
 
 # commands of the plan that are not built yet, with their row in signoff/pending
 NOT_BUILT = {
-    ("prim", "pair"): ("interdigitated pair", "crumb:prim:pair"),
-    ("prim", "mirror"): ("mirror with dummies", "crumb:prim:mirror"),
     ("block",): ("driver layout", "crumb:block:driver"),
     ("signoff",): ("sign-off with datasheet", "crumb:datasheet"),
     ("linmodel",): ("power-series linearity model", "crumb:linmodel"),
@@ -199,6 +197,66 @@ def run_capcol(args):
     )
 
 
+def write_cell(out, layout, spice):
+    """Write the layout and its netlist beside it, each through a temporary file."""
+    make_folder(out)
+    spice_path = out.with_suffix(".spice")
+    write_atomic(out, lambda path: layout.write(path))
+    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    return spice_path
+
+
+def run_pair(args):
+    tech = kit.load()
+    try:
+        params = pair.PairParams(
+            kind=args.type,
+            w=matched.parse_length(args.w, "--w"),
+            fingers=matched.parse_count(args.fingers, "--fingers"),
+            l=matched.parse_length(args.l, "--l"),
+            common_centroid=args.common_centroid,
+            tap=not args.no_tap,
+        )
+        cell = pair.check_params(params, tech)
+    except ParamError as error:
+        raise Refused(str(error)) from None
+    out = output_path(args.output or str(pair.DEFAULT_FOLDER / f"{pair.default_name(params)}.gds"))
+
+    layout = matched.draw(cell, tech, out.stem)
+    spice_path = write_cell(out, layout, pair.netlist(params, cell, out.stem))
+    rows = "two rows, ABBA over BAAB" if params.common_centroid else "one row, ABBA"
+    print(
+        f"crumb prim pair: wrote {out} and {spice_path} ({params.kind}, {params.fingers} fingers a side "
+        f"of w {params.w:g} um l {params.l:g} um, {rows}, dummies tied to {cell.tie})"
+    )
+
+
+def run_mirror(args):
+    tech = kit.load()
+    try:
+        params = mirror.MirrorParams(
+            kind=args.type,
+            ratio=matched.parse_count(args.ratio, "--ratio"),
+            w=matched.parse_length(args.w, "--w"),
+            fingers=matched.parse_count(args.fingers, "--fingers"),
+            l=matched.parse_length(args.l, "--l"),
+            tap=not args.no_tap,
+        )
+        cell = mirror.check_params(params, tech)
+    except ParamError as error:
+        raise Refused(str(error)) from None
+    out = output_path(args.output or str(mirror.DEFAULT_FOLDER / f"{mirror.default_name(params)}.gds"))
+
+    layout = matched.draw(cell, tech, out.stem)
+    spice_path = write_cell(out, layout, mirror.netlist(params, cell, out.stem))
+    order = "".join("R" if key == mirror.REFERENCE else "O" for key in cell.rows[0])
+    ratio = f"1:{params.ratio}" if params.ratio else "reference only"
+    print(
+        f"crumb prim mirror: wrote {out} and {spice_path} ({params.kind}, {ratio}, units of "
+        f"{params.fingers} fingers of w {params.w:g} um l {params.l:g} um, slots {order}, dummies tied to {cell.tie})"
+    )
+
+
 def run_check_ring(args):
     tech = kit.load()
     verdict = ringcheck.check(Path(args.file), tech)
@@ -270,6 +328,26 @@ def build_parser():
     resistors.add_argument("--no-tap", action="store_true", help="leave out the substrate tap, for a cell placed in a ring")
     resistors.add_argument("-o", dest="output", help="output GDS, default under build/ladder/; the netlist goes beside it")
     resistors.set_defaults(run=run_ladder)
+
+    pairs = prims.add_parser("pair", help="interdigitated pair of sg13_lv_nmos or sg13_lv_pmos with dummies")
+    pairs.add_argument("--type", required=True, help="nmos or pmos")
+    pairs.add_argument("--w", required=True, help="width of one finger, um or with a suffix (2, 500n, 2u)")
+    pairs.add_argument("--fingers", required=True, help="fingers of each side, a multiple of 4")
+    pairs.add_argument("--l", default="0.13", help="gate length, um or with a suffix (default 0.13)")
+    pairs.add_argument("--common-centroid", action="store_true", help="two rows, ABBA above BAAB")
+    pairs.add_argument("--no-tap", action="store_true", help="leave out the ptap ring, for an NMOS cell placed in a ring")
+    pairs.add_argument("-o", dest="output", help="output GDS, default under build/pair/; the netlist goes beside it")
+    pairs.set_defaults(run=run_pair)
+
+    mirrors = prims.add_parser("mirror", help="1:N current mirror of sg13_lv_nmos or sg13_lv_pmos with dummies")
+    mirrors.add_argument("--type", required=True, help="nmos or pmos")
+    mirrors.add_argument("--ratio", required=True, help="output units per reference unit; 0 draws the reference alone")
+    mirrors.add_argument("--w", required=True, help="width of one finger, um or with a suffix (5, 5u)")
+    mirrors.add_argument("--fingers", default="2", help="fingers of one unit, even (default 2)")
+    mirrors.add_argument("--l", default="0.13", help="gate length, um or with a suffix (default 0.13)")
+    mirrors.add_argument("--no-tap", action="store_true", help="leave out the ptap ring, for an NMOS cell placed in a ring")
+    mirrors.add_argument("-o", dest="output", help="output GDS, default under build/mirror/; the netlist goes beside it")
+    mirrors.set_defaults(run=run_mirror)
 
     for words in NOT_BUILT:
         if words[0] == "prim":

@@ -32,6 +32,16 @@ class Drawing:
         self.cell = self.layout.create_cell(cell_name)
         self._indices = {}
 
+    @classmethod
+    def on(cls, tech, layout):
+        """Draw further into the top cell of an existing layout."""
+        drawing = cls.__new__(cls)
+        drawing.tech = tech
+        drawing.layout = layout
+        drawing.cell = layout.top_cells()[0]
+        drawing._indices = {}
+        return drawing
+
     def index(self, name):
         if name not in self._indices:
             layer, datatype = self.tech.layer(name)

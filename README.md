@@ -2,7 +2,7 @@
 
 CRUMB (Compact RF Unit-cell and Matching Blocks) is a Python library of layout primitives for the IHP SG13G2 process: stacked transistors, pairs, mirrors, rppd ladders, cap_cmim columns and guard rings, each drawn with klayout.db together with the SPICE subcircuit of the same devices. The library is being built towards the smallest 2.4 GHz differential triple-cascode stacked driver that can be assembled from these primitives and signed off after extraction over corners and mismatch.
 
-Four primitives are built: the stacked NMOS, the guard ring, the rppd ladder and the cap_cmim column. The stacked NMOS comes in two diffusion styles. A merged stack leaves its internal nodes as bare diffusion at minimum gate spacing, and a contacted stack contacts and straps every internal node at minimum rules. Both are written as one series chain of sg13_lv_nmos per finger, so the two styles hold identical transistors. The interdigitated pair and the mirror are not built yet.
+All six primitives are built: the stacked NMOS, the guard ring, the rppd ladder, the cap_cmim column, the interdigitated pair and the current mirror. The stacked NMOS comes in two diffusion styles. A merged stack leaves its internal nodes as bare diffusion at minimum gate spacing, and a contacted stack contacts and straps every internal node at minimum rules. Both are written as one series chain of sg13_lv_nmos per finger, so the two styles hold identical transistors.
 
 ## Set-up
 
@@ -49,7 +49,14 @@ This writes stack3_merged.gds and stack3_merged.spice. The cell and subcircuit a
 
 Without -o each command writes under build/ (build/ladder/ and build/capcol/) and prints the path. Values take SI suffixes. `crumb check antenna FILE.gds` runs the kit's antenna deck on a layout.
 
-The user guide in doc/user_guide.rst gives the options, ports and limits of every command, the internal-node capacitance bench, the ladder and column benches and their results.
+## Drawing a pair or a mirror
+
+    crumb prim pair --type nmos --w 2 --fingers 8
+    crumb prim mirror --type pmos --ratio 4 --w 5
+
+The pair interleaves two devices of either type in ABBA order on one row, or ABBA above BAAB with `--common-centroid`, and the mirror spreads its reference among its output fingers round one centroid. Both put a dummy at each end of every row and draw their own tap ring, and a PMOS cell sits in one NWell. `crumb prim mirror --type nmos --ratio 0 --w 5` draws the driver's replica, MR1 and MR2, as the reference half alone. Without -o they write under build/pair/ and build/mirror/.
+
+The user guide in doc/user_guide.rst gives the options, ports and limits of every command, the internal-node capacitance bench, the ladder, column, pair and mirror benches and their results.
 
 ## The driver
 
