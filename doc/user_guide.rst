@@ -693,7 +693,7 @@ signoff runs a bench only for a specification row, so each of these six differen
 Signed-off pairs
 ~~~~~~~~~~~~~~~~
 
-signoff/prims.toml lists the pairs below, built by ``make`` from the PAIRS table in the Makefile. Each one is clean in the kit's DRC deck and its antenna deck, matches its netlist in LVS and extracts. The figures are those of ``signoff run signoff/prims.toml`` on commit 488485d with the pair and mirror generators added in the working tree, which gave SIGNOFF PASS.
+signoff/prims.toml lists the pairs below, built by ``make`` from the PAIRS table in the Makefile. Each one is clean in the kit's DRC deck and its antenna deck, matches its netlist in LVS and extracts. The figures are those of ``signoff run signoff/prims.toml`` at commit 6031356, which gave SIGNOFF PASS.
 
 ============== ==================================================== ========== ===========
 cell           options                                              area (um2) wiring (fF)
@@ -870,4 +870,4 @@ signoff does not judge antennas, so ``make`` runs the kit's KLayout antenna deck
 
 The command runs the deck once for each layout, in batch mode with one thread, and reads the report database it writes. It prints one line for each layout, ``antenna: FILE: clean, N rules run`` or ``antenna violation: FILE: N (RULE COUNT, ...)``. It exits 0 when every layout is clean, 1 when one has a violation, and 2 when it cannot run (a missing layout, no klayout on PATH, no deck in the kit, a deck that fails, or a report that is missing or cannot be read). ``make check-antenna`` runs it on every stack, ring, ladder, column, pair and mirror of signoff/prims.toml, and ``make`` and ``make test`` run that target.
 
-tests/cases/antenna/long_wire.py writes a case for the deck: one minimum NMOS gate (0.13 by 0.15 um) tied to a 0.3 um Metal1 wire. The deck's limit for Metal1 over gate area without a diode is 200 (rule Ant.b_Metal1). tests/test_antenna.py draws a 12 um wire (ratio 189), which must pass, and a 13 um wire (ratio 205) and a 60 um wire, which must fail with one Ant.b_Metal1 violation, as must the command on either order of a clean and a failing layout. ``make check-antenna`` at commit 488485d found every one of its 23 primitives clean.
+tests/cases/antenna/long_wire.py writes a case for the deck: one minimum NMOS gate (0.13 by 0.15 um) tied to a 0.3 um Metal1 wire. The deck's limit for Metal1 over gate area without a diode is 200 (rule Ant.b_Metal1). tests/test_antenna.py draws a 12 um wire (ratio 189), which must pass, and a 13 um wire (ratio 205) and a 60 um wire, which must fail with one Ant.b_Metal1 violation, as must the command on either order of a clean and a failing layout. ``make check-antenna`` found every one of its 23 primitives clean at commit 488485d, and all 29 at commit 6031356 with the pairs and mirrors.
