@@ -579,7 +579,7 @@ Planted faults
      - Metal1 over the first unit of the second segment, where it holds more than one unit
      - ``make check-ladders`` prints ``ladder ratio off`` (tap 1 +5.6%, tap 2 -4.0% on ladder_divider)
 
-signoff takes no fault on a goal, so ladder_short_unit is held by the drawn ratio check. Run by hand on a patched copy, the goal on spec.ladder_divider_ratio also failed at 5.56%, and LVS failed too, because it compares the merged length of the segment (6.86 um in the netlist, 5.88 um drawn).
+signoff takes no fault on a goal, so ladder_short_unit is held by the drawn ratio check. In a ``signoff run`` of a patched copy outside the fault check, the goal on spec.ladder_divider_ratio also failed at 5.56%, and LVS failed too, because it compares the merged length of the segment (6.86 um in the netlist, 5.88 um drawn).
 
 Signed-off cells
 ~~~~~~~~~~~~~~~~

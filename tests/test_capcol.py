@@ -5,7 +5,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -16,6 +15,7 @@ from crumb import tech as kit
 from crumb.layout import capcol, inspect
 from crumb.layout.common import to_nm
 from crumb.layout.stack import ParamError
+from console import run_console
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "capcol.sp"
@@ -39,15 +39,6 @@ def draw(folder, c, unit=None, name="column"):
     return out
 
 
-def run_console(argv, cwd):
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    result = subprocess.run(
-        [sys.executable, "-m", "crumb.cli", *argv], cwd=cwd, env=env, capture_output=True, text=True, timeout=60
-    )
-    print(f"crumb {' '.join(argv)}: exit {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        print(f"  {line}")
-    return result.returncode, result.stdout, result.stderr
 
 
 def layers(path):

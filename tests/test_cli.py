@@ -1,14 +1,12 @@
 """Command line tests, as a new user types the commands"""
 
 import dataclasses
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from crumb import cli, tech as kit
+from console import run_console
 
 TECH = kit.load()
 STACK = ["prim", "stack", "--n", "3", "--w", "4", "--fingers", "8", "--merged"]
@@ -24,16 +22,6 @@ def run(argv, capsys):
     return status, captured.out, captured.err
 
 
-def run_console(argv, cwd):
-    """Run crumb as a command, so that a crash or a hang fails the test instead of stopping it."""
-    env = dict(os.environ, PYTHONPATH=str(Path(cli.__file__).parents[1]))
-    result = subprocess.run(
-        [sys.executable, "-m", "crumb.cli", *argv], cwd=cwd, env=env, capture_output=True, text=True, timeout=60
-    )
-    print(f"crumb {' '.join(argv)}: exit {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        print(f"  {line}")
-    return result.returncode, result.stdout, result.stderr
 
 
 def with_option(argv, option, value):

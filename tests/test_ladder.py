@@ -5,7 +5,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -15,6 +14,7 @@ from crumb import cli, ratios, rppd, spice
 from crumb import tech as kit
 from crumb.layout import inspect, ladder
 from crumb.layout.common import to_nm
+from console import run_console
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ladder.sp"
@@ -31,16 +31,6 @@ def draw(folder, *options, name="ladder"):
     return status, out
 
 
-def run_console(argv, cwd):
-    """Run crumb as a command in a folder, as a user types it."""
-    env = dict(os.environ, PYTHONPATH=str(Path(cli.__file__).parents[1]))
-    result = subprocess.run(
-        [sys.executable, "-m", "crumb.cli", *argv], cwd=cwd, env=env, capture_output=True, text=True, timeout=60
-    )
-    print(f"crumb {' '.join(argv)}: exit {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        print(f"  {line}")
-    return result.returncode, result.stdout, result.stderr
 
 
 def netlist_units(path):

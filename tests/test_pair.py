@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -14,6 +13,7 @@ from crumb import cli, spice
 from crumb import tech as kit
 from crumb.layout import inspect, matched, pair, ringcheck
 from crumb.layout.common import to_nm
+from console import run_console, with_changes
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "pair.sp"
@@ -22,15 +22,7 @@ BASE = {"--type": "nmos", "--w": "2", "--fingers": "8"}
 
 
 def options(**changes):
-    """The base options with some changed, or left out where the value is None."""
-    chosen = dict(BASE)
-    for key, value in changes.items():
-        option = "--" + key.replace("_", "-")
-        if value is None:
-            chosen.pop(option, None)
-        else:
-            chosen[option] = value
-    return [f"{option}={value}" for option, value in chosen.items()]
+    return with_changes(BASE, **changes)
 
 
 def draw(folder, *argv, name="pair"):
@@ -41,16 +33,6 @@ def draw(folder, *argv, name="pair"):
     return status, out
 
 
-def run_console(argv, cwd):
-    """Run crumb as a command in a folder, as a user types it."""
-    env = dict(os.environ, PYTHONPATH=str(Path(cli.__file__).parents[1]))
-    result = subprocess.run(
-        [sys.executable, "-m", "crumb.cli", *argv], cwd=cwd, env=env, capture_output=True, text=True, timeout=120
-    )
-    print(f"crumb {' '.join(argv)}: exit {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        print(f"  {line}")
-    return result.returncode, result.stdout, result.stderr
 
 
 # refusals just past each limit, and garbled, zero, negative and missing values
@@ -212,7 +194,7 @@ def argv_of(params):
 
 
 def slot_patterns(params):
-    """ABBA repeated along one row, or ABBA over BAAB on two, written out by hand."""
+    """ABBA repeated along one row, or ABBA over BAAB on two, spelled out as literals."""
     if not params.common_centroid:
         return ["".join("ABBA"[index % 4] for index in range(params.fingers))]
     first = "".join("ABBA"[index % 4] for index in range(params.fingers // 2))
