@@ -65,6 +65,15 @@ def make_folder(path):
         raise Refused(f"-o: cannot create folder {path.parent} ({error.strerror})") from None
 
 
+def write_cell(out, layout, spice):
+    """Write the layout and its netlist beside it, each through a temporary file."""
+    make_folder(out)
+    spice_path = out.with_suffix(".spice")
+    write_atomic(out, lambda path: layout.write(path))
+    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    return spice_path
+
+
 def kit_count(tech, name):
     """A plain count from the kit's technology file; tech.rule would read it as metres."""
     try:
@@ -109,10 +118,7 @@ def run_stack(args):
         raise Refused(f"--w: {len(bare)} source or drain region(s) drawn without a contact")
 
     spice = netlist(params, cell_name)
-    make_folder(out)
-    spice_path = out.with_suffix(".spice")
-    write_atomic(out, lambda path: layout.write(path))
-    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    spice_path = write_cell(out, layout, spice)
     print(f"crumb prim stack: wrote {out} and {spice_path} ({params.n} x {params.fingers} finger(s), {style})")
 
 
@@ -130,10 +136,7 @@ def run_ladder(args):
     params = request.params
     layout, _ = ladder.draw_ladder(params, unit, tech, out.stem)
     spice = ladder.netlist(params, unit, out.stem)
-    make_folder(out)
-    spice_path = out.with_suffix(".spice")
-    write_atomic(out, lambda path: layout.write(path))
-    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    spice_path = write_cell(out, layout, spice)
     segments = ",".join(str(count) for count in params.segments)
     print(
         f"crumb prim ladder: wrote {out} and {spice_path} ({params.taps} taps, segments of {segments} unit(s), "
@@ -156,10 +159,7 @@ def run_ring(args):
         raise Refused(str(error)) from None
 
     layout, geometry = ring.draw_ring(core, tech, params.kind, width_nm, net, out.stem, renamed)
-    spice_path = out.with_suffix(".spice")
-    make_folder(out)
-    write_atomic(out, lambda path: layout.write(path))
-    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    spice_path = write_cell(out, layout, spice)
     sides = ", ".join(
         f"{side} {clearance.rule} {clearance.value_nm / 1000:g} um" for side, clearance in geometry.binding.items()
     )
@@ -186,24 +186,12 @@ def run_capcol(args):
 
     layout = capcol.draw_column(column, tech, out.stem)
     spice = capcol.netlist(column, out.stem)
-    spice_path = out.with_suffix(".spice")
-    make_folder(out)
-    write_atomic(out, lambda path: layout.write(path))
-    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    spice_path = write_cell(out, layout, spice)
     square = f"{column.side_nm / 1000:g} um square" + (f" at {column.binding}" if column.binding else "")
     print(
         f"crumb prim capcol: wrote {out} and {spice_path} ({column.count} x {square}, "
         f"{column.value:.4g} fF at tt, {column.off:+.2%} off {column.requested:.4g} fF)"
     )
-
-
-def write_cell(out, layout, spice):
-    """Write the layout and its netlist beside it, each through a temporary file."""
-    make_folder(out)
-    spice_path = out.with_suffix(".spice")
-    write_atomic(out, lambda path: layout.write(path))
-    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
-    return spice_path
 
 
 def run_pair(args):
