@@ -11,6 +11,9 @@ import pytest
 from crumb import cli, tech as kit
 from crumb.layout import inspect
 from crumb.layout.common import to_nm
+from crumb.layout.stack import (
+    CONTACTED, MERGED, Heads, ParamError, Rules, StackParams, check_params, draw_stack, netlist,
+)
 
 TECH = kit.load()
 NET = re.compile(r"^n(\d+)_(\d+)$")
@@ -308,3 +311,142 @@ def test_no_tap_leaves_out_the_tap(tmp_path):
     labels = [text for text, _, _ in inspect.texts(layout, cell, TECH, "Metal1.text")]
     assert "B" not in labels and "S" in labels
     assert "S B sg13_lv_nmos" in out.with_suffix(".spice").read_text()
+
+
+# source and drain straps
+def strap_params(n=3, strap=0.6, style=MERGED, l=0.13, fingers=3):
+    return StackParams(n=n, w=4, fingers=fingers, style=style, l=l, tap=True, strap=strap)
+
+
+def test_strap_limits_from_the_kit():
+    least = TECH.rule("V1_a") + 2 * TECH.rule("V1_c1")
+    pitch = TECH.rule("Cnt_a") + 2 * TECH.rule("Cnt_f") + 3 * 0.13 + 2 * TECH.rule("Gat_b")
+    most = pitch - TECH.rule("M1_e")
+    print(f"strap of a 3-stack: least V1.a + 2 V1.c1 = {least:g} um, most column pitch {pitch:g} - M1.e = {most:g} um")
+    assert least == pytest.approx(0.29)
+    assert most == pytest.approx(0.91)
+
+
+@pytest.mark.parametrize(
+    "changes, accepted",
+    [
+        (dict(strap=0.28), False),
+        (dict(strap=0.29), True),
+        (dict(strap=0.91), True),
+        (dict(strap=0.92), False),
+        (dict(strap=0.295), False),
+        (dict(strap=0.6), True),
+        (dict(strap=0.605), False),
+        (dict(strap=float("nan")), False),
+        (dict(strap=float("inf")), False),
+        (dict(strap=0.6, style=CONTACTED), False),
+        (dict(n=1, strap=0.29), True),
+        (dict(n=1, strap=0.30), False),
+        (dict(l=0.5, strap=2.02), True),
+        (dict(l=0.5, strap=2.03), False),
+    ],
+)
+def test_check_strap(changes, accepted):
+    params = strap_params(**changes)
+    if accepted:
+        check_params(params, TECH)
+        print(f"{changes}: accepted")
+        return
+    with pytest.raises(ParamError) as refused:
+        check_params(params, TECH)
+    print(f"{changes}: {refused.value}")
+    assert refused.value.param == "--strap"
+
+
+def layer_boxes(cell, layout, name):
+    index = layout.find_layer(*TECH.layer(name))
+    return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def column_centres(columns, net):
+    half = to_nm(TECH.rule("Cnt_a")) // 2
+    return [column["contact_x"] + half for column in columns if column["kind"] == "sd" and column["net"] == net]
+
+
+def crossing(region, y):
+    """Pieces of a region cut along a thin band at height y, left to right."""
+    band = kdb.Region(kdb.Box(-100_000, y - 5, 100_000, y + 5))
+    return sorted((piece.bbox() for piece in (region & band).merged().each()), key=lambda box: box.left)
+
+
+@pytest.mark.parametrize("n, strap", [(1, 0.29), (2, 0.6), (3, 0.6), (3, 0.29), (3, 0.91), (4, 0.6)])
+def test_strapped_columns(n, strap):
+    params = strap_params(n=n, strap=strap)
+    check_params(params, TECH)
+    layout, cell, columns = draw_stack(params, TECH, "strapped")
+    w_nm = to_nm(params.w)
+    width = to_nm(strap)
+    metal1 = crossing(layer_boxes(cell, layout, "Metal1.drawing"), w_nm // 2)
+    metal2 = crossing(layer_boxes(cell, layout, "Metal2.drawing"), w_nm // 2)
+    sources, drains = column_centres(columns, "S"), column_centres(columns, "D")
+    print(f"n={n} strap {width} nm: Metal1 across the row {[(b.left, b.width()) for b in metal1]}")
+    print(f"  Metal2 across the row {[(b.left, b.width()) for b in metal2]}")
+    print(f"  source centres {sources}, drain centres {drains}")
+
+    # every source and drain column's Metal1 is exactly strap wide
+    assert [box.center().x for box in metal1] == sorted(sources + drains)
+    assert {box.width() for box in metal1} == {width}
+    gaps = [right.left - left.right for left, right in zip(metal1, metal1[1:])]
+    assert min(gaps) >= to_nm(TECH.rule("M1_e"))
+
+    # check Metal2 and Via1 on every source column, and drain straps as wide
+    lifted = sorted(sources + drains) if n > 1 else sources
+    assert [box.center().x for box in metal2] == lifted
+    assert {box.width() for box in metal2} == {width}
+    vias = layer_boxes(cell, layout, "Via1.drawing")
+    both = layer_boxes(cell, layout, "Metal1.drawing") & layer_boxes(cell, layout, "Metal2.drawing")
+    for x in sources:
+        column_vias = vias & kdb.Region(kdb.Box(x - width // 2, 0, x + width // 2, w_nm))
+        print(f"  source at {x}: {column_vias.count()} Via1 over the row")
+        assert column_vias.count() >= 1
+        assert (column_vias - both).is_empty()
+
+
+def test_strap_keeps_devices_and_netlist(tmp_path):
+    found = {}
+    for strap in (None, 0.6):
+        params = strap_params(strap=strap, fingers=4)
+        layout, cell, _ = draw_stack(params, TECH, "cell")
+        out = tmp_path / f"strap_{strap}.gds"
+        layout.write(str(out))
+        nets = sorted(inspect.net_shapes(layout, cell, TECH))
+        found[strap] = (
+            inspect.islands_per_position(out, TECH),
+            sorted(position for _, position in inspect.gate_positions(layout, cell, TECH)),
+            nets,
+            netlist(params, "cell"),
+        )
+        print(f"strap {strap}: islands {found[strap][0]}, nets {nets}")
+        assert inspect.uncontacted_terminals(out, TECH) == []
+    assert found[None] == found[0.6]
+    assert found[0.6][2] == ["B", "D", "G1", "G2", "G3", "S"]
+
+
+# poly heads of a long gate
+def test_long_gate_head_height(tmp_path):
+    params = StackParams(n=1, w=10, fingers=1, style=MERGED, l=10, tap=True)
+    check_params(params, TECH)
+    layout, cell, _ = draw_stack(params, TECH, "long")
+    out = tmp_path / "long.gds"
+    layout.write(str(out))
+    box = cell.bbox()
+    print(f"n=1 w=10 l=10: {box.width()} x {box.height()} nm")
+    assert box.height() <= 13_000
+    assert inspect.uncontacted_terminals(out, TECH) == []
+    assert {position for _, position in inspect.gate_positions(layout, cell, TECH)} == {1}
+    assert netlist(params, "long").splitlines()[3:] == [
+        "XM1_0 D G1 S B sg13_lv_nmos w=10u l=10u ng=1",
+        ".ends",
+    ]
+
+
+def test_short_gate_head_is_square():
+    rules = Rules.from_tech(TECH, 0.13, False)
+    heads = Heads.from_rules(rules)
+    print(f"l=0.13: {heads}")
+    assert heads.poly_height == heads.poly

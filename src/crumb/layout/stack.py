@@ -29,6 +29,7 @@ class StackParams:
     style: str
     l: float = 0.13
     tap: bool = True
+    strap: float | None = None
 
 
 def check_params(params, tech):
@@ -62,6 +63,25 @@ def check_params(params, tech):
         raise ParamError("--l", f"gate length {params.l} um is below the kit's minimum {min_l:g} um")
     if abs(l_nm - round(l_nm)) > 1e-6 or round(l_nm) % grid_nm:
         raise ParamError("--l", f"gate length {params.l} um is off the {grid_nm} nm grid")
+    if params.strap is not None:
+        check_strap(params, tech)
+
+
+def check_strap(params, tech):
+    """Refuse a source and drain strap that holds no via or crowds the next column."""
+    least = tech.rule("V1_a") + 2 * tech.rule("V1_c1")
+    pitch = (
+        tech.rule("Cnt_a") + 2 * tech.rule("Cnt_f") + params.n * params.l + (params.n - 1) * tech.rule("Gat_b")
+    )
+    most = pitch - tech.rule("M1_e")
+    if params.style != MERGED:
+        raise ParamError("--strap", "straps are drawn on merged stacks only")
+    if not math.isfinite(params.strap) or params.strap < least - 1e-9:
+        raise ParamError("--strap", f"strap {params.strap} um is below {least:g} um, one via and its end caps")
+    if params.strap > most + 1e-9:
+        raise ParamError("--strap", f"strap {params.strap} um leaves less than M1.e to the next column (at most {most:g} um)")
+    if to_nm(params.strap) % (2 * to_nm(tech.rule("grid"))):
+        raise ParamError("--strap", f"strap {params.strap} um is not a multiple of twice the grid")
 
 
 @dataclass
@@ -129,11 +149,17 @@ class Rules:
 
 @dataclass
 class Heads:
-    """Sizes of a gate head's poly square, its Metal1 pad and the Metal2 straps."""
+    """Sizes of a gate head's poly (as wide as the gate, at least a square round the contact), its Metal1 pad
+    and the Metal2 straps."""
 
     poly: int
     pad: int
     strap: int
+    height: int = 0
+
+    @property
+    def poly_height(self):
+        return self.height or self.poly
 
     @classmethod
     def from_rules(cls, rules):
@@ -146,7 +172,11 @@ class Heads:
         )
         strap = max(rules.m2_width, rules.via + 2 * rules.m2_via_enclosure)
         double_grid = 2 * rules.grid
-        return cls(poly=snap_up(poly, double_grid), pad=snap_up(pad, double_grid), strap=snap_up(strap, double_grid))
+        height = snap_up(rules.contact + 2 * rules.poly_contact_enclosure, double_grid)
+        return cls(
+            poly=snap_up(poly, double_grid), pad=snap_up(pad, double_grid), strap=snap_up(strap, double_grid),
+            height=height,
+        )
 
 
 @dataclass
@@ -265,14 +295,14 @@ def place_side(side, near_edge, heads, rules):
 def head_clearance(params, rules, heads):
     """Least distance from the row's diffusion to the centre of a gate head."""
     clearance = max(
-        heads.poly // 2 + rules.poly_activ_space,
+        heads.poly_height // 2 + rules.poly_activ_space,
         rules.contact // 2 + rules.poly_contact_activ_space,
     )
     overhang = (heads.poly - rules.gate_length + 1) // 2
     gap = rules.gate_space if params.style == MERGED else rules.contacted_gap
     if gap - overhang < rules.gate_space:
         # Clear the neighbour's poly end cap by Gat.b, because the head is wider than the gate.
-        clearance = max(clearance, heads.poly // 2 + rules.gate_endcap + rules.gate_space)
+        clearance = max(clearance, heads.poly_height // 2 + rules.gate_endcap + rules.gate_space)
     return clearance
 
 
@@ -349,6 +379,11 @@ def draw_stack(params, tech, cell_name):
 
     # draw the contacted columns
     column_half = rules.via // 2 + rules.m1_via_enclosure
+    strap_half = None if params.strap is None else to_nm(params.strap) // 2
+    drain_heads = heads
+    if strap_half is not None:
+        column_half = strap_half
+        drain_heads = Heads(poly=heads.poly, pad=heads.pad, strap=2 * strap_half, height=heads.height)
     for column in columns:
         if column["contact_x"] is None:
             continue
@@ -356,10 +391,19 @@ def draw_stack(params, tech, cell_name):
         x1 = x0 + rules.contact
         for y in rows:
             drawing.box("Cont.drawing", x0, y, x1, y + rules.contact)
-        if column["net"] == "S":
+        if column["net"] == "S" and strap_half is not None:
+            # Double the source column in Metal2, because the column carries the current of two fingers.
+            centre = x0 + rules.contact // 2
+            drawing.box("Metal1.drawing", centre - strap_half, source_bus[0], centre + strap_half, metal_top)
+            drawing.box("Metal2.drawing", centre - strap_half, metal_bottom, centre + strap_half, metal_top)
+            for y in via_rows(metal_bottom + rules.m1_via_endcap, metal_top - rules.m1_via_endcap, rules):
+                drawing.box("Via1.drawing", centre - rules.via // 2, y, centre + rules.via // 2, y + rules.via)
+        elif column["net"] == "S":
             drawing.box("Metal1.drawing", x0, source_bus[0], x1, metal_top)
         elif column["net"] == "D" and not above.positions:
-            drawing.box("Metal1.drawing", x0, metal_bottom, x1, drain_bus[1])
+            half = (x1 - x0) // 2 if strap_half is None else strap_half
+            centre = x0 + rules.contact // 2
+            drawing.box("Metal1.drawing", centre - half, metal_bottom, centre + half, drain_bus[1])
         elif column["net"] == "D":
             # Take the drain up in Metal2, because the gate heads above the row leave no room in Metal1.
             centre = x0 + rules.contact // 2
@@ -368,7 +412,7 @@ def draw_stack(params, tech, cell_name):
             for y in vias:
                 drawing.box("Via1.drawing", centre - rules.via // 2, y, centre + rules.via // 2, y + rules.via)
             draw_via(drawing, rules, centre, drain_centre)
-            draw_strap(drawing, rules, heads, centre, vias[0] + rules.via // 2, drain_centre)
+            draw_strap(drawing, rules, drain_heads, centre, vias[0] + rules.via // 2, drain_centre)
         else:
             drawing.box("Metal1.drawing", x0, metal_bottom, x1, metal_top)
 
@@ -393,7 +437,7 @@ def draw_stack(params, tech, cell_name):
             drawing.text("Activ.drawing", column["net"], x, snap_down(w_nm // 2, rules.grid))
 
     if params.tap:
-        lowest = min(below.far_edge, below.head_centre - heads.poly // 2)
+        lowest = min(below.far_edge, below.head_centre - heads.poly_height // 2)
         draw_tap(drawing, rules, tech, lowest, row_end)
     return drawing.layout, drawing.cell, columns
 
@@ -403,6 +447,7 @@ def draw_gate(drawing, rules, heads, side, rank, position, gates, w_nm):
     head_centre = side.head_centre
     bus_centre = side.bus_centres[position]
     poly_half = heads.poly // 2
+    height_half = heads.poly_height // 2
     pad_half = heads.pad // 2
     contact_half = rules.contact // 2
     jumped = rank > 0
@@ -417,11 +462,11 @@ def draw_gate(drawing, rules, heads, side, rank, position, gates, w_nm):
 
         # draw poly up to the head
         if side.outward == ABOVE:
-            drawing.box("GatPoly.drawing", gate["x0"], -rules.gate_endcap, gate["x1"], head_centre + poly_half)
+            drawing.box("GatPoly.drawing", gate["x0"], -rules.gate_endcap, gate["x1"], head_centre + height_half)
         else:
-            drawing.box("GatPoly.drawing", gate["x0"], head_centre - poly_half, gate["x1"], w_nm + rules.gate_endcap)
+            drawing.box("GatPoly.drawing", gate["x0"], head_centre - height_half, gate["x1"], w_nm + rules.gate_endcap)
         drawing.box(
-            "GatPoly.drawing", middle - poly_half, head_centre - poly_half, middle + poly_half, head_centre + poly_half
+            "GatPoly.drawing", middle - poly_half, head_centre - height_half, middle + poly_half, head_centre + height_half
         )
         drawing.box(
             "Cont.drawing",
