@@ -35,7 +35,7 @@ field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
 RING_GDS := $(foreach s,$(RINGED),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all layouts driver benches check-rings check-ladders check-antenna signoff test sizes clean
+.PHONY: all layouts driver benches check-rings check-ladders check-antenna signoff test sizes clean picture paths
 .DELETE_ON_ERROR:
 
 all: check-rings check-ladders check-antenna signoff
@@ -148,16 +148,28 @@ $(DRIVER)/driver.spice: xschem/driver.sch xschem/xschemrc $(wildcard xschem/*.sy
 	cat $(DRIVER)/driver_stack.spice >> $@
 	rm -f $(DRIVER)/driver.sp.raw
 
-driver: $(DRIVER)/driver.spice
+# driver layout, drawn from the schematic netlist by the primitives' generators
+$(DRIVER)/driver.gds: $(DRIVER)/driver.spice $(VENV)/installed $(SOURCES)
+	$(CRUMB) block driver --schematic $(DRIVER)/driver.spice -o $@
+
+driver: $(DRIVER)/driver.spice $(DRIVER)/driver.gds
 
 # ring continuity of every ringed cell
 check-rings: $(RING_GDS)
 	@status=0; for gds in $(RING_GDS); do echo "crumb check ring $$gds"; \
 		$(CRUMB) check ring $$gds || status=1; done; exit $$status
 
-# the kit's antenna deck on every primitive
-check-antenna: $(STACK_GDS) $(RING_GDS) $(LADDER_GDS) $(CAPCOL_GDS) $(PAIR_GDS) $(MIRROR_GDS)
+# the kit's antenna deck on every primitive and on the driver
+check-antenna: $(STACK_GDS) $(RING_GDS) $(LADDER_GDS) $(CAPCOL_GDS) $(PAIR_GDS) $(MIRROR_GDS) $(DRIVER)/driver.gds
 	$(CRUMB) check antenna $^
+
+# the driver's picture and current-path table in doc/, from the built layout; CURRENT_MA is the largest mean
+# supply current of the pout bench up to P1dB over the corners of the last sign-off run
+picture: $(DRIVER)/driver.gds
+	$(VENV)/bin/python -m crumb.picture $< doc/driver_layout.png
+
+paths: $(DRIVER)/driver.gds
+	$(VENV)/bin/python -m crumb.layout.paths $< --current-ma $(CURRENT_MA) -o doc/current_paths.rst
 
 # bench decks netlisted from xschem; the committed copy in benches/ must equal the built one
 BENCHES := cint op ac pout twotone startup

@@ -69,12 +69,12 @@ def report(devices, stacks, vs_net, voltages, limits):
     lines.append(f"split_err_mv = {error * 1000:.6g}")
     lines.append(f"split_worst_k = {position}")
 
-    # list the devices outside the stacks by their own names
+    # list the devices outside the stacks by their schematic names
     named = set()
     for device in devices:
         if device.stack is not None:
             continue
-        name = device.path.rsplit(".", 1)[1]
+        name = device.name
         if name in named:
             raise BenchError(f"two devices named {name} outside the stacks")
         named.add(name)

@@ -80,6 +80,15 @@ def sweep(nodes, currents, steps, periods, window_periods):
     return pin, pout, pdc
 
 
+def supply_ma(currents, last, periods, window_periods):
+    """The largest mean supply current over the windows of steps 0 to last, mA, and its step."""
+    means = [1e3 * np.mean(-currents[SUPPLY_CURRENT][window(step, periods, window_periods)]) for step in range(last + 1)]
+    step = int(np.argmax(means))
+    if means[step] <= 0:
+        raise BenchError(f"no supply current up to step {last}")
+    return means[step], step
+
+
 def dbm(watts):
     return 10 * np.log10(watts / 1e-3)
 
@@ -155,6 +164,8 @@ def run(folder):
     last, figures = compression(pin, pout, pdc)
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
     lines.append(f"steps_to_compression = {last}")
+    current, step = supply_ma(currents, last, periods, window_periods)
+    lines += [f"idd_max_ma = {current:.6g}", f"# idd_max_ma at step {step}, the largest mean up to the first step past P1dB"]
 
     # take the stress over the windows up to the first step past the 1 dB point
     samples = np.concatenate([window(step, periods, window_periods) for step in range(last + 1)])

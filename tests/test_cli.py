@@ -182,7 +182,6 @@ def test_missing_or_garbled_kit_count_fails(tmp_path, monkeypatch, capsys, value
 # commands of the plan that are not built yet
 ROOT = Path(__file__).resolve().parents[1]
 NOT_BUILT = [
-    ["block", "driver"],
     ["signoff"],
     ["linmodel", "--cells", "cascode,triple", "--freq", "2.4G"],
 ]

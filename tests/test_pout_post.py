@@ -317,7 +317,7 @@ def test_model_limits_and_range_on_the_bias(tmp_path, capsys):
     assert values["worst_vds_v"] == pytest.approx(BASE_VDS, abs=1e-5)
     assert values["ds_range_margin_v"] == pytest.approx(soa["ds_range"] - BASE_VDS, abs=1e-5)
     assert values["drain_peak_v"] == pytest.approx(DRAIN_V + DRAIN_SWING, abs=1e-5)
-    names = ["gain_ss_db", "op1db_dbm", "ip1db_dbm", "pae_pct", "steps_to_compression", "stress_ratio",
+    names = ["gain_ss_db", "op1db_dbm", "ip1db_dbm", "pae_pct", "steps_to_compression", "idd_max_ma", "stress_ratio",
              "gb_max_v", "soa_ratio", "ds_range_margin_v", "worst_vds_v", "drain_peak_v"]
     assert sorted(values) == sorted(names)
 
@@ -542,3 +542,38 @@ def test_unreadable_model_limits_fail(tmp_path, capsys, monkeypatch):
 
     monkeypatch.setattr(rating, "model_limits", refuse)
     refused(run_folder(tmp_path), capsys, "model limits: model library missing")
+
+
+def supply_wave(per_step_ma, periods=PERIODS):
+    """-i(vdd) in A, constant over each step."""
+    values = np.repeat(np.asarray(per_step_ma, dtype=float) / 1e3, periods * POINTS)
+    return {post.SUPPLY_CURRENT: -values}
+
+
+def test_supply_current_of_the_closed_form_run(tmp_path, capsys):
+    status, lines, _ = run_post(run_folder(tmp_path), capsys)
+    assert status == 0
+    print(f"hand: {SUPPLY_A * 1e3:g} mA at every step")
+    assert figures(lines)["idd_max_ma"] == pytest.approx(SUPPLY_A * 1e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("per_step, largest, step", [([10.0, 20.0, 15.0], 20.0, 1), ([20.0, 10.0, 15.0], 20.0, 0)])
+def test_supply_current_takes_the_largest_step_in_either_order(per_step, largest, step):
+    assert post.supply_ma(supply_wave(per_step), 2, PERIODS, WINDOW) == (pytest.approx(largest), step)
+
+
+def test_supply_current_past_the_last_step_is_left_out():
+    current, step = post.supply_ma(supply_wave([10.0, 12.0, 40.0]), 1, PERIODS, WINDOW)
+    assert (current, step) == (pytest.approx(12.0), 1)
+
+
+def test_supply_current_reads_the_window_only():
+    # a step whose first half draws 100 mA and whose window draws 10 mA reads 10 mA
+    wave = np.concatenate([np.full((PERIODS - WINDOW) * POINTS, 0.1), np.full(WINDOW * POINTS, 0.01)])
+    current, _ = post.supply_ma({post.SUPPLY_CURRENT: -wave}, 0, PERIODS, WINDOW)
+    assert current == pytest.approx(10.0)
+
+
+def test_no_supply_current_fails():
+    with pytest.raises(stress.BenchError, match="no supply current"):
+        post.supply_ma(supply_wave([0.0, 0.0]), 1, PERIODS, WINDOW)

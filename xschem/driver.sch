@@ -69,11 +69,11 @@ C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=CINN model=cap_cmim w=25e-6 l=25e
 C {devices/lab_pin.sym} -200 -430 0 0 {name=l39 lab=INN}
 C {devices/lab_pin.sym} -200 -370 0 0 {name=l40 lab=G1N}
 C {sg13g2_pr/cap_cmim.sym} -300 -520 0 0 {name=CSHP model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -300 -550 0 0 {name=l87 lab=INP}
-C {devices/lab_pin.sym} -300 -490 0 0 {name=l88 lab=VSS}
+C {devices/lab_pin.sym} -300 -550 0 0 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} -300 -490 0 0 {name=l88 lab=INP}
 C {sg13g2_pr/cap_cmim.sym} -200 -520 0 0 {name=CSHN model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 -550 0 0 {name=l89 lab=INN}
-C {devices/lab_pin.sym} -200 -490 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} -200 -550 0 0 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} -200 -490 0 0 {name=l90 lab=INN}
 C {sg13g2_pr/rppd.sym} -800 100 0 0 {name=RLC w=0.5e-6 l=9.98e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 70 0 0 {name=l41 lab=VS}
 C {devices/lab_pin.sym} -800 130 0 0 {name=l42 lab=X3}
@@ -100,11 +100,11 @@ C {devices/lab_pin.sym} -540 200 0 0 {name=l56 lab=T2}
 C {devices/lab_pin.sym} -500 230 0 0 {name=l57 lab=X2}
 C {devices/lab_pin.sym} -500 200 0 0 {name=l58 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=CT3 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -400 170 0 0 {name=l59 lab=T3}
-C {devices/lab_pin.sym} -400 230 0 0 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} -400 170 0 0 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} -400 230 0 0 {name=l60 lab=T3}
 C {sg13g2_pr/cap_cmim.sym} -320 200 0 0 {name=CT2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -320 170 0 0 {name=l61 lab=T2}
-C {devices/lab_pin.sym} -320 230 0 0 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} -320 170 0 0 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} -320 230 0 0 {name=l62 lab=T2}
 C {sg13g2_pr/rppd.sym} -200 100 0 0 {name=RG3P w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 70 0 0 {name=l63 lab=T3}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l64 lab=G3P}
@@ -118,17 +118,17 @@ C {sg13g2_pr/rppd.sym} 40 100 0 0 {name=RG2N w=0.5e-6 l=10e-6 model=rppd body=VS
 C {devices/lab_pin.sym} 40 70 0 0 {name=l69 lab=T2}
 C {devices/lab_pin.sym} 40 130 0 0 {name=l70 lab=G2N}
 C {sg13g2_pr/cap_cmim.sym} -200 250 0 0 {name=C3P model=cap_cmim w=8.64e-6 l=8.64e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 220 0 0 {name=l71 lab=G3P}
-C {devices/lab_pin.sym} -200 280 0 0 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} -200 220 0 0 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} -200 280 0 0 {name=l72 lab=G3P}
 C {sg13g2_pr/cap_cmim.sym} -120 250 0 0 {name=C3N model=cap_cmim w=8.64e-6 l=8.64e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -120 220 0 0 {name=l73 lab=G3N}
-C {devices/lab_pin.sym} -120 280 0 0 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} -120 220 0 0 {name=l73 lab=VSS}
+C {devices/lab_pin.sym} -120 280 0 0 {name=l74 lab=G3N}
 C {sg13g2_pr/cap_cmim.sym} -40 250 0 0 {name=C2P model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -40 220 0 0 {name=l75 lab=G2P}
-C {devices/lab_pin.sym} -40 280 0 0 {name=l76 lab=VSS}
+C {devices/lab_pin.sym} -40 220 0 0 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} -40 280 0 0 {name=l76 lab=G2P}
 C {sg13g2_pr/cap_cmim.sym} 40 250 0 0 {name=C2N model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 40 220 0 0 {name=l77 lab=G2N}
-C {devices/lab_pin.sym} 40 280 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 40 220 0 0 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 40 280 0 0 {name=l78 lab=G2N}
 C {sg13g2_pr/cap_cmim.sym} 200 -250 0 0 {name=COP model=cap_cmim w=24.44e-6 l=24.44e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -280 0 0 {name=l79 lab=DP}
 C {devices/lab_pin.sym} 200 -220 0 0 {name=l80 lab=OUTP}

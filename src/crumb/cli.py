@@ -8,7 +8,7 @@ from pathlib import Path
 
 from crumb import antenna, ratios, rppd
 from crumb import tech as kit
-from crumb.layout import capcol, inspect, ladder, matched, mirror, pair, ring, ringcheck
+from crumb.layout import capcol, driver, inspect, ladder, matched, mirror, pair, parts, ring, ringcheck
 from crumb.layout.common import write_atomic
 from crumb.layout.stack import CONTACTED, MERGED, ParamError, StackParams, check_params, draw_stack, netlist
 
@@ -17,7 +17,6 @@ PENDING = Path("signoff/pending")
 
 # commands of the plan that are not built yet, with their row in signoff/pending
 NOT_BUILT = {
-    ("block",): ("driver layout", "crumb:block:driver"),
     ("signoff",): ("sign-off with datasheet", "crumb:datasheet"),
     ("linmodel",): ("power-series linearity model", "crumb:linmodel"),
 }
@@ -263,6 +262,27 @@ def run_check_ladder(args):
     return 0 if passed else 1
 
 
+def run_block(args):
+    out = output_path(args.output)
+    schematic_path = Path(args.schematic)
+    if not schematic_path.is_file():
+        raise Refused(f"--schematic: {schematic_path} does not exist (make driver writes it)")
+    tech = kit.load()
+    try:
+        schematic = parts.read_schematic(schematic_path)
+    except parts.SchematicError as error:
+        raise Refused(f"--schematic: {error}") from None
+    layout, summary = driver.draw(schematic, tech)
+    make_folder(out)
+    write_atomic(out, lambda path: layout.write(path))
+    box = layout.top_cell().bbox()
+    width, height = box.width() / 1000, box.height() / 1000
+    print(
+        f"crumb block driver: wrote {out} ({width:g} x {height:g} um, {width * height:.0f} um2; "
+        f"stacks of {schematic.stack_fingers} fingers of {schematic.stack_n} devices)"
+    )
+
+
 def refuse_not_built(argv):
     """Refuse a command of the plan that is not built yet, whatever options follow it."""
     for words, (what, row) in NOT_BUILT.items():
@@ -358,6 +378,13 @@ def build_parser():
         "-o", dest="output", help="output GDS, default NAME_ring.gds beside --around; the netlist goes beside it"
     )
     guard.set_defaults(run=run_ring)
+
+    block = commands.add_parser("block", help="draw an assembled block")
+    blocks = block.add_subparsers(dest="block", required=True, parser_class=Parser)
+    drawn_driver = blocks.add_parser("driver", help="the driver, from its schematic netlist and the primitives")
+    drawn_driver.add_argument("--schematic", default="build/driver/driver.spice", help="netlist that make driver writes")
+    drawn_driver.add_argument("-o", dest="output", default="build/driver/driver.gds", help="output GDS")
+    drawn_driver.set_defaults(run=run_block)
 
     check = commands.add_parser("check", help="check a drawn layout")
     checks = check.add_subparsers(dest="check", required=True, parser_class=Parser)

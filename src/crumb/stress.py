@@ -1,6 +1,7 @@
 """Device stress in bench runs"""
 
 import re
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,12 +14,15 @@ from crumb.spice import SpiceError, figures, logical_lines
 TOP = "x1"
 MODEL = "sg13_lv_nmos"
 STACK = "driver_stack"
+DRIVER = "driver"
+SCHEMATIC = Path("build") / "driver" / "driver.spice"
 POSITIONS = 3
 GATED = ("gs", "gd", "ds", "db", "sb")
 GROUND = ("0", "gnd")
 
 OTHER_MOS = re.compile(r"^sg13_\w*mos\w*$")
 STACK_DEVICE = re.compile(r"^x?m(\d+)_\d+$")
+GATE_PORT = re.compile(r"^g(\d+)$")
 VOLTAGE = re.compile(r"^v\((.+)\)$")
 
 OPERATING_POINT = "operating point"
@@ -41,6 +45,7 @@ class Cell:
 class Device:
     path: str
     nets: dict
+    name: str = ""
     stack: str | None = None
     position: int | None = None
 
@@ -102,6 +107,14 @@ def netlist(folder):
 
 def read_cells(lines):
     """Return the subcircuits, the .global nets, the redefined subcircuits and the top instance's nets and cell."""
+    cells, globals_, redefined, top = parse_cells(lines)
+    if top is None:
+        raise BenchError(f"run.sp: no top instance {TOP}")
+    return cells, globals_, redefined, top
+
+
+def parse_cells(lines):
+    """Read the subcircuits, .global nets, redefined subcircuits and top instance, if any, of netlist lines."""
     cells = {}
     globals_ = set()
     redefined = []
@@ -143,37 +156,55 @@ def read_cells(lines):
                 top = (nets[:-1], nets[-1])
     if current is not None:
         raise BenchError(f"subcircuit {current.name} has no .ends")
-    if top is None:
-        raise BenchError(f"run.sp: no top instance {TOP}")
     return cells, globals_, redefined, top
 
 
-def flatten(cells, globals_, nets, model):
-    """Return every MOS device below the top instance and the drain and source of every stack."""
+def flat_net(net, path, ports, globals_):
+    """The top-level name of a net of the cell instance at path, whose ports connect as given."""
+    if net in GROUND:
+        return "0"
+    if net in globals_:
+        return net
+    return ports.get(net, f"{path}.{net}")
+
+
+def stack_position(name, gate):
+    """Position of a device in a stack from its name, or else from its gate port."""
+    match = STACK_DEVICE.match(name)
+    if match:
+        return int(match.group(1))
+    match = GATE_PORT.match(gate)
+    return int(match.group(1)) if match else None
+
+
+def flatten(cells, globals_, nets, model, schematic=None):
+    """Return every MOS device below the top instance and the drain and source of every stack.
+
+    A driver without a driver_stack instance is taken as a flat extracted netlist and matched
+    against the schematic netlist (build/driver/driver.spice unless given).
+    """
     devices = []
     stacks = {}
+    hierarchical = False
 
     def walk(cell, path, ports, parents):
-        def flat(net):
-            if net in GROUND:
-                return "0"
-            if net in globals_:
-                return net
-            return ports.get(net, f"{path}.{net}")
-
+        nonlocal hierarchical
         for name, nets, kind in cell.instances:
             where = f"{path}.{name}"
+            flat = [flat_net(net, path, ports, globals_) for net in nets]
+            if kind == STACK:
+                hierarchical = True
             if kind in cells:
                 child = cells[kind]
                 if len(nets) != len(child.ports):
                     raise BenchError(f"{where}: {len(nets)} nets for the {len(child.ports)} ports of {kind}")
                 if kind in parents:
                     raise BenchError(f"{where}: {kind} instantiates itself")
-                walk(child, where, dict(zip(child.ports, map(flat, nets))), parents | {kind})
+                walk(child, where, dict(zip(child.ports, flat)), parents | {kind})
             elif kind == MODEL:
                 if len(nets) != 4:
                     raise BenchError(f"{where}: {len(nets)} nets on a MOS device, not d g s b")
-                devices.append(Device(where, dict(zip("dgsb", map(flat, nets)))))
+                devices.append(Device(where, dict(zip("dgsb", flat)), name))
                 if cell.name == STACK:
                     stack_device(devices[-1], name, nets[1], path, ports)
             elif OTHER_MOS.match(kind):
@@ -185,10 +216,7 @@ def flatten(cells, globals_, nets, model):
                 raise BenchError(f"{STACK} has no D or S port")
             stacks[path] = (ports["d"], ports["s"])
         # Extraction renumbers the devices, so fall back on the gate port for the position
-        match = STACK_DEVICE.match(name)
-        position = int(match.group(1)) if match else None
-        if position is None and re.fullmatch(r"g\d+", gate):
-            position = int(gate[1:])
+        position = stack_position(name, gate)
         if position not in range(1, POSITIONS + 1):
             raise BenchError(f"{device.path}: no stack position from its name or gate")
         device.stack = path
@@ -200,16 +228,149 @@ def flatten(cells, globals_, nets, model):
     if len(nets) != len(cell.ports):
         raise BenchError(f"top instance {TOP}: {len(nets)} nets for the {len(cell.ports)} ports of {model}")
     top_nets = ["0" if net in GROUND else net for net in nets]
-    walk(cell, TOP, dict(zip(cell.ports, top_nets)), {model})
+    ports = dict(zip(cell.ports, top_nets))
+    walk(cell, TOP, ports, {model})
     if not devices:
         raise BenchError(f"no {MODEL} device below {TOP}")
+    if model == DRIVER and not hierarchical:
+        reference = read_schematic(Path(schematic or SCHEMATIC))
+        stacks = match_flat(devices, cell, reference)
+        stacks = {path: tuple(flat_net(net, TOP, ports, globals_) for net in ends) for path, ends in stacks.items()}
     return devices, stacks
 
 
-def circuit(folder):
+@dataclass
+class Schematic:
+    path: Path
+    stacks: dict
+    fingers: dict
+    others: dict
+
+
+def local(net):
+    """A net as the match knows it: ground as 0, and a piece of a resistive net (NET__n) as NET."""
+    net = net.split("__", 1)[0]
+    return "0" if net in GROUND else net
+
+
+def terminals(nets):
+    """Match key of a device's d g s b nets, either diffusion being the drain."""
+    drain, gate, source, bulk = map(local, nets)
+    return tuple(sorted((drain, source))), gate, bulk
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def read_schematic(path):
+    """The stack instances, fingers per position and other devices of the schematic driver."""
+    cells, _, _, _ = parse_cells([(path.name, line) for line in read_lines(path)])
+    for name in (DRIVER, STACK):
+        if name not in cells:
+            raise BenchError(f"{path}: no subcircuit {name}")
+
+    # check the stack's ports and count its devices at each position
+    stack = cells[STACK]
+    gates = sorted(int(match.group(1)) for match in map(GATE_PORT.match, stack.ports) if match)
+    if not {"d", "s", "b"} <= set(stack.ports) or gates != list(range(1, POSITIONS + 1)):
+        raise BenchError(f"{path}: {STACK} ports {' '.join(stack.ports)}, not d g1 to g{POSITIONS} s b")
+    fingers = Counter()
+    for name, nets, kind in stack.instances:
+        if kind == MODEL:
+            if len(nets) != 4:
+                raise BenchError(f"{path}: {STACK} device {name} has {len(nets)} nets, not d g s b")
+            position = stack_position(name, nets[1])
+            if position not in range(1, POSITIONS + 1):
+                raise BenchError(f"{path}: {STACK} device {name} has no stack position from its name or gate")
+            fingers[position] += 1
+    for position in range(1, POSITIONS + 1):
+        if not fingers[position]:
+            raise BenchError(f"{path}: {STACK} has no device at position {position}")
+
+    # list the stack instances and the devices beside them by their nets
+    stacks = {}
+    others = {}
+    for name, nets, kind in cells[DRIVER].instances:
+        if kind == STACK:
+            if len(nets) != len(stack.ports):
+                raise BenchError(f"{path}: {name} has {len(nets)} nets for the {len(stack.ports)} ports of {STACK}")
+            stacks[name] = dict(zip(stack.ports, map(local, nets)))
+        elif kind == MODEL:
+            if len(nets) != 4:
+                raise BenchError(f"{path}: {name} has {len(nets)} nets on a MOS device, not d g s b")
+            others.setdefault(terminals(nets), []).append(name)
+        elif kind in cells:
+            raise BenchError(f"{path}: {name} is a {kind}, and a flat netlist is matched only to {STACK} instances")
+    if not stacks:
+        raise BenchError(f"{path}: no {STACK} instance in {DRIVER}")
+    return Schematic(path, stacks, fingers, {key: sorted(names, key=natural) for key, names in others.items()})
+
+
+def match_flat(devices, cell, schematic):
+    """Place the devices of a flat driver in the schematic's stacks or name them after its other devices.
+
+    Return the schematic's drain and source nets of each stack, by the stack's path.
+    """
+    inside = {f"{TOP}.{name}": nets for name, nets, kind in cell.instances if kind == MODEL}
+    places = {}
+    for instance, ports in schematic.stacks.items():
+        for position in range(1, POSITIONS + 1):
+            places.setdefault((ports[f"g{position}"], ports["b"]), []).append((instance, position))
+
+    # A stack device is known only by its gate and bulk, because extraction renames the nets between the fingers
+    found = Counter()
+    unnamed = {key: list(names) for key, names in schematic.others.items()}
+    dummies = []
+    for device in devices:
+        if device.path not in inside:
+            raise BenchError(f"{device.path}: not directly in the flat {DRIVER}")
+        nets = inside[device.path]
+        drain, gate, source, bulk = map(local, nets)
+        # Leave out a dummy tied off on all four terminals, as LVS does; no pair of it carries a voltage.
+        if drain == gate == source == bulk:
+            dummies.append(device)
+            continue
+        owners = places.get((gate, bulk), [])
+        if len(owners) > 1:
+            shared = " and ".join(f"{instance} position {position}" for instance, position in owners)
+            raise BenchError(f"{device.path}: gate {gate} and bulk {bulk} are those of {shared}")
+        if owners:
+            instance, position = owners[0]
+            device.stack = f"{TOP}.{instance}"
+            device.position = position
+            found[instance, position] += 1
+            continue
+
+        # Devices on the same four nets have the same voltages, so each takes the next free name in natural order
+        key = terminals(nets)
+        terminal_nets = f"d {drain} g {gate} s {source} b {bulk}"
+        if key in schematic.others and not unnamed[key]:
+            held = len(schematic.others[key])
+            raise BenchError(f"{device.path}: one device more on {terminal_nets} than the {held} of {schematic.path}")
+        if key not in schematic.others:
+            raise BenchError(f"{device.path}: {terminal_nets} matches no device of {schematic.path}")
+        device.name = unnamed[key].pop(0)
+
+    devices[:] = [device for device in devices if device not in dummies]
+
+    # count the fingers of every stack at every position
+    for instance in schematic.stacks:
+        for position in range(1, POSITIONS + 1):
+            count, expected = found[instance, position], schematic.fingers[position]
+            if count != expected:
+                where = f"stack {instance} position {position}"
+                raise BenchError(f"{where}: {count} devices found, {expected} expected from {schematic.path}")
+    missing = sorted((name for names in unnamed.values() for name in names), key=natural)
+    if missing:
+        raise BenchError(f"{', '.join(missing)} of {schematic.path} not found in the flat {DRIVER}")
+    return {f"{TOP}.{instance}": (ports["d"], ports["s"]) for instance, ports in schematic.stacks.items()}
+
+
+def circuit(folder, schematic=None):
     """Read the netlist of a run folder as ngspice ran it."""
     cells, globals_, redefined, (nets, model) = read_cells(netlist(folder))
-    devices, stacks = flatten(cells, globals_, nets, model)
+    devices, stacks = flatten(cells, globals_, nets, model, schematic)
     return Circuit(cells, model, nets, devices, stacks, redefined)
 
 
