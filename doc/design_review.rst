@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R9), a case raised in a second review of the plan (C1), the faults of the plan found in its schematic study (R10 to R14), the findings of a fresh review of the changed plan (R15 to R17), and those of a third review after the schematic steps (R18 to R21). Each has its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
+This table keeps the findings of the plan's design review (R1 to R9), a case raised in a second review of the plan (C1), the faults of the plan found in its schematic study (R10 to R14), the findings of a fresh review of the changed plan (R15 to R17), those of a third review after the schematic steps (R18 to R21), and a finding of the first run on the extracted layout (R22). Each has its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - The plan's bench budgets add up to about 62 minutes of single-thread simulation before DRC, LVS and extraction, and a 760 um driver costs about 1.8 s per 2.4 GHz period.
      - medium
      - Share one transient between pout and stress, cap each transient near 300 periods per corner and the extracted driver near 300 instances, and keep the budget in instance-periods.
-     - The whole .ci/run is timed under ``taskset -c 0,1`` after each step that adds a bench and logged in doc/benchmark.rst. pout and stress share one transient of 280 RF periods a corner, and the two-tone runs take 288. At commit 9c72ffe, with every driver bench on the schematic, the run took 904 s, and at commit 7a6fe9f, with the 40-finger driver, the input match and the tighter two-tone tolerance, 1382 s. The runs on the extracted driver are step 7. Pending as crumb:review:R8.
+     - The whole .ci/run is timed under ``taskset -c 0,1`` after each step that adds a bench and logged in doc/benchmark.rst. pout and stress share one transient of 280 RF periods a corner, and the two-tone runs take 288. At commit 9c72ffe, with every driver bench on the schematic, the run took 904 s, and at commit 7a6fe9f, with the 40-finger driver, the input match and the tighter two-tone tolerance, 1382 s. With the layout and every driver bench on the extracted netlist, at commit 8603085, it took 1535 s, within the 45-minute budget.
    * - R9
      - At ss_cold the near-threshold stack first expands by 5.3 dB and compresses about 9 dB above the tt drive, so a sweep range set at tt ends first and its last step would be reported as P1dB.
      - medium
@@ -61,12 +61,12 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - Mismatch runs only at tt, where the current row has 47% of slack. With the budget of 17 mA at tt and 23.8 mA at ff_hot, a 6 mV replica offset raises the current by about 6%: the sample reads 18.0 mA at tt and passes, while the same die at ff_hot draws 25.2 mA. Every row is green and the block misses its current limit. Gain has the same gap at its weakest corner.
      - high
      - Run the 40 op samples at ff_hot as well, and the 40 ac samples at the corner of lowest nominal gain, against the same limits, through signoff where it can select the corner and through ``make mc`` where it cannot.
-     - The locked rows gain_mismatch_corners and iq_mismatch_corners of signoff/driver.toml run 40 samples at each of the five corners. On the schematic at commit dfe01d8 the least gain is 14.81 dB (ss_hot) and the largest current 20.43 mA (ff_hot). They run again on the extracted layout at step 7.
+     - The locked rows gain_mismatch_corners and iq_mismatch_corners of signoff/driver.toml run 40 samples at each of the five corners. On the schematic at commit dfe01d8 the least gain is 14.81 dB (ss_hot) and the largest current 20.43 mA (ff_hot). On the extracted layout, in the run of commit 8603085, they are 15.91 dB (ss_hot) and 20.51 mA (ff_hot).
    * - R10
      - A design that met every electrical row used 200 pF on VS, 20 pF on the replica and 10 pF on each ladder tap, over 0.17 mm2 of MIM against the 0.02 mm2 area row.
      - high
      - VS carries no decoupling, the replica gate has a MOS capacitor and the taps about 0.5 pF of MIM.
-     - doc/driver.rst lists every capacitor with its value and drawn area (3,356 um2 of MIM and 200 um2 of MOS gate at commit dfe01d8). The area row needs the layout. Pending as crumb:review:R10.
+     - doc/driver.rst lists every capacitor with its value and drawn area (3,356 um2 of MIM and 200 um2 of MOS gate). The area row is measured on the layout: 10,471 um2 in the run of commit 8603085, against the 20,000 um2 limit and the plan's budget of 8,000 um2, which the layout misses.
    * - R11
      - With a floating 100 ohm differential load, the class-AB current at 2f0 is common-mode and rings on the drain inductors, and the drains peaked at 6.3 V at tt.
      - high
@@ -86,7 +86,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - The differential two-port of the area-limited design gave mu = 1.0003 at 0.1 GHz, so parasitics or another balun model can take it under 1.
      - medium
      - The ac bench prints the least mu and its frequency. Add low-frequency loss where it is thin.
-     - benches/ac_post.py prints ac.mu_min and ac.mu_freq_ghz, and tests/test_ac_post.py holds the mu calculation against hand-computed two-ports just above and just below 1 and fails a sweep with a missing point. On the schematic mu was 1.0003 at 0.1 GHz until ROP and RON added loss at the outputs, and is 1.082 at worst (ss_hot, 0.1 GHz) at commit dfe01d8. The run after extraction is step 7. Pending as crumb:review:R14.
+     - benches/ac_post.py prints ac.mu_min and ac.mu_freq_ghz, and tests/test_ac_post.py holds the mu calculation against hand-computed two-ports just above and just below 1 and fails a sweep with a missing point. On the schematic mu was 1.0003 at 0.1 GHz until ROP and RON added loss at the outputs, and is 1.082 at worst (ss_hot, 0.1 GHz) at commit dfe01d8. On the extracted layout the stability row holds at the five corners, 1.082 at worst (ss_hot, 0.1 GHz) in the run of commit 8603085.
    * - R15
      - A series pair of MOS capacitors on VS floats at its midpoint, and leakage put 1.73 to 2.22 V across one oxide.
      - high
@@ -106,7 +106,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - Sized at the rppd density (1.2 mA/um), RDROP is 17.5 um wide for 21 mA, but its heads hold one row of contacts at 0.34 um pitch, so 51 contacts at 0.3 mA carry 15.3 mA, 27% short. The densities are stated for 105 C, and ff_hot and ss_hot run at 125 C.
      - medium
      - Draw RDROP at least I / 0.88 mA/um wide, or as parallel stripes. The current-path table counts head contacts as well as widths and states how it treats 125 C.
-     - Not built yet (step 7): the current-path table in doc/driver.rst and a test that holds the drawn widths and contact and via counts against it. Pending as crumb:review:R18.
+     - RDROP is 32 um wide and carries 28.2 mA on its heads, against 25.01 mA, the largest mean supply current of the pout bench up to P1dB at any corner (ff_cold, run of commit 8603085). doc/current_paths.rst, written by ``make paths`` from the drawn layout, gives every path's metal, width, contact and via count and its density against section 2.15 of the process specification, all at 105 C, where the sizing holds (the least margin, 1.13, on RDROP's head contacts). tests/test_paths.py requires the committed table to equal one regenerated from the built layout, every margin to be at least 1, and the head contacts to match a hand count.
    * - R19
      - With the 1:1.37 balun, 9 nH at Q = 10 and a matched pin, 20, 40 and 60 fF of added wiring per side give S11 of -24, -18 and -15 dB, and the M1 gate bus spans the same 28 fingers whose wiring is of the size of C3.
      - medium
@@ -121,4 +121,9 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - CI runs about 4,500 transient periods. At 0.48 s a period (about 300 extracted instances) that is about 18 minutes on two cores, at 1.8 s (about 1,100 instances with "rc") about 67 minutes, past the 60 minute limit, and the plan chose the extraction style only after the layout landed.
      - medium
      - Step 7 measures the pout time per period for "c" and "rc", chooses the style and times the whole .ci/run before the layout lands.
-     - Not built yet (step 7). Pending as crumb:review:R21.
+     - doc/driver.rst (Extraction and run time) and doc/benchmark.rst: the pout bench at tt on the extracted driver took 72.1 s with "c" (0.26 s a period) and 265.6 s with "rc" (0.95 s a period). CI uses "c". The whole .ci/run with the extracted driver took 1535 s under ``taskset -c 0,1`` at commit 8603085.
+   * - R22
+     - The "rc" extraction of the layout at commit 8603085 puts the stack's sources about 0.1 V above the VSS pin at tt, so the quiescent current falls to 7.5 mA (16.7 mA with "c") and OP1dB to 5.12 dBm. A hand estimate of the drawn ground path gives under 1 ohm, where the drop needs about 13 ohm.
+     - medium
+     - Not found yet. Find whether the drawn ground path or the extraction of its vias and top metals sets the drop, and mend the one that does, before the "rc" figures are put beside the "c" ones in step 8.
+     - The "rc" pout and op runs at tt in doc/driver.rst (Extraction and run time). Pending as crumb:review:R22.

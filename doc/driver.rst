@@ -3,7 +3,7 @@
 
 The driver is a differential triple-cascode power cell. Each side is one merged stack of three sg13_lv_nmos devices in series, drawn by ``crumb prim stack`` as 40 fingers of 5 um (200 um per device and side, 246 MOS devices in the block with the bias devices). M1 is driven at its gate through a lumped input match. M2 and M3 are common-gate devices whose gates sit on small cap_cmim capacitors, so the drain swing divides over the three devices. The stack is fed from VS, which the dropping resistor RDROP makes from VDD, and the drain inductors of the bench run from VS to DP and DN.
 
-This document covers the schematic (xschem/driver.sch) and its figures on five benches: operating point, small signal, power sweep with device stress, start-up and two tones. The layout and the figures after extraction are not built yet and are listed in signoff/pending.
+This document covers the schematic (xschem/driver.sch), its layout (build/driver/driver.gds, drawn by ``crumb block driver``) and their figures on five benches: operating point, small signal, power sweep with device stress, start-up and two tones. Every row is judged on the extracted layout. The rows that are not met yet are listed in signoff/pending.
 
 Ports
 -----
@@ -70,7 +70,7 @@ COP, CON                  cap_cmim         24.44 x 24.44       900 fF           
 
 The areas are drawn device areas (for resistors the body only). The capacitors come to 3,356 um2 of MIM and 200 um2 of MOS gate, which leaves the 20,000 um2 area row within reach and is close to the plan's 8,000 um2 core budget once the stacks and wiring are added. The area row itself is measured on the layout.
 
-RDROP carries the whole stack current. The kit's process specification gives rppd a maximum current density of 1.2 mA per um of width (section 2.8, 11 years at 105 C), and each head of an rppd holds one row of contacts at 0.3 mA each, which limits a head to about 0.88 mA per um of width (design review R18). RDROP is therefore drawn 32 um wide and 2.42 um long, which has the resistance of the 27 um by 2 um resistor it was tuned as and carries 28.2 mA at 0.88 mA/um. The largest mean supply current on the pout bench, at the first step past P1dB, is 24.1 mA (ff_cold, 79.6 mW from 3.3 V), so the heads run at 0.75 mA/um there. The treatment of 125 C, where ff_hot and ss_hot run, belongs to the current-path table of the layout (step 7). rsil was not chosen because the specification limits its current by its contacts instead of giving a density.
+RDROP carries the whole stack current. The kit's process specification gives rppd a maximum current density of 1.2 mA per um of width (section 2.8, 11 years at 105 C), and each head of an rppd holds one row of contacts at 0.3 mA each, which limits a head to about 0.88 mA per um of width (design review R18). RDROP is therefore drawn 32 um wide and 2.42 um long, which has the resistance of the 27 um by 2 um resistor it was tuned as and carries 28.2 mA at 0.88 mA/um. The current-path table of the layout (Current paths below) holds it against the largest mean supply current of the extracted driver. rsil was not chosen because the specification limits its current by its contacts instead of giving a density.
 
 ROP and RON load the outputs at low frequency. Without them the output port of the two-port is nearly lossless below 1 GHz (the series output capacitor is open there), and mu sits at 1.0003 near 0.1 GHz. With 1.17 kohm on each output the least mu at 0.1 GHz is 1.08, at a cost of about 0.15 dB of gain. RB1P and RB1N also load the gates. At twice their length (656 ohm) the gain rose by about 1 dB in the earlier design, but mu fell to 0.94 near 2.5 GHz at ff_cold, so they stay at 328 ohm. Shorter ones (226 and 174 ohm) were tried with the input match and cost 1 to 2 dB of gain for no P1dB (Design attempts).
 
@@ -323,30 +323,106 @@ ff_cold at 3.6 V, pout    OP1dB 13.40 dBm, stress 1.034 (M3 DS, 1.706 V)        
 
 The plan's crossings are ss_cold and ff_hot at 3.0 V and ff_hot at 3.6 V, with the two passive crossings not run yet. ss_cold at 3.0 V for pout and ff_cold at 3.6 V were added here, because the binding corners of P1dB and stress at 3.3 V are ss_hot and ff_cold. The supply range trades the two against each other through VS, which a resistive dropper moves with VDD, and the built design sits between them with less than 0.01 of margin at ss_hot and 3.0 V and at ff_hot and 3.6 V (attempts 26 to 33 above). The two misses are listed in signoff/pending as crumb:crossing:ss_hot_3v0 and crumb:crossing:ff_cold_3v6.
 
+Layout
+------
+
+.. image:: driver_layout.png
+   :alt: the driver's layout
+
+The picture is drawn from build/driver/driver.gds by ``make picture`` (``python -m crumb.picture build/driver/driver.gds doc/driver_layout.png``), with the kit's layer colours. ``make driver`` draws the layout with ``crumb block driver``, which reads the schematic's netlist (build/driver/driver.spice) and takes every device size from it, so a size changed in the schematic reaches both views. Every cell comes from the project's generators. No cell is drawn by hand and no kit cell is copied.
+
+The block is 142.46 um wide and 73.5 um tall, 10,471 um2 against the 20,000 um2 area row and the plan's budget of 8,000 um2. The MIM capacitors take 3,356 um2 of it (Devices above).
+
+The two stacks lie left and right of the centre line, the N side a mirror image of the P side, with the drains towards the top edge and the gates towards the bottom edge. Each stack is the merged three-device stack of the stack generator with 0.8 um source and drain straps, inside a ptap ring on VSS drawn by the ring generator. Every source column rises to a TopMetal1 source strap over the diffusion, and every drain column rises to a TopMetal1 drain strap above it. The three gate buses run past both ends of the row and rise to Metal3 there, so the outer end of each bus carries its capacitor and the inner end its feed from the centre.
+
+=================== ==================================================================================================
+part                place
+=================== ==================================================================================================
+COP, CON            above the stacks; the drain strap joins the top plate, which runs to DP or DN at the top edge
+CINP, CINN          below the stacks; the top plate runs to INP or INN at the bottom edge, the bottom plate to G1
+CSHP, CSHN          beside the input capacitors, the bottom plate joined to INP or INN in TopMetal1
+C3P, C3N            below the outer end of the G3 bus
+C2P, C2N            above the outer end of the G2 bus
+ROP, RON            between C2 and the output capacitor, from the output plate to C2's ground plate
+RDROP               on the centre line, turned so that the VDD head faces left and the VS head right
+RREF, RLA to RLC    left of RDROP; RF2 and RF3 right of it
+RG2, RG3, RB1       each side's gate feeds, next to the inner ends of its stack's buses
+MR1, MR2            the replica, on the centre line below the channel, drawn by the mirror generator with its dummies
+MD2, MD3, MCAP1/2   either side of the replica, drawn by the stack generator as one device each with a tap
+CT2, CT3            at the bottom of the centre column
+=================== ==================================================================================================
+
+VDD and VS leave at the top edge on 3 um TopMetal1 bars over RDROP's heads, and VSS leaves at the bottom edge on a 4 um TopMetal2 spine that joins a TopMetal2 bar over both stacks. The bias nets cross the centre on a channel of Metal3 tracks (VB1, T3, T2, X3, X2, VSS and VS), with a Metal4 drop from every pin to its track. Each rppd is drawn by the ladder generator as a ladder of one unit of the schematic's size.
+
+C2, C3, CT2, CT3, CSHP and CSHN hold VSS on their top plate (the first terminal of cap_cmim) and the signal on the bottom plate, so each ground plate reaches the TopMetal2 ground through a TopVia2. The schematic holds the same orientation. The kit's cap_cmim model puts 55 mohm in series with the top plate and is otherwise the same both ways round.
+
+Every internal net is labelled in the top cell: G1P to G3N, VB1, T2, T3, X2 and X3 on metal, and the 160 merged islands of the two stacks on the Activ layer as xsp_n1_0 to xsn_n2_39. The extracted netlist is flat, so the op, pout and startup benches match each device to the schematic: a stack device by its gate and bulk, and any other device by its four nets (src/crumb/stress.py). A stack position that holds fewer or more devices than the schematic fails the bench, and tests/test_stress.py holds that with one device taken out of a small flat netlist and one added. A device tied off on all four terminals, as the replica's dummies are, is left out, as LVS leaves it out.
+
+The layout is clean in the kit's DRC deck and in its antenna deck (``make check-antenna`` runs ``crumb check antenna`` on it with the primitives), and LVS matches 273 devices and the nine ports.
+
+Current paths
+~~~~~~~~~~~~~
+
+The table below holds every wire, contact and via on the stack current's path against the maximum current densities of the process specification (section 2.15, and section 2.8 for rppd). It was written by ``make paths CURRENT_MA=25.01``, which measures the drawn widths and counts from build/driver/driver.gds (``python -m crumb.layout.paths``). The current is the largest mean supply current of the pout bench up to the first step past P1dB over the five corners, pout.idd_max_ma, 25.01 mA at ff_cold in the run of commit 8603085. VDD, RDROP, VS and VSS carry all of it, and each side's drain and source carry half. A drain column and an inner source column each serve two fingers, so each carries the side's current over its 20 drain columns. The Metal1 of a column and its Metal2 strap are each taken as carrying the whole column current, although they run in parallel. RDROP's heads hold one row of contacts, counted at the kit's pitch of 0.34 um.
+
+The densities of the specification hold for 11 years at 105 C, and the table is held at that temperature. ff_hot and ss_hot run at 125 C, where the table claims no lifetime, because the specification gives neither a density there nor a derating. The least margin is on RDROP's head contacts (1.13), which carry 28.2 mA at 0.3 mA each.
+
+.. include:: current_paths.rst
+
+tests/test_paths.py regenerates the table from the built layout and requires it to equal this one, so a change of a drawn width or of a contact or via count fails the test until the table is written again. It also requires every margin to be at least 1, checks RDROP's head contacts by hand (31.86 um of contact bar, 94 contacts, 28.2 mA), and takes one TopVia1 out of the first and then the last drain riser, which must lower the count.
+
+Extraction and run time
+~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff extracts the layout with Magic. The pout bench at tt (280 periods of 2.4 GHz) was timed on both extractions, by running the deck that ``signoff sim signoff/driver.toml pout --corner tt`` wrote again with ngspice on one core, and for "rc" from a copy of signoff/driver.toml whose driver cell sets parasitics = "rc". These runs were made on the layout as drawn just before commit 8603085, with 0.6 um source and drain straps and 1.64 um VDD and VS bars, which the commit widened to 0.8 um and 3 um. OP1dB is the pout bench's and Iq the op bench's, both at tt.
+
+=============== ============ =========== ============== ============ =========== ========== ======
+parasitics      instances    capacitors  resistors      run (s)      per period  OP1dB      Iq
+=============== ============ =========== ============== ============ =========== ========== ======
+c               275          709         0              72.1         0.26 s      13.29 dBm  16.7 mA
+rc              275          1,099       2,426          265.6        0.95 s      5.12 dBm   7.5 mA
+=============== ============ =========== ============== ============ =========== ========== ======
+
+CI runs about 4,500 such periods (pout and twotone at five corners and the fault's pout), so "c" takes about 20 minutes of transients on two cores and "rc" well over the 45-minute budget. CI therefore uses "c". The "rc" figures at tt are far from the "c" ones: the stack's sources sit about 0.1 V above the VSS pin in the "rc" netlist, which cuts the quiescent current to 7.5 mA. A drop that size needs about 13 ohm between the sources and the pin. With the typical sheet and via resistances of the process specification (sections 2.13 and 2.14) the drawn path comes to under 1 ohm by hand: about 0.4 ohm for the 21 source risers of a side (four vias at 9 ohm on each of three levels and a TopVia1 at 2.2 ohm each), and 0.1 to 0.2 ohm for each TopMetal1 strap and TopMetal2 bar. The cause is not found yet, and the finding is listed as crumb:review:R22 for step 8, where the "rc" figures are to stand beside the "c" ones.
+
 Specification rows
 ------------------
 
-``signoff run signoff/driver.toml`` runs every row of the locked specification. The driver has no layout yet, so each row is judged on the schematic and stays open in signoff/pending even where the schematic meets it. The figures below come from ``signoff run signoff/driver.toml`` at commit dfe01d8, which ended SIGNOFF OPEN driver. The margin is the distance from the worst figure to the limit, positive where the row is met.
+``signoff run signoff/driver.toml`` runs every row of the locked specification on the extracted layout. The figures below come from the ``.ci/run`` of commit 8603085 on a clean clone, where ``signoff run signoff/driver.toml`` ended SIGNOFF OPEN driver, with DRC, LVS and extraction passed. The margin is the distance from the worst figure to the limit, positive where the row is met.
 
-====================== ================== ================ ================= ========== ====================== ===============
-row                    limit              worst figure     corner            margin     state                  run
-====================== ================== ================ ================= ========== ====================== ===============
-gain                   at least 10 dB     15.12 dB         ss_hot            5.12 dB    met on the schematic   dfe01d8
-gain_mismatch          at least 10 dB     16.58 dB         tt, sample 9      6.58 dB    met on the schematic   dfe01d8
-gain_mismatch_corners  at least 10 dB     14.81 dB         ss_hot, sample 9  4.81 dB    met on the schematic   dfe01d8
-p1db                   at least 10 dBm    11.14 dBm        ss_hot            1.14 dB    met on the schematic   dfe01d8
-stress                 at most 1.0        0.944            ff_cold           0.056      met on the schematic   dfe01d8
-stress_startup         at most 1.0        0.651            ss_cold           0.349      met on the schematic   dfe01d8
-iq                     at most 25 mA      19.46 mA         ff_hot            5.54 mA    met on the schematic   dfe01d8
-iq_mismatch            at most 25 mA      17.77 mA         tt, sample 6      7.23 mA    met on the schematic   dfe01d8
-iq_mismatch_corners    at most 25 mA      20.43 mA         ff_hot, sample 6  4.57 mA    met on the schematic   dfe01d8
-stability              at least 1.0       1.082            ss_hot            0.082      met on the schematic   dfe01d8
-area                   at most 20,000 um2 not measured                       none       no layout yet          dfe01d8
-pae (stretch)          at least 15%       17.80%           ss_hot            2.80%      met on the schematic   dfe01d8
-oip3 (stretch)         at least 20 dBm    20.86 dBm        ss_hot            0.86 dB    met on the schematic   dfe01d8
-s11 (stretch)          at most -10 dB     -26.47 dB        ss_hot            16.47 dB   met on the schematic   dfe01d8
-====================== ================== ================ ================= ========== ====================== ===============
+====================== ================== ================ ================== =========== ============================ ========
+row                    limit              worst figure     corner             margin      state                        run
+====================== ================== ================ ================== =========== ============================ ========
+gain                   at least 10 dB     16.16 dB         ss_hot             6.16 dB     met after extraction         8603085
+gain_mismatch          at least 10 dB     17.65 dB         tt, sample 8       7.65 dB     met after extraction         8603085
+gain_mismatch_corners  at least 10 dB     15.91 dB         ss_hot, sample 8   5.91 dB     met after extraction         8603085
+p1db                   at least 10 dBm    12.16 dBm        ss_hot             2.16 dB     met after extraction         8603085
+stress                 at most 1.0        1.116            ff_cold            -0.116      missed at four corners       8603085
+stress_startup         at most 1.0        0.651            ss_cold            0.349       met after extraction         8603085
+iq                     at most 25 mA      19.46 mA         ff_hot             5.54 mA     met after extraction         8603085
+iq_mismatch            at most 25 mA      17.79 mA         tt, sample 7       7.21 mA     met after extraction         8603085
+iq_mismatch_corners    at most 25 mA      20.51 mA         ff_hot, sample 7   4.49 mA     met after extraction         8603085
+stability              at least 1.0       1.082            ss_hot, 0.1 GHz    0.082       met after extraction         8603085
+area                   at most 20,000 um2 10,471 um2       bounding box       9,529 um2   met                          8603085
+pae (stretch)          at least 15%       21.79%           ff_hot             6.79%       met after extraction         8603085
+oip3 (stretch)         at least 20 dBm    22.71 dBm        ss_hot             2.71 dB     met after extraction         8603085
+s11 (stretch)          at most -10 dB     -20.05 dB        ss_hot             10.05 dB    met after extraction         8603085
+====================== ================== ================ ================== =========== ============================ ========
 
-Every row is met on the schematic at the five corners and over the mismatch samples, and so is each of this step's targets: P1dB at least 10.5 dBm (11.14 dBm), stress at most 0.97 with every gated pair at most 1.6 V (0.944, 1.558 V), S11 at most -15 dB (-26.47 dB), gain at least 14 dB over mismatch (14.81 dB), mu at least 1.05 (1.082) and PAE at least 15% (17.80%). In the same run the fault top_cap_4x failed the stress row on the schematic at every corner (1.108 to 1.270), so it is caught. The figures are converged at the benches' tolerance (Simulator tolerance).
+Every row but stress is met at the five corners and over the mismatch samples. After extraction the top device takes more of the swing than on the schematic: M3's drain-source voltage reaches 1.841 V at ff_cold at the first step past P1dB (1.558 V on the schematic), and the stress row is met only at ss_hot (0.984). OP1dB rose by 0.87 to 1.02 dB at every corner and the gain by about 1 dB, against the schematic at commit dfe01d8. The gate capacitors are of the size of the wiring added by extraction, so C2, C3 and the drain load are re-tuned on the extracted netlist in step 8, and the row stays in signoff/pending until then. The fault top_cap_4x cannot be caught while the clean design misses the stress row, so it is listed as driver:faults:top_cap_4x.
+
+=========== ======================= ============ ========== ========== =========== ======== ===========
+corner      pout gain_ss (dB)       OP1dB (dBm)  PAE (%)    stress     worst VDS   drain V  supply (mA)
+=========== ======================= ============ ========== ========== =========== ======== ===========
+tt          17.93                   13.26        26.0       1.070      1.765       4.47     24.35
+ss_cold     17.94                   13.38        26.9       1.072      1.769       4.32     24.13
+ss_hot      16.15                   12.16        22.0       0.984      1.624       4.19     22.48
+ff_cold     19.12                   13.29        25.7       1.116      1.841       4.70     25.01
+ff_hot      17.51                   12.46        21.8       1.027      1.695       4.52     23.97
+=========== ======================= ============ ========== ========== =========== ======== ===========
+
+The worst VDS is M3's at every corner, at the first step past P1dB. The supply current is pout.idd_max_ma, the largest mean over the steps up to that one, which the current-path table takes at ff_cold.
+
+The schematic met every row at commit dfe01d8 (gain 15.12 dB, P1dB 11.14 dBm and stability 1.082 at ss_hot, stress 0.944 at ff_cold, Iq 19.46 mA at ff_hot, S11 -26.47 dB), and the fault top_cap_4x failed its stress row at every corner (1.108 to 1.270).
 
 Each run of ``signoff run signoff/driver.toml`` leaves its figures in build/signoff/driver/. report.json holds the verdict and every check with its items and figures, and spec/table.md and spec/values.csv hold the row table with the least, greatest and worst figure of each row and where the worst one was found. The deck, log and post-script output of every corner and sample are in the bench's folder under spec/ (spec/pout/ff_cold/post.log, for example). ``signoff sim`` leaves the same files for one bench, in the folder it names on its last line.

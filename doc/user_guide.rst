@@ -859,6 +859,37 @@ mirror_pmos_1x4  2 of 5 um          8 of 5 um          4       4.00000
 
 With one output finger taken out of the extracted netlist of mirror_nmos_1x4, the bench gave 3.5 and the comparison failed. The test also holds the deck's reference current at 0.042 mA per um of the drawn reference width.
 
+Driver layout
+-------------
+
+The driver is drawn whole by one command, from its schematic netlist and the primitives above.
+
+::
+
+    crumb block driver [--schematic build/driver/driver.spice] [-o build/driver/driver.gds]
+
+``make driver`` netlists xschem/driver.sch into build/driver/driver.spice and then runs the command. It reads every device size from that netlist: the stack's finger width, length and finger count, each rppd's width and length, each cap_cmim's side and the replica's, diodes' and MOS capacitors' sizes. It draws two merged stacks with 0.8 um straps inside ptap rings, one capacitor column of one unit for each cap_cmim, a one-unit ladder for each rppd, the reference half of a mirror for the replica and a one-device stack for each other MOS device, places them as doc/driver.rst describes, and wires them. The command exits 2 with one line when the netlist is missing or cannot be read, and prints the block's size when it has written the GDS.
+
+The cell is named driver. Its ports are labelled in the top cell on the metal they leave on.
+
+====== ========== =============================================
+port   metal      edge
+====== ========== =============================================
+INP    TopMetal1  bottom, on the input capacitor's top plate
+INN    TopMetal1  bottom
+DP     TopMetal1  top, on the output capacitor's top plate
+DN     TopMetal1  top
+OUTP   Metal5     top, on the output capacitor's bottom plate
+OUTN   Metal5     top
+VS     TopMetal1  top, right of the centre line
+VDD    TopMetal1  top, left of the centre line
+VSS    TopMetal2  bottom, on the centre line
+====== ========== =============================================
+
+signoff/driver.toml names build/driver/driver.gds as the driver's layout and build/driver/driver.spice as its schematic, so ``signoff run signoff/driver.toml`` judges the layout in DRC and LVS and runs every bench on its extracted netlist.
+
+Two commands write the driver's figures for doc/ from the built layout. ``make picture`` draws doc/driver_layout.png with ``python -m crumb.picture GDS PNG [--width N]``, which refuses a picture over 200 kB. ``make paths CURRENT_MA=I`` writes doc/current_paths.rst with ``python -m crumb.layout.paths GDS --current-ma I``, which measures the widths and the contact and via counts on the current paths from the GDS and sets them against the process specification's densities for a supply current of I mA. Take I as the largest pout.idd_max_ma of the last sign-off run. Both commands exit 2 with one line when the layout is missing or cannot be measured.
+
 Antenna check
 -------------
 
@@ -868,6 +899,6 @@ signoff does not judge antennas, so ``make`` runs the kit's KLayout antenna deck
 
     crumb check antenna FILE.gds [FILE.gds ...]
 
-The command runs the deck once for each layout, in batch mode with one thread, and reads the report database it writes. It prints one line for each layout, ``antenna: FILE: clean, N rules run`` or ``antenna violation: FILE: N (RULE COUNT, ...)``. It exits 0 when every layout is clean, 1 when one has a violation, and 2 when it cannot run (a missing layout, no klayout on PATH, no deck in the kit, a deck that fails, or a report that is missing or cannot be read). ``make check-antenna`` runs it on every stack, ring, ladder, column, pair and mirror of signoff/prims.toml, and ``make`` and ``make test`` run that target.
+The command runs the deck once for each layout, in batch mode with one thread, and reads the report database it writes. It prints one line for each layout, ``antenna: FILE: clean, N rules run`` or ``antenna violation: FILE: N (RULE COUNT, ...)``. It exits 0 when every layout is clean, 1 when one has a violation, and 2 when it cannot run (a missing layout, no klayout on PATH, no deck in the kit, a deck that fails, or a report that is missing or cannot be read). ``make check-antenna`` runs it on every stack, ring, ladder, column, pair and mirror of signoff/prims.toml and on the driver, and ``make`` and ``make test`` run that target.
 
 tests/cases/antenna/long_wire.py writes a case for the deck: one minimum NMOS gate (0.13 by 0.15 um) tied to a 0.3 um Metal1 wire. The deck's limit for Metal1 over gate area without a diode is 200 (rule Ant.b_Metal1). tests/test_antenna.py draws a 12 um wire (ratio 189), which must pass, and a 13 um wire (ratio 205) and a 60 um wire, which must fail with one Ant.b_Metal1 violation, as must the command on either order of a clean and a failing layout. ``make check-antenna`` found every one of its 23 primitives clean at commit 488485d, and all 29 at commit 6031356 with the pairs and mirrors.

@@ -19,9 +19,8 @@ DRAIN_STRAP = (6550, 8550)
 DRAIN_VIAS = 7550
 RISER_TOP = 8200
 
-# half-width of the centre column and the gaps between parts, nm
-CENTRE = 14000
-GAP = 1500
+# how far each gate bus runs past the row to its via block, nm; staggered so the blocks clear each other
+BUS_REACH = {"G1": 1250, "G2": 550, "G3": 1650}
 
 
 def box(x0, y0, x1, y1):
@@ -30,21 +29,13 @@ def box(x0, y0, x1, y1):
 
 @dataclass
 class StackCore:
+    """One side's ringed stack: its part, ring, diffusion columns and the via blocks at its gate bus ends."""
+
     part: parts.Part
     ring: object
     columns: list
+    row_height: int
     gates: dict = field(default_factory=dict)
-    vias: dict = field(default_factory=dict)
-
-
-def gate_ends(pins):
-    """Both ends of each gate bus and where each bus's via block goes, past the bus ends."""
-    ends = {}
-    reach = {"G1": 1250, "G2": 550, "G3": 1650}
-    for name, extra in reach.items():
-        metal, bus = pins[name]
-        ends[name] = (bus, extra)
-    return ends
 
 
 def build_stack(layout, tech, schematic, name):
@@ -77,7 +68,8 @@ def build_stack(layout, tech, schematic, name):
 
     # run each gate bus past both ends of the row and lift it to Metal3 there
     gates = {}
-    for gate, (bus, extra) in gate_ends(pins).items():
+    for gate, extra in BUS_REACH.items():
+        bus = pins[gate][1]
         left = min(sources + drains) - half - extra
         right = max(sources + drains) + half + extra
         wiring.metal("Metal1", left, bus.bottom, right, bus.top)
@@ -104,15 +96,7 @@ def build_stack(layout, tech, schematic, name):
         ring_wiring.vias(box(x - 500, SOURCE_STRAP[0], x + 500, SOURCE_STRAP[1]), "TopMetal1", "TopMetal2")
     ring_wiring.metal("TopMetal2", outer.left, SOURCE_STRAP[0], outer.right, SOURCE_STRAP[1])
 
-    counts = dict(wiring.counts)
-    for key, value in ring_wiring.counts.items():
-        counts[key] = counts.get(key, 0) + value
-    core = StackCore(part=part, ring=geometry, columns=columns, gates=gates, vias=counts)
-    core.sources = sources
-    core.drains = drains
-    core.pins = pins
-    core.row_height = to_nm(schematic.stack_w)
-    return core
+    return StackCore(part=part, ring=geometry, columns=columns, row_height=to_nm(schematic.stack_w), gates=gates)
 
 
 def um(value):
@@ -246,7 +230,8 @@ def side_place(block, part, sign, x_left, y_bottom, rotated=False):
 
 def draw_side(block, tech, stack, at, sign, side, cap, res, mos, summary):
     """Draw the gate capacitors, input and output capacitors and gate feeds of one side."""
-    X = lambda value: -sign * um(value)  # noqa: E731
+    def X(value):
+        return -sign * um(value)
 
     def gate_via(gate, end):
         centre = stack.gates[(gate, end)].center()

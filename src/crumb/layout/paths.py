@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from crumb import tech as kit
-from crumb.layout import inspect
+from crumb.layout import inspect, parts
 
 # maximum current densities of the process specification, section 2.15 (11 years at 105 C) and 2.8 (rppd)
 METAL_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "TopMetal1": 15.0, "TopMetal2": 16.0}
@@ -37,19 +37,11 @@ def region(layout, cell, tech, name):
 
 
 def pins(layout, cell, tech):
-    """Pin boxes of the top cell's port labels, by name."""
-    found = {}
-    for metal in ("Metal5", "TopMetal1", "TopMetal2"):
-        texts = layout.find_layer(*tech.layer(f"{metal}.text"))
-        boxes = layout.find_layer(*tech.layer(f"{metal}.pin"))
-        if texts is None or boxes is None:
-            continue
-        shapes = [shape.bbox() for shape in cell.shapes(boxes).each()]
-        for shape in cell.shapes(texts).each():
-            point = kdb.Point(shape.text.x, shape.text.y)
-            for box in shapes:
-                if box.contains(point):
-                    found[shape.text_string] = (metal, box)
+    """Pin boxes of the top cell's ports, by name."""
+    try:
+        found = parts.read_pins(layout, cell, tech)
+    except parts.SchematicError as error:
+        raise PathError(str(error)) from None
     missing = [name for name in PORTS if name not in found]
     if missing:
         raise PathError(f"no pin for {', '.join(missing)} in the top cell")
