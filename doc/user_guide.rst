@@ -66,6 +66,9 @@ Options
    * - ``--no-tap``
      - leave out the substrate tap strip
      - optional
+   * - ``--strap``
+     - width of every source and drain column's Metal1, um; the source columns get Metal2 of the same width over the row, and the drain straps are as wide
+     - optional, merged stacks only; at least one Via1 with its end caps (0.29 um), at most the column pitch less M1.e, a multiple of 10 nm
    * - ``-o``
      - output GDS; the netlist is written beside it as .spice
      - a name ending in .gds; missing folders are created

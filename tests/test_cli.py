@@ -203,3 +203,15 @@ def test_unbuilt_command_names_its_pending_row(tmp_path, argv):
 def test_every_unbuilt_command_is_tested():
     assert {tuple(argv[:len(words)]) for argv in NOT_BUILT for words in cli.NOT_BUILT
             if tuple(argv[:len(words)]) == words} == set(cli.NOT_BUILT)
+
+
+@pytest.mark.parametrize("strap, status", [("0.8", 0), ("0.28", 2), ("0.92", 2)])
+def test_stack_strap_option(tmp_path, strap, status):
+    argv = ["prim", "stack", "--n", "3", "--w", "5", "--fingers", "2", "--merged", "--strap", strap,
+            "-o", str(tmp_path / "s.gds")]
+    code, stdout, stderr = run_console(argv, tmp_path)
+    print(f"--strap {strap}: exit {code} {stderr.strip()}")
+    assert code == status
+    assert (tmp_path / "s.gds").exists() == (status == 0)
+    if status:
+        assert stderr.startswith("crumb: --strap:")

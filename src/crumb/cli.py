@@ -96,7 +96,9 @@ def check_stack_maxima(params, tech):
 
 def run_stack(args):
     style = MERGED if args.merged else CONTACTED
-    params = StackParams(n=args.n, w=args.w, fingers=args.fingers, style=style, l=args.l, tap=not args.no_tap)
+    params = StackParams(
+        n=args.n, w=args.w, fingers=args.fingers, style=style, l=args.l, tap=not args.no_tap, strap=args.strap
+    )
     out = output_path(args.output)
     tech = kit.load()
     try:
@@ -324,6 +326,7 @@ def build_parser():
     style.add_argument("--merged", action="store_true", help="internal nodes as bare diffusion")
     style.add_argument("--contacted", action="store_true", help="internal nodes contacted and strapped")
     stack.add_argument("--no-tap", action="store_true", help="leave out the substrate tap, for a cell placed in a ring")
+    stack.add_argument("--strap", type=finite, help="width of the source and drain column metal, um (merged stacks)")
     stack.add_argument("-o", dest="output", required=True, help="output GDS; the netlist goes beside it")
     stack.set_defaults(run=run_stack)
 

@@ -1,4 +1,4 @@
-* the small driver of driver.spice in the flat form of an extraction, written by hand
+* the small driver of driver.spice in the flat form of an extraction, written directly in that form, not by an extractor
 * Devices are renumbered, some diffusions swapped and some nets in lower case, as Magic writes them.
 .subckt driver INP INN DP DN OUTP OUTN VS VDD VSS
 X0 xsp_n1_0 G1P VSS VSS sg13_lv_nmos ad=0.95p pd=10.38u as=0.95p ps=10.38u w=5u l=0.13u pre_layout=0
