@@ -274,7 +274,7 @@ def run_block(args):
         schematic = parts.read_schematic(schematic_path)
     except parts.SchematicError as error:
         raise Refused(f"--schematic: {error}") from None
-    layout, summary = driver.draw(schematic, tech)
+    layout = driver.draw(schematic, tech)
     make_folder(out)
     write_atomic(out, lambda path: layout.write(path))
     box = layout.top_cell().bbox()

@@ -175,7 +175,7 @@ TRACKS = {"VB1": 32.2, "T3": 32.8, "T2": 33.4, "X3": 34.0, "X2": 34.6, "VSS": 35
 
 
 def draw(schematic, tech):
-    """Draw the driver; return the layout and a summary of what was drawn."""
+    """Draw the driver and return its layout."""
     block = Block(tech)
     inst = schematic.instances
 
@@ -211,14 +211,13 @@ def draw(schematic, tech):
         x, y = point
         return -sign * (x + x_p), y + y_core
 
-    summary = {"stack": stack, "parts": {}}
     for sign, side in ((-1, "P"), (1, "N")):
-        draw_side(block, tech, stack, at, sign, side, cap, res, mos, summary)
-    draw_centre(block, tech, cap, res, mos, replica_part, summary)
-    draw_supplies(block, tech, res, summary)
+        draw_side(block, stack, at, sign, side, cap, res, mos)
+    feeds = draw_centre(block, res, replica_part)
+    draw_supplies(block, res, feeds)
     draw_tracks(block)
     label_islands(block, stack, at)
-    return block.layout, summary
+    return block.layout
 
 
 def side_place(block, part, sign, x_left, y_bottom, rotated=False):
@@ -228,7 +227,7 @@ def side_place(block, part, sign, x_left, y_bottom, rotated=False):
     return block.place(part, -um(x_left), um(y_bottom), mirrored=True, rotated=rotated)
 
 
-def draw_side(block, tech, stack, at, sign, side, cap, res, mos, summary):
+def draw_side(block, stack, at, sign, side, cap, res, mos):
     """Draw the gate capacitors, input and output capacitors and gate feeds of one side."""
     def X(value):
         return -sign * um(value)
@@ -240,14 +239,12 @@ def draw_side(block, tech, stack, at, sign, side, cap, res, mos, summary):
     # place the capacitors of this side
     # The top gate capacitor grows outward and down from its corner by the input capacitor, whatever its size.
     c3_part = cap(f"XC3{side}")
-    c3 = side_place(block, c3_part, sign, -60.26 - c3_part.bbox.width() / 1000, 28.14 - c3_part.bbox.height() / 1000)
-    cin = side_place(block, cap(f"XCIN{side}"), sign, -57.1, 1.0)
-    csh = side_place(block, cap(f"XCSH{side}"), sign, -28.1, 19.8)
-    c2 = side_place(block, cap(f"XC2{side}"), sign, -65.6, 49.4)
-    cout = side_place(block, cap(f"XCO{side}"), sign, -46.6, 43.0)
+    side_place(block, c3_part, sign, -60.26 - c3_part.bbox.width() / 1000, 28.14 - c3_part.bbox.height() / 1000)
+    side_place(block, cap(f"XCIN{side}"), sign, -57.1, 1.0)
+    side_place(block, cap(f"XCSH{side}"), sign, -28.1, 19.8)
+    side_place(block, cap(f"XC2{side}"), sign, -65.6, 49.4)
+    side_place(block, cap(f"XCO{side}"), sign, -46.6, 43.0)
     rout = side_place(block, res(f"XRO{side}"), sign, -49.0, 60.0)
-    summary["parts"].update({f"C3{side}": c3, f"CIN{side}": cin, f"CSH{side}": csh, f"C2{side}": c2,
-                             f"CO{side}": cout, f"RO{side}": rout})
 
     # G3 to the bottom plate of its capacitor below the bus's outer end
     x, y = gate_via("G3", "outer")
@@ -304,7 +301,6 @@ def draw_side(block, tech, stack, at, sign, side, cap, res, mos, summary):
     rg2 = side_place(block, res(f"XRG2{side}"), sign, -19.0, 40.0)
     rg3 = side_place(block, res(f"XRG3{side}"), sign, -16.0, 40.0)
     rb1 = side_place(block, res(f"XRB1{side}"), sign, -13.0, 40.0)
-    summary["parts"].update({f"RG2{side}": rg2, f"RG3{side}": rg3, f"RB1{side}": rb1})
     feeds = (
         (rg2, "G2", TRACKS["T2"], -17.7),
         (rg3, "G3", TRACKS["T3"], -14.7),
@@ -323,7 +319,6 @@ def draw_side(block, tech, stack, at, sign, side, cap, res, mos, summary):
 
     # the replica's gate capacitor, this side's half
     mcap = side_place(block, mos(f"XMCAP{1 if side == 'P' else 2}"), sign, -19.5, 16.0)
-    summary["parts"][f"MCAP{side}"] = mcap
     x = X(-18.5)
     for name in ("B", "S", "D"):
         block.wiring.via_at(x, pin_box(mcap, name).center().y, "Metal1", "Metal4", width=190, height=190)
@@ -332,8 +327,7 @@ def draw_side(block, tech, stack, at, sign, side, cap, res, mos, summary):
     drop(block, gate.x, gate.y, um(TRACKS["VB1"]), "Metal1")
 
     # the tap capacitor at the bottom of the centre column
-    tap_cap = side_place(block, cap("XCT2" if side == "P" else "XCT3"), sign, -17.6, 1.0)
-    summary["parts"]["CT2" if side == "P" else "CT3"] = tap_cap
+    side_place(block, cap("XCT2" if side == "P" else "XCT3"), sign, -17.6, 1.0)
     bias = TRACKS["T2"] if side == "P" else TRACKS["T3"]
     block.metal("Metal5", X(-7.5), um(13.8), X(-6.5), um(15.6))
     block.wiring.via_at(X(-7.0), um(15.0), "Metal4", "Metal5", width=190, height=190)
@@ -343,7 +337,6 @@ def draw_side(block, tech, stack, at, sign, side, cap, res, mos, summary):
 
     # the level-shift diode of this side's tap: drain and gate to the tap, source to the divider
     diode = side_place(block, mos("XMD2" if side == "P" else "XMD3"), sign, -4.6, 22.5)
-    summary["parts"]["MD2" if side == "P" else "MD3"] = diode
     tap_net, divider = ("T2", "X2") if side == "P" else ("T3", "X3")
     x = X(-4.3)
     block.wiring.via_at(x, pin_box(diode, "D").center().y, "Metal1", "Metal4", width=190, height=190)
@@ -356,14 +349,13 @@ def draw_side(block, tech, stack, at, sign, side, cap, res, mos, summary):
     drop(block, X(-4.9), bulk.center().y, um(TRACKS["VSS"]), "Metal1")
 
 
-def draw_centre(block, tech, cap, res, mos, replica_part, summary):
+def draw_centre(block, res, replica_part):
     """Draw the shared bias: divider, reference, tap feeds, replica, ground stack and the channel tracks."""
 
     # the divider VS, X3, X2, VSS from the top, one resistor above the other
     rla = block.place(res("XRLA"), um(-10.0), um(40.0))
     rlb = block.place(res("XRLB"), um(-10.0), um(46.3))
     rlc = block.place(res("XRLC"), um(-10.0), um(56.4))
-    summary["parts"].update({"RLA": rla, "RLB": rlb, "RLC": rlc})
     x, y = head_centre(rla, "A")
     drop(block, x, y, um(TRACKS["VSS"]), "Metal1")
     for lower, upper, net, lane in ((rla, rlb, "X2", -8.7), (rlb, rlc, "X3", -8.0)):
@@ -380,14 +372,12 @@ def draw_centre(block, tech, cap, res, mos, replica_part, summary):
     rref = block.place(res("XRREF"), um(-6.5), um(40.0))
     rf2 = block.place(res("XRF2"), um(5.3), um(40.0))
     rf3 = block.place(res("XRF3"), um(9.3), um(40.0))
-    summary["parts"].update({"RREF": rref, "RF2": rf2, "RF3": rf3})
     for placed, net in ((rref, "VB1"), (rf2, "T2"), (rf3, "T3")):
         x, y = head_centre(placed, "A")
         drop(block, x, y, um(TRACKS[net]), "Metal1")
 
     # the replica: reference to VB1, source and ring to ground
     replica = block.place(replica_part, um(-1.71), um(21.0))
-    summary["parts"]["MR"] = replica
     ref = pin_box(replica, "REF").center()
     drop(block, ref.x, ref.y, um(TRACKS["VB1"]), "Metal1")
     ring = pin_box(replica, "B")
@@ -403,21 +393,19 @@ def draw_centre(block, tech, cap, res, mos, replica_part, summary):
     block.metal("TopMetal2", um(-XC - 1.0), um(33.7), um(XC + 1.0), um(35.7))
     block.metal("TopMetal2", um(-2.0), 0, um(2.0), um(35.7))
     block.wiring.pin("VSS", "TopMetal2", box(um(-2.0), 0, um(2.0), um(2.0)))
+    return rref, rf2, rf3
 
 
 
-def draw_supplies(block, tech, res, summary):
+def draw_supplies(block, res, feeds):
     """Draw the dropping resistor on the centre line with the VDD and VS bars, and the feeds on them."""
     rdrop = block.place(res("XRDROP"), um(-1.82), um(40.5), rotated=True)
-    summary["parts"]["RDROP"] = rdrop
     heads = sorted((pin_box(rdrop, name), name) for name in ("A", "B"))
     (left, _), (right, _) = heads
     block.metal("Metal1", um(-3.5), left.bottom, left.right, left.top)
     block.metal("Metal1", right.left, right.bottom, um(3.5), right.top)
-    summary["rdrop_vias"] = {
-        "VDD": block.wiring.vias(box(um(-3.5), left.bottom + 100, um(-1.4), left.top - 100), "Metal1", "TopMetal1"),
-        "VS": block.wiring.vias(box(um(1.4), right.bottom + 100, um(3.5), right.top - 100), "Metal1", "TopMetal1"),
-    }
+    block.wiring.vias(box(um(-3.5), left.bottom + 100, um(-1.4), left.top - 100), "Metal1", "TopMetal1")
+    block.wiring.vias(box(um(1.4), right.bottom + 100, um(3.5), right.top - 100), "Metal1", "TopMetal1")
     block.wiring.pin("VDD", "TopMetal1", box(um(-4.18), um(HEIGHT) - 1000, um(-1.18), um(HEIGHT)))
     block.metal("TopMetal1", um(-4.18), left.bottom, um(-1.18), um(HEIGHT))
     block.wiring.pin("VS", "TopMetal1", box(um(1.18), um(HEIGHT) - 1000, um(4.18), um(HEIGHT)))
@@ -427,8 +415,8 @@ def draw_supplies(block, tech, res, summary):
     span[1] = max(span[1], um(2.0))
 
     # the reference resistor's top to VDD, the tap feeds' tops to VS
-    parts_ = summary["parts"]
-    for placed, edge in ((parts_["RREF"], um(-1.18)), (parts_["RF2"], um(1.18)), (parts_["RF3"], um(1.18))):
+    rref, rf2, rf3 = feeds
+    for placed, edge in ((rref, um(-1.18)), (rf2, um(1.18)), (rf3, um(1.18))):
         x, y = head_centre(placed, "B")
         block.wiring.via_at(x, y, "Metal1", "TopMetal1", width=190, height=190)
         block.metal("TopMetal1", x, y - 820, edge, y + 820)
