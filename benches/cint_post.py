@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """cint bench figures"""
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
+
+from crumb.spice import number
 
 STACKS = ("merged", "contacted")
 POSITIONS = (1, 2)
@@ -26,16 +27,6 @@ class BenchError(Exception):
     pass
 
 
-def number(text, line_number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"line {line_number}: {text} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"line {line_number}: {text} is not a finite number")
-    return value
-
-
 def read_figures(text):
     """Collect the supply, the sums {(stack, position, bias): fF} and the fingers {(stack, position, bias): {finger: fF}}."""
     supply = None
@@ -47,7 +38,7 @@ def read_figures(text):
         if match:
             if supply is not None:
                 raise BenchError(f"line {line_number}: vdd_v printed twice")
-            supply = number(match.group(1), line_number)
+            supply = number(match.group(1), line_number, BenchError)
             continue
         if not PREFIX.match(line):
             continue
@@ -55,7 +46,7 @@ def read_figures(text):
         if not match:
             raise BenchError(f"line {line_number} not understood: {line}")
         stack, position, on, finger, value = match.groups()
-        farads = number(value, line_number)
+        farads = number(value, line_number, BenchError)
         key = (stack, int(position), "on" if on else "off")
         if finger is None:
             if farads <= 0:

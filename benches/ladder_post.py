@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """ladder bench figures"""
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
+
+from crumb.spice import number
 
 SCHEMATICS = "build/gds"
 FIGURE = re.compile(r"^(\w+?)_(ratio_(\d+)|r_kohm)\s*=\s*(\S+)\s*$")
@@ -13,16 +14,6 @@ FIGURE = re.compile(r"^(\w+?)_(ratio_(\d+)|r_kohm)\s*=\s*(\S+)\s*$")
 
 class BenchError(Exception):
     pass
-
-
-def number(text, line_number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"line {line_number}: {text} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"line {line_number}: {text} is not a finite number")
-    return value
 
 
 def read_figures(text):
@@ -34,7 +25,7 @@ def read_figures(text):
         if not match:
             continue
         cell, kind, tap, value = match.groups()
-        value = number(value, line_number)
+        value = number(value, line_number, BenchError)
         if kind == "r_kohm":
             if cell in spans:
                 raise BenchError(f"line {line_number}: {cell}_r_kohm printed twice")

@@ -202,6 +202,15 @@ def test_sweep_with_a_point_removed_fails(tmp_path, removed):
         post.report(folder)
 
 
+@pytest.mark.parametrize("where", ["below", "above"])
+def test_sweep_with_a_point_too_many_fails(tmp_path, where):
+    extra = SWEEP[0] / 10 ** (1 / 20) if where == "below" else SWEEP[-1] * 10 ** (1 / 20)
+    frequency = np.sort(np.append(SWEEP, extra))
+    print(f"sweep with one point {where} the decades, {len(frequency)} points")
+    with pytest.raises(post.BenchError, match="sweep.raw: 42 points, not the 41"):
+        post.report(run_folder(tmp_path, frequency=frequency))
+
+
 def test_sweep_with_a_point_moved_fails(tmp_path):
     frequency = SWEEP.copy()
     frequency[17] = frequency[18]

@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -95,6 +96,15 @@ def test_report_counts_every_item(tmp_path, rules):
     count, violations = antenna.read_report(path)
     print(count, dict(violations))
     assert count == 2 and violations == {"Ant.a": 1, "Ant.b_Metal1": 2}
+
+
+@pytest.mark.parametrize("violations", [{"Ant.a": 2, "Ant.b_Metal1": 1}, {"Ant.a": 1, "Ant.b_Metal1": 2}])
+def test_verdict_totals_the_violations(violations):
+    verdict = antenna.Verdict(Path("top.gds"), 2, Counter(violations))
+    lines = verdict.lines()
+    print(lines)
+    assert not verdict.passed
+    assert lines == [f"antenna violation: top.gds: 3 (Ant.a {violations['Ant.a']}, Ant.b_Metal1 {violations['Ant.b_Metal1']})"]
 
 
 @pytest.mark.parametrize(

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from crumb import cli, spice
+from crumb import cli, spice, units
 from crumb import tech as kit
 from crumb.layout import capcol, inspect
 from crumb.layout.common import to_nm
@@ -53,20 +53,20 @@ def layers(path):
     [("400f", 400), ("1.2p", 1200), ("4e-13", 400), ("400fF", 400), ("0.4p", 400), (".5p", 500), ("113F", 113)],
 )
 def test_values_take_si_suffixes(text, value):
-    print(f"{text} reads {capcol.parse_value(text, '--c')} fF")
-    assert capcol.parse_value(text, "--c") == pytest.approx(value)
+    print(f"{text} reads {units.capacitance(text, '--c')} fF")
+    assert units.capacitance(text, "--c") == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["", "f", "400x", "4 00f", "nan", "inf", "1e400", "400fff", "0x10", "1.2.3p"])
 def test_garbled_values_fail(text):
     with pytest.raises(ParamError, match="not a capacitance"):
-        capcol.parse_value(text, "--c")
+        units.capacitance(text, "--c")
 
 
 @pytest.mark.parametrize("text", ["0", "0f", "-0p", "-400f", "-1e-13"])
 def test_zero_and_negative_values_fail(text):
     with pytest.raises(ParamError, match="above zero"):
-        capcol.parse_value(text, "--unit")
+        units.capacitance(text, "--unit")
 
 
 # refusals, each just past its limit
@@ -194,7 +194,7 @@ def test_output_into_new_folders(tmp_path):
 def test_units_read_back_from_the_gds(tmp_path, c, unit, count):
     out = draw(tmp_path, c, unit)
     units = capcol.drawn_units(out, TECH)
-    requested = capcol.parse_value(c, "--c")
+    requested = units.capacitance(c, "--c")
     hand = capcol.hand_value(units, MODEL)
     print(f"{c} unit {unit}: {len(units)} units of {units[0][0]:g} x {units[0][1]:g} um, {hand:.5g} fF")
     assert len(units) == count
@@ -515,6 +515,6 @@ def test_deck_simulates_alone_on_the_drawn_netlists(extracted, tmp_path):
     assert result.returncode == 0, output
     figures = spice.figures(output)
     for cell, c in BENCH_CELLS.items():
-        column = capcol.plan(capcol.parse_value(c, "--c"), None, MODEL, RULES)
+        column = capcol.plan(units.capacitance(c, "--c"), None, MODEL, RULES)
         print(f"{cell}: model {column.value:.5g} fF, deck alone {figures[f'c_{c}_ff']:.5g} fF")
         assert figures[f"c_{c}_ff"] == pytest.approx(column.value, rel=1e-4)

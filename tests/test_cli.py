@@ -184,10 +184,12 @@ ROOT = Path(__file__).resolve().parents[1]
 NOT_BUILT = [
     ["signoff"],
     ["linmodel", "--cells", "cascode,triple", "--freq", "2.4G"],
+    ["block", "driver", "--datasheet", "specs/driver_2g4.yaml"],
+    ["block", "driver", "-o", "driver.gds", "--datasheet=specs/driver_2g4.yaml"],
 ]
 
 
-@pytest.mark.parametrize("argv", NOT_BUILT, ids=lambda argv: " ".join(argv[:2]))
+@pytest.mark.parametrize("argv", NOT_BUILT, ids=lambda argv: " ".join(argv))
 def test_unbuilt_command_names_its_pending_row(tmp_path, argv):
     status, stdout, stderr = run_console(argv, tmp_path)
     assert status == 2
@@ -215,3 +217,71 @@ def test_stack_strap_option(tmp_path, strap, status):
     assert (tmp_path / "s.gds").exists() == (status == 0)
     if status:
         assert stderr.startswith("crumb: --strap:")
+
+
+# one value parser for every option with a unit
+LENGTH_COMMANDS = {
+    "stack": ["prim", "stack", "--n", "1", "--fingers", "1", "--merged"],
+    "pair": ["prim", "pair", "--type", "nmos", "--fingers", "4"],
+    "mirror": ["prim", "mirror", "--type", "nmos", "--ratio", "2"],
+}
+
+
+@pytest.mark.parametrize("spelling", ["2", "2u", "2um", "2000n", "2000nm"])
+def test_every_command_takes_a_length_spelling(tmp_path, capsys, spelling):
+    for name, argv in LENGTH_COMMANDS.items():
+        out = tmp_path / f"{name}.gds"
+        status, _, _ = run([*argv, "--w", spelling, "-o", str(out)], capsys)
+        assert status == 0, f"{name} refused --w {spelling}"
+        assert out.is_file()
+
+
+@pytest.mark.parametrize("spelling", ["4x", "4 u", "4k", "4meg", "1e400", "-4u", "0u", "u"])
+def test_every_command_refuses_a_length_spelling_alike(tmp_path, capsys, spelling):
+    messages = set()
+    for name, argv in LENGTH_COMMANDS.items():
+        status, _, err = run([*argv, f"--w={spelling}", "-o", str(tmp_path / f"{name}.gds")], capsys)
+        assert status == 2 and len(err.strip().splitlines()) == 1
+        messages.add(err)
+    core = tmp_path / "core.gds"
+    assert run([*STACK, "--no-tap", "-o", str(core)], capsys)[0] == 0
+    status, _, err = run(["prim", "ring", "--around", str(core), "--kind", "ptap", f"--width={spelling}"], capsys)
+    assert status == 2
+    messages.add(err.replace("--width", "--w"))
+    print(messages)
+    assert len(messages) == 1 and next(iter(messages)).startswith("crumb: --w: ")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["core.gds", "core.spice"]
+
+
+# layouts the ring cannot be drawn round
+def test_ring_round_a_capacitor_column_is_refused(tmp_path, capsys):
+    column = tmp_path / "column.gds"
+    assert run(["prim", "capcol", "--c", "400f", "-o", str(column)], capsys)[0] == 0
+    status, stdout, err = run_console(["prim", "ring", "--around", str(column), "--kind", "ptap"], tmp_path)
+    assert status == 2 and stdout == ""
+    assert err.startswith("crumb: --around: column.gds holds no diffusion or poly") and err.count("\n") == 1
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["column.gds", "column.spice"]
+
+
+# outputs that cannot be written
+def test_unwritable_output_folder_names_the_output(tmp_path, capsys):
+    out = Path("/sys") / "crumb_capcol.gds"
+    status, _, err = run(["prim", "capcol", "--c", "400f", "-o", str(out)], capsys)
+    assert status == 2
+    assert err.startswith(f"crumb: -o: cannot write {out} (") and err.count("\n") == 1
+    assert not out.exists()
+
+
+def test_failed_write_names_the_output_not_the_temporary_file(tmp_path, monkeypatch, capsys):
+    import crumb.layout.common as common
+
+    def refuse(*args, **options):
+        raise PermissionError(13, "Permission denied", str(tmp_path / ".stack.x1y2.gds"))
+
+    monkeypatch.setattr(common.tempfile, "mkstemp", refuse)
+    out = tmp_path / "stack.gds"
+    status, _, err = run([*STACK, "-o", str(out)], capsys)
+    assert status == 2
+    assert err == f"crumb: -o: cannot write {out} (Permission denied)\n"
+    assert ".x1y2" not in err
+    assert list(tmp_path.iterdir()) == []

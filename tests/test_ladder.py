@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from crumb import cli, ratios, rppd, spice
+from crumb import cli, ratios, rppd, spice, units
 from crumb import tech as kit
 from crumb.layout import inspect, ladder
 from crumb.layout.common import to_nm
@@ -118,7 +118,7 @@ def test_unknown_resistor_corner_fails():
 # values with suffixes
 @pytest.mark.parametrize("text, ohms", [("2k", 2000), ("2.5k", 2500), ("500", 500), ("0.2meg", 2e5), ("1e3", 1000), ("2K", 2000)])
 def test_values_take_suffixes(text, ohms):
-    assert ladder.parse_ohms(text, "--r") == pytest.approx(ohms)
+    assert units.resistance(text, "--r") == pytest.approx(ohms)
 
 
 # refusals, each just past its limit

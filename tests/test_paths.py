@@ -77,23 +77,65 @@ def test_head_contacts_either_side_of_their_limit(drawn, current, met):
     assert (row.margin >= 1) == met
 
 
-def without_via(tmp_path, layer, nth):
-    """The built driver with one via of a drain riser taken out, counted from the left."""
+def flat_driver():
+    """The built driver flattened, with the P side's stack row and the x of its diffusion columns."""
     tech = kit.load()
     layout = kdb.Layout()
     layout.read(str(GDS))
     top = layout.top_cell()
     top.flatten(True)
-    index = layout.find_layer(*tech.layer(f"{layer}.drawing"))
     stack_rows = [box for box in (shape.bbox() for shape in top.shapes(layout.find_layer(*tech.layer("Activ.drawing"))).each())
                   if box.width() > 20_000 and 4000 < box.height() < 6000]
     row = min(stack_rows, key=lambda box: box.left)
-    risers = sorted((shape for shape in top.shapes(index).each() if row.top < shape.bbox().center().y < row.top + 5000
-                     and row.left + 1500 < shape.bbox().center().x < row.right - 1500), key=lambda shape: shape.bbox().left)
-    top.shapes(index).erase(risers[nth])
+    contacts = top.shapes(layout.find_layer(*tech.layer("Cont.drawing"))).each()
+    columns = sorted({shape.bbox().center().x for shape in contacts if row.contains(shape.bbox().center())})
+    return tech, layout, top, row, columns
+
+
+def written(layout, tmp_path):
     path = tmp_path / "driver.gds"
     layout.write(str(path))
     return path
+
+
+def without_via(tmp_path, layer, nth):
+    """The built driver with one via of a drain riser taken out, counted from the left."""
+    tech, layout, top, row, _ = flat_driver()
+    index = layout.find_layer(*tech.layer(f"{layer}.drawing"))
+    risers = sorted((shape for shape in top.shapes(index).each() if row.top < shape.bbox().center().y < row.top + 5000
+                     and row.left + 1500 < shape.bbox().center().x < row.right - 1500), key=lambda shape: shape.bbox().left)
+    top.shapes(index).erase(risers[nth])
+    return written(layout, tmp_path)
+
+
+@pytest.mark.parametrize("column", [1, -2], ids=["first", "last"])
+@pytest.mark.parametrize("layer", ["Via2", "TopVia1"])
+def test_a_drain_column_one_via_short_is_counted(tmp_path, drawn, column, layer):
+    tech, layout, top, row, columns = flat_driver()
+    index = layout.find_layer(*tech.layer(f"{layer}.drawing"))
+    x = columns[column]
+    risers = [shape for shape in top.shapes(index).each()
+              if row.top < shape.bbox().center().y < row.top + 5000 and abs(shape.bbox().center().x - x) < 600]
+    print(f"drain column {column} at x {x / 1000:g} um: {len(risers)} {layer}")
+    assert risers
+    top.shapes(index).erase(risers[0])
+    found = paths.measure(written(layout, tmp_path))
+    assert found.values[f"stackP.drain.{layer}"] == drawn.values[f"stackP.drain.{layer}"] - 1
+
+
+@pytest.mark.parametrize("column", [2, -3], ids=["first", "last"])
+def test_narrowest_column_strap_is_reported(tmp_path, drawn, column):
+    # widen one inner column's Metal1 and Metal2 by 0.1 um a side at the row's middle
+    tech, layout, top, row, columns = flat_driver()
+    x = columns[column]
+    for metal in ("Metal1", "Metal2"):
+        top.shapes(layout.find_layer(*tech.layer(f"{metal}.drawing"))).insert(
+            kdb.Box(x - 500, row.center().y - 1000, x + 500, row.center().y + 1000))
+    found = paths.measure(written(layout, tmp_path))
+    print(f"column {column} widened to 1 um: Metal1 {found.values['stackP.metal1_um']} um, "
+          f"Metal2 {found.values['stackP.metal2_um']} um")
+    assert found.values["stackP.metal1_um"] == drawn.values["stackP.metal1_um"] == pytest.approx(0.8)
+    assert found.values["stackP.metal2_um"] == drawn.values["stackP.metal2_um"] == pytest.approx(0.8)
 
 
 @pytest.mark.parametrize("nth", [0, -1])

@@ -165,6 +165,16 @@ def test_settled_before_the_ramp_ends_gives_zero(tmp_path, capsys):
     assert figures(lines)["settle_ns"] == 0
 
 
+def test_sample_at_the_ramp_end_counts(tmp_path, capsys):
+    # VS is 0.1 V high on the one sample at the end of the ramp; the 29 mV band is crossed 0.71 ns later
+    def vs(time_ns):
+        return np.where(time_ns == RAMP_NS, VS_V + 0.1, VS_V)
+
+    status, lines, _ = run_post(run_folder(tmp_path, vs=vs), capsys)
+    assert status == 0
+    assert figures(lines)["settle_ns"] == pytest.approx(0.71, abs=1e-6)
+
+
 @pytest.mark.parametrize("vs", [
     lambda time_ns: VS_V + 0.1 * np.sin(2 * np.pi * time_ns / 50),
     lambda time_ns: VS_V * time_ns / STOP_NS,

@@ -1,12 +1,11 @@
 """crumb command line"""
 
 import argparse
-import math
 import sys
 import tempfile
 from pathlib import Path
 
-from crumb import antenna, ratios, rppd
+from crumb import antenna, ratios, rppd, units
 from crumb import tech as kit
 from crumb.layout import capcol, driver, inspect, ladder, matched, mirror, pair, parts, ring, ringcheck
 from crumb.layout.common import write_atomic
@@ -19,6 +18,7 @@ PENDING = Path("signoff/pending")
 NOT_BUILT = {
     ("signoff",): ("sign-off with datasheet", "crumb:datasheet"),
     ("linmodel",): ("power-series linearity model", "crumb:linmodel"),
+    ("block", "driver", "--datasheet"): ("CACE datasheet", "crumb:datasheet"),
 }
 
 
@@ -31,17 +31,6 @@ class Parser(argparse.ArgumentParser):
 
     def error(self, message):
         raise Refused(message)
-
-
-def finite(text):
-    """Parse a number of um, refusing nan and infinities."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"must be a finite number, got {text}")
-    return value
 
 
 def output_path(text, suffix=".gds"):
@@ -64,12 +53,20 @@ def make_folder(path):
         raise Refused(f"-o: cannot create folder {path.parent} ({error.strerror})") from None
 
 
+def write_output(out, writer):
+    """Write one output through a temporary file; an error names the output, never the temporary file."""
+    try:
+        write_atomic(out, writer)
+    except OSError as error:
+        raise Refused(f"-o: cannot write {out} ({error.strerror or error})") from None
+
+
 def write_cell(out, layout, spice):
-    """Write the layout and its netlist beside it, each through a temporary file."""
+    """Write the layout and its netlist beside it."""
     make_folder(out)
     spice_path = out.with_suffix(".spice")
-    write_atomic(out, lambda path: layout.write(path))
-    write_atomic(spice_path, lambda path: Path(path).write_text(spice))
+    write_output(out, lambda path: layout.write(path))
+    write_output(spice_path, lambda path: Path(path).write_text(spice))
     return spice_path
 
 
@@ -96,9 +93,18 @@ def check_stack_maxima(params, tech):
 
 def run_stack(args):
     style = MERGED if args.merged else CONTACTED
-    params = StackParams(
-        n=args.n, w=args.w, fingers=args.fingers, style=style, l=args.l, tap=not args.no_tap, strap=args.strap
-    )
+    try:
+        params = StackParams(
+            n=args.n,
+            w=units.length(args.w, "--w"),
+            fingers=args.fingers,
+            style=style,
+            l=units.length(args.l, "--l"),
+            tap=not args.no_tap,
+            strap=None if args.strap is None else units.length(args.strap, "--strap"),
+        )
+    except ParamError as error:
+        raise Refused(str(error)) from None
     out = output_path(args.output)
     tech = kit.load()
     try:
@@ -151,10 +157,12 @@ def run_ring(args):
     if around.resolve() == out.resolve():
         raise Refused(f"-o: output {out} would overwrite --around")
     tech = kit.load()
-    params = ring.RingParams(kind=args.kind, width=args.width, net=args.net)
     try:
+        width = None if args.width is None else units.length(args.width, "--width")
+        params = ring.RingParams(kind=args.kind, width=width, net=args.net)
         width_nm, net = ring.check_params(params, tech)
         core = ring.read_core(around)
+        ring.check_core(core, tech)
         spice, renamed = ring.ring_netlist(core, out.stem, params.kind, net)
     except ParamError as error:
         raise Refused(str(error)) from None
@@ -177,8 +185,8 @@ def run_ring(args):
 def run_capcol(args):
     tech = kit.load()
     try:
-        requested = capcol.parse_value(args.c, "--c")
-        unit = None if args.unit is None else capcol.parse_value(args.unit, "--unit")
+        requested = units.capacitance(args.c, "--c")
+        unit = None if args.unit is None else units.capacitance(args.unit, "--unit")
         rules = capcol.Rules.from_tech(tech)
         column = capcol.plan(requested, unit, capcol.kit_model("tt"), rules)
     except ParamError as error:
@@ -200,9 +208,9 @@ def run_pair(args):
     try:
         params = pair.PairParams(
             kind=args.type,
-            w=matched.parse_length(args.w, "--w"),
+            w=units.length(args.w, "--w"),
             fingers=matched.parse_count(args.fingers, "--fingers"),
-            l=matched.parse_length(args.l, "--l"),
+            l=units.length(args.l, "--l"),
             common_centroid=args.common_centroid,
             tap=not args.no_tap,
         )
@@ -226,9 +234,9 @@ def run_mirror(args):
         params = mirror.MirrorParams(
             kind=args.type,
             ratio=matched.parse_count(args.ratio, "--ratio"),
-            w=matched.parse_length(args.w, "--w"),
+            w=units.length(args.w, "--w"),
             fingers=matched.parse_count(args.fingers, "--fingers"),
-            l=matched.parse_length(args.l, "--l"),
+            l=units.length(args.l, "--l"),
             tap=not args.no_tap,
         )
         cell = mirror.check_params(params, tech)
@@ -276,7 +284,7 @@ def run_block(args):
         raise Refused(f"--schematic: {error}") from None
     layout = driver.draw(schematic, tech)
     make_folder(out)
-    write_atomic(out, lambda path: layout.write(path))
+    write_output(out, lambda path: layout.write(path))
     box = layout.top_cell().bbox()
     width, height = box.width() / 1000, box.height() / 1000
     print(
@@ -288,7 +296,10 @@ def run_block(args):
 def refuse_not_built(argv):
     """Refuse a command of the plan that is not built yet, whatever options follow it."""
     for words, (what, row) in NOT_BUILT.items():
-        if tuple(argv[:len(words)]) == words:
+        command, option = (words[:-1], words[-1]) if words[-1].startswith("--") else (words, None)
+        if tuple(argv[:len(command)]) != command:
+            continue
+        if option is None or any(arg == option or arg.startswith(f"{option}=") for arg in argv[len(command):]):
             raise Refused(f"{' '.join(words)}: the {what} is not built yet (open in {PENDING} as {row})")
 
 
@@ -319,14 +330,14 @@ def build_parser():
 
     stack = prims.add_parser("stack", help="stack of 1 to 4 sg13_lv_nmos in series")
     stack.add_argument("--n", type=int, required=True, help="devices in series, 1 to 4")
-    stack.add_argument("--w", type=finite, required=True, help="width of one finger, um")
+    stack.add_argument("--w", required=True, help="width of one finger, um or with a suffix (4, 4u)")
     stack.add_argument("--fingers", type=int, required=True, help="series chains in parallel")
-    stack.add_argument("--l", type=finite, default=0.13, help="gate length, um (default 0.13)")
+    stack.add_argument("--l", default="0.13", help="gate length, um or with a suffix (default 0.13)")
     style = stack.add_mutually_exclusive_group(required=True)
     style.add_argument("--merged", action="store_true", help="internal nodes as bare diffusion")
     style.add_argument("--contacted", action="store_true", help="internal nodes contacted and strapped")
     stack.add_argument("--no-tap", action="store_true", help="leave out the substrate tap, for a cell placed in a ring")
-    stack.add_argument("--strap", type=finite, help="width of the source and drain column metal, um (merged stacks)")
+    stack.add_argument("--strap", help="width of the source and drain column metal, um or with a suffix (merged stacks)")
     stack.add_argument("-o", dest="output", required=True, help="output GDS; the netlist goes beside it")
     stack.set_defaults(run=run_stack)
 
@@ -360,9 +371,6 @@ def build_parser():
     mirrors.add_argument("-o", dest="output", help="output GDS, default under build/mirror/; the netlist goes beside it")
     mirrors.set_defaults(run=run_mirror)
 
-    for words in NOT_BUILT:
-        if words[0] == "prim":
-            add_not_built(prims, words)
 
     column = prims.add_parser("capcol", help="column of cap_cmim units with tied plates")
     column.add_argument("--c", required=True, help="capacitance at tt, such as 400f or 1.2p")
@@ -375,7 +383,7 @@ def build_parser():
     guard = prims.add_parser("ring", help="guard ring round an existing cell")
     guard.add_argument("--around", required=True, help="GDS of the cell to ring, with its .spice beside it")
     guard.add_argument("--kind", required=True, choices=ring.KINDS, help="ptap (substrate) or ntap (NWell) ring")
-    guard.add_argument("--width", type=finite, help="tap diffusion width, um (default the least that holds a contact)")
+    guard.add_argument("--width", help="tap diffusion width, um or with a suffix (default the least that holds a contact)")
     guard.add_argument("--net", help="ring net name (default B for ptap, NW for ntap)")
     guard.add_argument(
         "-o", dest="output", help="output GDS, default NAME_ring.gds beside --around; the netlist goes beside it"
@@ -387,6 +395,7 @@ def build_parser():
     drawn_driver = blocks.add_parser("driver", help="the driver, from its schematic netlist and the primitives")
     drawn_driver.add_argument("--schematic", default="build/driver/driver.spice", help="netlist that make driver writes")
     drawn_driver.add_argument("-o", dest="output", default="build/driver/driver.gds", help="output GDS")
+    drawn_driver.add_argument("--datasheet", help="CACE datasheet to write (not built yet)")
     drawn_driver.set_defaults(run=run_block)
 
     check = commands.add_parser("check", help="check a drawn layout")
@@ -402,7 +411,7 @@ def build_parser():
     antennas.set_defaults(run=run_check_antenna)
 
     for words in NOT_BUILT:
-        if words[0] != "prim":
+        if len(words) == 1:
             add_not_built(commands, words)
     return parser
 

@@ -30,6 +30,17 @@ def parse_value(text):
     return value * SI.get(suffix, 1.0)
 
 
+def number(text, line_number, error=SpiceError):
+    """A finite float printed on a numbered line of a run's output."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"line {line_number}: {text} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"line {line_number}: {text} is not a finite number")
+    return value
+
+
 def logical_lines(text):
     """Join continuation lines and drop comments."""
     lines = []

@@ -21,23 +21,6 @@ DEFAULT_FOLDER = Path("build/capcol")
 # The kit's cmim PCell spaces its vias 0.84 um apart, a figure that its technology file does not hold.
 VIA_SPACE_NM = 840
 
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([munpfa]?)f?$", re.IGNORECASE)
-SCALE_FF = {"": 1e15, "m": 1e12, "u": 1e9, "n": 1e6, "p": 1e3, "f": 1.0, "a": 1e-3}
-
-
-def parse_value(text, option):
-    """Read a capacitance such as 400f, 1.2p or 4e-13 and return it in fF."""
-    match = VALUE.match(text.strip())
-    if not match:
-        raise ParamError(option, f"not a capacitance: {text!r} (write it as 400f or 1.2p)")
-    value = float(match.group(1)) * SCALE_FF[match.group(2).lower()]
-    if not math.isfinite(value):
-        raise ParamError(option, f"not a capacitance: {text!r}")
-    if value <= 0:
-        raise ParamError(option, f"must be above zero, got {text}")
-    return value
-
-
 @dataclass(frozen=True)
 class Model:
     """Area and perimeter terms of the kit's MIM model, in fF per um2 and fF per um."""

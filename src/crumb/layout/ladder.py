@@ -5,14 +5,13 @@ import re
 from dataclasses import dataclass, field
 
 from crumb import tech as kit
+from crumb import units
 from crumb.layout.common import Drawing, snap_down, to_nm
 from crumb.layout.stack import ParamError
 
 BODY_NET = "B"
 NET_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 INTERNAL_NET = re.compile(r"^n\d+_\d+$", re.IGNORECASE)
-OHMS = re.compile(r"^([-+]?(?:\d+(?:\.\d*)?|\.\d+))(?:e([-+]?\d+))?(k|meg)?$", re.IGNORECASE)
-SUFFIX = {None: 1.0, "k": 1e3, "meg": 1e6}
 
 
 @dataclass(frozen=True)
@@ -38,21 +37,6 @@ class Unit:
     w: int
     l: int
     r: float
-
-
-def parse_ohms(text, option):
-    """A resistance in ohm, with an optional k or meg suffix."""
-    match = OHMS.match(text.strip())
-    if not match:
-        hint = " (write meg for megohm; SPICE reads M as milli)" if text.strip().endswith(("m", "M")) else ""
-        raise ParamError(option, f"{text!r} is not a resistance such as 500, 2k, 2.5k or 0.2meg{hint}")
-    mantissa, exponent, suffix = match.groups()
-    value = float(f"{mantissa}e{exponent or 0}") * SUFFIX[suffix and suffix.lower()]
-    if not math.isfinite(value):
-        raise ParamError(option, f"{text} is not a finite resistance")
-    if value <= 0:
-        raise ParamError(option, f"must be above 0 ohm, got {text}")
-    return value
 
 
 def parse_segments(text):
@@ -116,7 +100,7 @@ def from_options(taps, r, unit_r, segments, names, tap, most):
             raise ParamError("--taps", f"{taps} taps do not bound the {len(counts)} segments of --segments")
         if sum(counts) > most:
             raise ParamError("--segments", f"{sum(counts)} units is more than {most}, the stripes of the kit's largest rppd")
-        unit = parse_ohms(unit_r, "--unit-r")
+        unit = units.resistance(unit_r, "--unit-r")
         segment_r = None
         unit_option = "--unit-r"
     else:
@@ -128,8 +112,8 @@ def from_options(taps, r, unit_r, segments, names, tap, most):
             raise ParamError("--taps", f"must be at least 2, one at each end, got {taps}")
         if taps - 1 > most:
             raise ParamError("--taps", f"{taps - 1} segments is more than {most}, the stripes of the kit's largest rppd")
-        segment_r = parse_ohms(r, "--r")
-        unit = segment_r if unit_r is None else parse_ohms(unit_r, "--unit-r")
+        segment_r = units.resistance(r, "--r")
+        unit = segment_r if unit_r is None else units.resistance(unit_r, "--unit-r")
         share = segment_r / unit
         count = round(share)
         if count < 1 or abs(share - count) > 1e-6 * share:

@@ -24,8 +24,6 @@ UP = 1
 DOWN = -1
 BUS_NM = 500
 
-LENGTH = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(um|nm|[pnum])?$", re.IGNORECASE)
-SCALE_UM = {None: 1.0, "um": 1.0, "nm": 1e-3, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
 
 
 @dataclass(frozen=True)
@@ -43,19 +41,6 @@ class Size:
     kind: str
     w_nm: int
     l_nm: int
-
-
-def parse_length(text, option):
-    """A length in um, written plain (0.13) or with an SI suffix (130n, 5u)."""
-    match = LENGTH.match(str(text).strip())
-    if not match:
-        raise ParamError(option, f"not a length: {text!r} (write it in um, such as 0.13, or as 130n)")
-    value = float(match.group(1)) * SCALE_UM[match.group(2) and match.group(2).lower()]
-    if not math.isfinite(value):
-        raise ParamError(option, f"not a finite length: {text!r}")
-    if value <= 0:
-        raise ParamError(option, f"must be above zero, got {text}")
-    return value
 
 
 def parse_count(text, option):

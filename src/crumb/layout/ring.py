@@ -122,6 +122,17 @@ def read_core(path):
     return Core(path=path, layout=layout, cell=cell, spice=spice)
 
 
+def check_core(core, tech):
+    """Refuse a cell that holds no device for the ring to enclose, such as a cap_cmim column."""
+    for name in ("Activ.drawing", "GatPoly.drawing"):
+        if not inspect.region(core.layout, core.cell, tech, name).is_empty():
+            return
+    raise ParamError(
+        "--around", f"{core.path.name} holds no diffusion or poly to ring; the ring is drawn round a cell of devices "
+        "(stack, pair, mirror or ladder)"
+    )
+
+
 @dataclass
 class Rules:
     grid: int
