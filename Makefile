@@ -35,7 +35,7 @@ field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
 RING_GDS := $(foreach s,$(RINGED),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all layouts driver benches check-rings check-ladders check-antenna signoff test sizes clean picture paths
+.PHONY: all first layouts driver benches check-rings check-ladders check-antenna signoff test sizes clean picture paths
 .DELETE_ON_ERROR:
 
 all: check-rings check-ladders check-antenna signoff
@@ -163,13 +163,13 @@ check-rings: $(RING_GDS)
 check-antenna: $(STACK_GDS) $(RING_GDS) $(LADDER_GDS) $(CAPCOL_GDS) $(PAIR_GDS) $(MIRROR_GDS) $(DRIVER)/driver.gds
 	$(CRUMB) check antenna $^
 
-# the driver's picture and current-path table in doc/, from the built layout; CURRENT_MA is the largest mean
-# supply current of the pout bench up to P1dB over the corners of the last sign-off run
+# the driver's picture and current-path table in doc/, from the built layout; the table takes the largest mean
+# supply current of the pout bench up to P1dB over the corners of the last sign-off run of that layout
 picture: $(DRIVER)/driver.gds
 	$(VENV)/bin/python -m crumb.picture $< doc/driver_layout.png
 
 paths: $(DRIVER)/driver.gds
-	$(VENV)/bin/python -m crumb.layout.paths $< --current-ma $(CURRENT_MA) -o doc/current_paths.rst
+	$(VENV)/bin/python -m crumb.layout.paths $< --run build/signoff/driver -o doc/current_paths.rst
 
 # bench decks netlisted from xschem; the committed copy in benches/ must equal the built one
 BENCHES := cint op ac pout twotone startup
@@ -193,6 +193,13 @@ signoff: layouts driver $(BENCH_DECKS)
 test: $(VENV)/installed driver $(BENCH_DECKS)
 	$(VENV)/bin/pytest -v -s
 	$(MAKE) check-rings check-ladders check-antenna signoff
+
+# a first result: one stack drawn into try/, outside the folders that make builds, and checked in DRC and LVS
+first: $(VENV)/installed
+	$(CRUMB) prim stack --n 3 --w 4 --fingers 8 --merged -o try/stack3.gds
+	printf 'include = "signoff/prims.limits.toml"\nname = "first"\n[library]\ncells = ["stack3"]\nlayout = "try/{cell}.gds"\nschematic = "try/{cell}.spice"\n' \
+		> try/first.toml
+	signoff run try/first.toml --only drc,lvs
 
 # every n, style and finger count at a spread of widths and gate lengths, DRC and LVS only
 SIZES := build/sizes

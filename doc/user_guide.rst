@@ -3,6 +3,18 @@ CRUMB user guide
 
 You run every command in this guide from the repository root, after ``make`` has built the virtual environment and you have activated it with ``source .venv/bin/activate``. That puts ``crumb`` on your PATH and lets ``python -m crumb.MODULE`` find the package.
 
+Every option with a unit is read by one parser, so a spelling is taken or refused alike by every command. You write a plain number in the option's unit or a number with an SI suffix, and the unit's letters may follow the suffix.
+
+=========== ========================= ================================= =====================================
+quantity    plain number              suffixes                          examples
+=========== ========================= ================================= =====================================
+length      um                        p, n, u, m (SPICE's milli)        0.13, 130n, 130nm, 5u, 5um
+capacitance F                         a, f, p, n, u, m                  400f, 400fF, 1.2p, 4e-13
+resistance  ohm                       k, meg                            500, 2k, 2.5k, 0.2meg, 2kohm
+=========== ========================= ================================= =====================================
+
+A value that is garbled, not above zero or too large to read is refused in one line that names the option. A resistance written with M is refused too, because SPICE reads M as milli. Write meg for megohm. When an output cannot be written (a read-only folder, say), the command exits 2 with one line that names the -o path.
+
 Stacked NMOS
 ------------
 
@@ -49,13 +61,13 @@ Options
      - devices in series
      - 1 to 4
    * - ``--w``
-     - width of one finger, um
+     - width of one finger, a length
      - from the kit's minimum (0.15 um) to its maximum (10 um), on the 5 nm grid; below 0.3 um a multiple of 10 nm
    * - ``--fingers``
      - series chains in parallel
      - 1 to the kit's maximum (100)
    * - ``--l``
-     - gate length, um (default 0.13)
+     - gate length, a length (default 0.13)
      - from the kit's minimum to its maximum (10 um), on the 5 nm grid
    * - ``--merged``
      - internal nodes as bare diffusion
@@ -67,7 +79,7 @@ Options
      - leave out the substrate tap strip
      - optional
    * - ``--strap``
-     - width of every source and drain column's Metal1, um; the source columns get Metal2 of the same width over the row, and the drain straps are as wide
+     - width of every source and drain column's Metal1, a length; the source columns get Metal2 of the same width over the row, and the drain straps are as wide
      - optional, merged stacks only; at least one Via1 with its end caps (0.29 um), at most the column pitch less M1.e, a multiple of 10 nm
    * - ``-o``
      - output GDS; the netlist is written beside it as .spice
@@ -146,12 +158,12 @@ The top cell of OUT.gds holds F flattened, so F's port labels stay in the top ce
      - accepted
    * - ``--around``
      - layout to ring; F.spice beside it is read too
-     - a readable GDS with shapes, and F.spice beside it
+     - a readable GDS with shapes on Activ, GatPoly, Cont, Metal1, pSD or NWell, and F.spice beside it
    * - ``--kind``
      - ptap or ntap
      - one of the two
    * - ``--width``
-     - tap diffusion width, um
+     - tap diffusion width, a length
      - from Cnt.a + 2 Cnt.c (the default) to the kit's tap maximum, on the 5 nm grid
    * - ``--net``
      - name of the ring's net and label
@@ -160,7 +172,7 @@ The top cell of OUT.gds holds F flattened, so F's port labels stay in the top ce
      - output GDS; the netlist is written beside it as .spice
      - a name ending in .gds; default F_ring.gds beside F, missing folders are created
 
-OUT.spice is F's subcircuit renamed to OUT. A ptap ring ties the substrate, which is the NMOS bulk, so the ring net takes the place of F's bulk port (B for a stack) in the port list and on every device line, and F's own bulk labels in the layout are renamed with it. With ``--net VSS`` round a stack, the ringed cell therefore has the ports D, G1 to Gn, S and VSS. An ntap ring adds its net as a new port. The command refuses to rename where it cannot be done safely: bulks on more than one net, a bulk net that is not a port, a ``--net`` that is already another port of F, or an element other than a MOS or subcircuit instance on the bulk net. It also refuses an F with no F.spice beside it. Refusals print one line naming the parameter and exit with status 2, as for the stack.
+OUT.spice is F's subcircuit renamed to OUT. A ptap ring ties the substrate, which is the NMOS bulk, so the ring net takes the place of F's bulk port (B for a stack) in the port list and on every device line, and F's own bulk labels in the layout are renamed with it. With ``--net VSS`` round a stack, the ringed cell therefore has the ports D, G1 to Gn, S and VSS. An ntap ring adds its net as a new port. The command refuses to rename where it cannot be done safely: bulks on more than one net, a bulk net that is not a port, a ``--net`` that is already another port of F, or an element other than a MOS or subcircuit instance on the bulk net. It also refuses an F with no F.spice beside it, and an F with nothing on Activ, GatPoly, Cont, Metal1, pSD or NWell, such as a cap_cmim column, because those are the layers the ring keeps its spacing from. It takes a stack, ladder, pair or mirror drawn with ``--no-tap``, or your own cell of the kit's devices and Metal1. Refusals print one line naming the parameter and exit with status 2, as for the stack.
 
 Ring continuity check
 ~~~~~~~~~~~~~~~~~~~~~
@@ -871,7 +883,7 @@ The driver is drawn whole by one command, from its schematic netlist and the pri
 
     crumb block driver [--schematic build/driver/driver.spice] [-o build/driver/driver.gds]
 
-``make driver`` netlists xschem/driver.sch into build/driver/driver.spice and then runs the command. It reads every device size from that netlist: the stack's finger width, length and finger count, each rppd's width and length, each cap_cmim's side and the replica's, diodes' and MOS capacitors' sizes. It draws two merged stacks with 0.8 um straps inside ptap rings, one capacitor column of one unit for each cap_cmim, a one-unit ladder for each rppd, the reference half of a mirror for the replica and a one-device stack for each other MOS device, places them as doc/driver.rst describes, and wires them. The command exits 2 with one line when the netlist is missing or cannot be read, and prints the block's size when it has written the GDS.
+``make driver`` netlists xschem/driver.sch into build/driver/driver.spice and then runs the command. The option ``--datasheet`` is refused with one line that names its row in signoff/pending (crumb:datasheet), because the CACE datasheet is not built yet. It reads every device size from that netlist: the stack's finger width, length and finger count, each rppd's width and length, each cap_cmim's side and the replica's, diodes' and MOS capacitors' sizes. It draws two merged stacks with 0.8 um straps inside ptap rings, one capacitor column of one unit for each cap_cmim, a one-unit ladder for each rppd, the reference half of a mirror for the replica and a one-device stack for each other MOS device, places them as doc/driver.rst describes, and wires them. The command exits 2 with one line when the netlist is missing or cannot be read, and prints the block's size when it has written the GDS.
 
 The cell is named driver. Its ports are labelled in the top cell on the metal they leave on.
 
@@ -891,7 +903,7 @@ VSS    TopMetal2  bottom, on the centre line
 
 signoff/driver.toml names build/driver/driver.gds as the driver's layout and build/driver/driver.spice as its schematic, so ``signoff run signoff/driver.toml`` judges the layout in DRC and LVS and runs every bench on its extracted netlist.
 
-Two commands write the driver's figures for doc/ from the built layout. ``make picture`` draws doc/driver_layout.png with ``python -m crumb.picture GDS PNG [--width N]``, which refuses a picture over 200 kB. ``make paths CURRENT_MA=I`` writes doc/current_paths.rst with ``python -m crumb.layout.paths GDS --current-ma I``, which measures the widths and the contact and via counts on the current paths from the GDS and sets them against the process specification's densities for a supply current of I mA. Take I as the largest pout.idd_max_ma of the last sign-off run. Both commands exit 2 with one line when the layout is missing or cannot be measured.
+Two commands write the driver's figures for doc/ from the built layout. ``make picture`` draws doc/driver_layout.png with ``python -m crumb.picture GDS PNG [--width N]``, which refuses a picture over 200 kB. ``make paths`` writes doc/current_paths.rst with ``python -m crumb.layout.paths GDS --run build/signoff/driver``, which measures the widths and the contact and via counts on the current paths from the GDS and sets them against the process specification's densities. The current is the largest pout.idd_max_ma over the corners of the last sign-off run, read from each corner's post.log in that run's folder. The command refuses in one line when the folder holds no report, when the report is of another layout than the GDS (by its hash), or when a corner's figure is missing or garbled. ``--current-ma I`` gives the current by hand instead. Both commands exit 2 with one line when the layout is missing or cannot be measured.
 
 Antenna check
 -------------

@@ -193,12 +193,12 @@ def test_output_into_new_folders(tmp_path):
 )
 def test_units_read_back_from_the_gds(tmp_path, c, unit, count):
     out = draw(tmp_path, c, unit)
-    units = capcol.drawn_units(out, TECH)
+    drawn = capcol.drawn_units(out, TECH)
     requested = units.capacitance(c, "--c")
-    hand = capcol.hand_value(units, MODEL)
-    print(f"{c} unit {unit}: {len(units)} units of {units[0][0]:g} x {units[0][1]:g} um, {hand:.5g} fF")
-    assert len(units) == count
-    assert len(set(units)) == 1 and units[0][0] == units[0][1]
+    hand = capcol.hand_value(drawn, MODEL)
+    print(f"{c} unit {unit}: {len(drawn)} units of {drawn[0][0]:g} x {drawn[0][1]:g} um, {hand:.5g} fF")
+    assert len(drawn) == count
+    assert len(set(drawn)) == 1 and drawn[0][0] == drawn[0][1]
     assert abs(hand - requested) <= 0.01 * requested
 
 

@@ -259,7 +259,7 @@ def test_ring_round_a_capacitor_column_is_refused(tmp_path, capsys):
     assert run(["prim", "capcol", "--c", "400f", "-o", str(column)], capsys)[0] == 0
     status, stdout, err = run_console(["prim", "ring", "--around", str(column), "--kind", "ptap"], tmp_path)
     assert status == 2 and stdout == ""
-    assert err.startswith("crumb: --around: column.gds holds no diffusion or poly") and err.count("\n") == 1
+    assert err.startswith("crumb: --around: column.gds holds nothing on Activ, GatPoly") and err.count("\n") == 1
     assert sorted(path.name for path in tmp_path.iterdir()) == ["column.gds", "column.spice"]
 
 

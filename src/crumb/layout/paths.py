@@ -1,7 +1,11 @@
 """Current paths of the drawn driver"""
 
 import argparse
+import hashlib
+import json
+import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,6 +23,8 @@ RPPD_MA_PER_UM = 1.2
 # one row of contacts at the kit's 0.34 um pitch in an rppd head
 HEAD_PITCH_UM = 0.34
 PORTS = ("VDD", "VS", "DP", "DN", "VSS")
+LIMITS = Path("signoff/driver.limits.toml")
+SUPPLY_CURRENT = re.compile(r"^idd_max_ma\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class PathError(Exception):
@@ -255,16 +261,65 @@ def table(found, current_ma, source):
     return "\n".join(out) + "\n"
 
 
+def corners(limits=LIMITS):
+    """Corner names of the driver's limits file."""
+    try:
+        found = [corner["name"] for corner in tomllib.loads(Path(limits).read_text()).get("corner", [])]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise PathError(f"{limits}: no corner list ({error})") from None
+    if not found:
+        raise PathError(f"{limits}: no corner list")
+    return found
+
+
+def run_current(run, gds, limits=LIMITS):
+    """The largest pout.idd_max_ma over the corners of a sign-off run of this layout, and its corner."""
+    run = Path(run)
+    report = run / "report.json"
+    try:
+        inputs = json.loads(report.read_text())["inputs"]
+    except FileNotFoundError:
+        raise PathError(f"no sign-off run in {run}: {report.name} missing (signoff run signoff/driver.toml writes it)") from None
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise PathError(f"{report}: not a sign-off report ({error})") from None
+    drawn = hashlib.sha256(Path(gds).read_bytes()).hexdigest()
+    if inputs.get(str(gds)) != drawn:
+        raise PathError(f"{report} is a run of another layout than {gds}; run signoff again")
+
+    found = {}
+    for corner in corners(limits):
+        log = run / "spec" / "pout" / corner / "post.log"
+        try:
+            values = SUPPLY_CURRENT.findall(log.read_text())
+        except OSError:
+            raise PathError(f"{log} missing; the run has no pout figures at {corner}") from None
+        if len(values) != 1:
+            raise PathError(f"{log}: {len(values)} idd_max_ma lines, not one")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise PathError(f"{log}: idd_max_ma = {values[0]} is not a number") from None
+        if not value > 0 or value == float("inf"):
+            raise PathError(f"{log}: idd_max_ma = {values[0]} is not a supply current")
+        found[corner] = value
+    corner = max(found, key=found.get)
+    return found[corner], corner
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m crumb.layout.paths", description="current-path table of the driver")
     parser.add_argument("gds", help="the driver's layout")
-    parser.add_argument("--current-ma", type=float, required=True, help="largest mean supply current, mA")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--current-ma", type=float, help="largest mean supply current, mA")
+    source.add_argument("--run", help="sign-off run folder whose largest pout.idd_max_ma is taken (build/signoff/driver)")
     parser.add_argument("-o", dest="output", help="write the table here (default: print it)")
     args = parser.parse_args(argv)
-    if not args.current_ma > 0:
-        print(f"paths: --current-ma must be above 0, got {args.current_ma:g}", file=sys.stderr)
-        return 2
     try:
+        if args.run:
+            args.current_ma, corner = run_current(args.run, args.gds)
+            print(f"paths: {args.current_ma:g} mA at {corner}, the largest pout.idd_max_ma of {args.run}", file=sys.stderr)
+        if not args.current_ma > 0:
+            raise PathError(f"--current-ma must be above 0, got {args.current_ma:g}")
         drawn = measure(args.gds)
     except (PathError, kit.KitError) as error:
         print(f"paths: {error}", file=sys.stderr)

@@ -16,6 +16,7 @@ NTAP = "ntap"
 KINDS = (PTAP, NTAP)
 DEFAULT_NET = {PTAP: "B", NTAP: "NW"}
 OUTWARD = {"left": -1, "bottom": -1, "right": 1, "top": 1}
+CLEARED = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
@@ -123,13 +124,12 @@ def read_core(path):
 
 
 def check_core(core, tech):
-    """Refuse a cell that holds no device for the ring to enclose, such as a cap_cmim column."""
-    for name in ("Activ.drawing", "GatPoly.drawing"):
-        if not inspect.region(core.layout, core.cell, tech, name).is_empty():
+    """Refuse a cell with nothing on the layers that the ring keeps its spacing from, such as a cap_cmim column."""
+    for name in CLEARED:
+        if not inspect.region(core.layout, core.cell, tech, f"{name}.drawing").is_empty():
             return
     raise ParamError(
-        "--around", f"{core.path.name} holds no diffusion or poly to ring; the ring is drawn round a cell of devices "
-        "(stack, pair, mirror or ladder)"
+        "--around", f"{core.path.name} holds nothing on {', '.join(CLEARED)}, the layers that set the ring's spacing"
     )
 
 

@@ -10,8 +10,13 @@ On a fresh machine with the tools listed below, run from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | creates the virtual environment in .venv, builds every layout and netlist into build/, runs the ring continuity, ladder ratio and antenna checks on the primitives, and runs `signoff run` on every configuration (signoff/prims.toml and signoff/driver.toml) |
+| `make first` | creates the virtual environment in .venv, draws one three-device stack into try/ and checks it in DRC and LVS with `signoff run --only drc,lvs`, a first result in about half a minute |
+| `make` | creates the virtual environment, builds every layout and netlist into build/, runs the ring continuity, ladder ratio and antenna checks on the primitives, and runs `signoff run` on every configuration (signoff/prims.toml and signoff/driver.toml) |
 | `make test` | the same, with the unit tests first |
+
+The whole build takes a while, because the driver's benches run on its extracted layout at five corners with mismatch samples. The times below are wall-clock times on a clean clone with an empty HOME, with make held to one or two cores by `taskset`.
+
+TIMES_TABLE
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs (make and poppler-utils) and then calls `make test`.
 
@@ -34,13 +39,15 @@ Every example below and in doc/ assumes this step.
 
 ## Drawing a stack
 
-    crumb prim stack --n 3 --w 4 --fingers 8 --merged -o build/gds/stack3_merged.gds
+    crumb prim stack --n 3 --w 4 --fingers 8 --merged -o try/stack3_merged.gds
 
-This writes stack3_merged.gds and stack3_merged.spice. The cell and subcircuit are named after the output file. To sign a stack off inside a guard ring, draw it without its own tap and ring it:
+This writes stack3_merged.gds and stack3_merged.spice in try/, a folder that make never writes. The cell and subcircuit are named after the output file. To sign a stack off inside a guard ring, draw it without its own tap and ring it:
 
-    crumb prim stack --n 3 --w 4 --fingers 8 --merged --no-tap -o build/gds/core.gds
-    crumb prim ring --around build/gds/core.gds --kind ptap -o build/gds/stack3_merged_ring.gds
-    crumb check ring build/gds/stack3_merged_ring.gds
+    crumb prim stack --n 3 --w 4 --fingers 8 --merged --no-tap -o try/core.gds
+    crumb prim ring --around try/core.gds --kind ptap -o try/stack3_merged_ring.gds
+    crumb check ring try/stack3_merged_ring.gds
+
+Every option with a unit takes a plain number in its unit (um, F or ohm) or a number with an SI suffix, such as `--w 4u`, `--c 400f` or `--r 2.5k`, and every command reads the same spelling the same way.
 
 ## Drawing a ladder or a capacitor
 
