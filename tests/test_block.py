@@ -127,6 +127,21 @@ def test_ports_are_labelled_on_pin_layers(drawn):
     assert header.split()[2:] == PORTS
 
 
+def test_each_port_is_labelled_once(drawn):
+    # rc extraction takes a labelled piece as the port's node, so a second label moves the port
+    layout, _ = drawn
+    found = {}
+    for index in layout.layer_indexes():
+        shapes = layout.top_cell().begin_shapes_rec(index)
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                text = shapes.shape().text_string
+                found[text] = found.get(text, 0) + 1
+            shapes.next()
+    print({port: found.get(port, 0) for port in PORTS})
+    assert {port: found.get(port, 0) for port in PORTS} == dict.fromkeys(PORTS, 1)
+
+
 def stack_boxes(layout):
     top = layout.top_cell()
     boxes = [instance.bbox() for instance in top.each_inst() if instance.cell.name == "driver_stack_ring"]

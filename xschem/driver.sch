@@ -135,9 +135,9 @@ C {devices/lab_pin.sym} 200 -220 0 0 {name=l80 lab=OUTP}
 C {sg13g2_pr/cap_cmim.sym} 280 -250 0 0 {name=CON model=cap_cmim w=24.44e-6 l=24.44e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -280 0 0 {name=l81 lab=DN}
 C {devices/lab_pin.sym} 280 -220 0 0 {name=l82 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=ROP w=0.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=ROP w=1e-6 l=4.225e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l83 lab=OUTP}
 C {devices/lab_pin.sym} 200 -370 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/rppd.sym} 280 -400 0 0 {name=RON w=0.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 -400 0 0 {name=RON w=1e-6 l=4.225e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 280 -430 0 0 {name=l85 lab=OUTN}
 C {devices/lab_pin.sym} 280 -370 0 0 {name=l86 lab=VSS}

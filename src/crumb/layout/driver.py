@@ -13,10 +13,12 @@ CELL = "driver"
 STRAP_UM = 0.8
 
 # stack core levels, nm from the bottom of the diffusion row
-SOURCE_STRAP = (700, 2700)
+SOURCE_STRAP = (650, 2750)
 SOURCE_VIAS = 1700
-DRAIN_STRAP = (6550, 8550)
+DRAIN_STRAP = (6500, 8600)
 DRAIN_VIAS = 7550
+# half the height of a column's via block, so that it holds two TopVia1 cuts
+RISER_HALF = 1050
 RISER_TOP = 8200
 
 # how far each gate bus runs past the row to its via block, nm; staggered so the blocks clear each other
@@ -59,11 +61,11 @@ def build_stack(layout, tech, schematic, name):
             continue
         centre = column["contact_x"] + to_nm(tech.rule("Cnt_a")) // 2
         if column["net"] == "S":
-            wiring.vias(box(centre - half, SOURCE_VIAS - 400, centre + half, SOURCE_VIAS + 400), "Metal2", "TopMetal1")
+            wiring.vias(box(centre - half, SOURCE_VIAS - RISER_HALF, centre + half, SOURCE_VIAS + RISER_HALF), "Metal2", "TopMetal1")
             sources.append(centre)
         else:
             wiring.metal("Metal2", centre - half, drain_bus.bottom, centre + half, RISER_TOP)
-            wiring.vias(box(centre - half, DRAIN_VIAS - 400, centre + half, DRAIN_VIAS + 400), "Metal2", "TopMetal1")
+            wiring.vias(box(centre - half, DRAIN_VIAS - RISER_HALF, centre + half, DRAIN_VIAS + RISER_HALF), "Metal2", "TopMetal1")
             drains.append(centre)
 
     # run each gate bus past both ends of the row and lift it to Metal3 there
@@ -75,7 +77,7 @@ def build_stack(layout, tech, schematic, name):
         wiring.metal("Metal1", left, bus.bottom, right, bus.top)
         for end, x in (("outer", left), ("inner", right)):
             inward = 1 if end == "outer" else -1
-            via = box(x, bus.bottom, x + inward * 500, bus.top)
+            via = box(x, bus.bottom, x + inward * 790, bus.top)
             wiring.vias(via, "Metal1", "Metal3")
             gates[(gate, end)] = via
 
@@ -86,12 +88,12 @@ def build_stack(layout, tech, schematic, name):
 
     # tie the ring to the source strap on both sides, and draw the straps across the ring
     for x0, x1 in ((outer.left, inner.left), (inner.right, outer.right)):
-        ring_wiring.vias(box(x0, SOURCE_VIAS - 550, x1, SOURCE_VIAS + 550), "Metal1", "TopMetal1")
+        ring_wiring.vias(box(x0, SOURCE_VIAS - RISER_HALF, x1, SOURCE_VIAS + RISER_HALF), "Metal1", "TopMetal1")
     ring_wiring.metal("TopMetal1", outer.left, SOURCE_STRAP[0], outer.right, SOURCE_STRAP[1])
     ring_wiring.metal("TopMetal1", min(drains) - 820, DRAIN_STRAP[0], max(drains) + 820, DRAIN_STRAP[1])
 
     # lift the source strap to TopMetal2 along its length
-    step = 6000
+    step = 3000
     for x in range(outer.left + 1500, outer.right - 1000, step):
         ring_wiring.vias(box(x - 500, SOURCE_STRAP[0], x + 500, SOURCE_STRAP[1]), "TopMetal1", "TopMetal2")
     ring_wiring.metal("TopMetal2", outer.left, SOURCE_STRAP[0], outer.right, SOURCE_STRAP[1])
@@ -145,12 +147,15 @@ def pin_box(placed, name):
     return placed.pin(name)[1]
 
 
-def drop(block, x, y_pin, y_track, low):
-    """A Metal4 drop at x from a pin on metal low at y_pin to a Metal3 track at y_track."""
+def drop(block, x, y_pin, y_track, low, along="x", pin_x=None, track_x=None):
+    """A Metal4 drop at x from a pin on metal low at y_pin to a Metal3 track at y_track, two cuts a level at each end.
+
+    pin_x and track_x move a joint's centre off the drop, where a neighbour leaves no room on one side.
+    """
     if low != "Metal4":
-        block.wiring.via_at(x, y_pin, low, "Metal4", width=190, height=190)
+        block.wiring.joint(x if pin_x is None else pin_x, y_pin, low, "Metal4", along)
     block.metal("Metal4", x - 155, min(y_pin, y_track) - 155, x + 155, max(y_pin, y_track) + 155)
-    block.wiring.via_at(x, y_track, "Metal3", "Metal4", width=190, height=190)
+    block.wiring.joint(x if track_x is None else track_x, y_track, "Metal3", "Metal4", "x")
     span = block.spans.setdefault(y_track, [x, x])
     span[0], span[1] = min(span[0], x), max(span[1], x)
 
@@ -170,8 +175,11 @@ XC = 20.0
 Y_CORE = 33.0
 HEIGHT = 73.5
 
-# Metal3 tracks of the centre channel, um
-TRACKS = {"VB1": 32.2, "T3": 32.8, "T2": 33.4, "X3": 34.0, "X2": 34.6, "VSS": 35.2, "VS": 35.8}
+# Metal3 tracks of the centre channel, um; VB1R carries the reference current into the replica, and VB1 takes
+# the replica's gate voltage to the feeds from a joint that no current passes
+TRACKS = {"VB1": 30.4, "VB1R": 32.2, "T3": 32.8, "T2": 33.4, "X3": 34.0, "X2": 34.6, "VSS": 35.2, "VS": 35.8}
+PORTS = ("INP", "INN", "DP", "DN", "OUTP", "OUTN", "VS", "VDD", "VSS")
+UNLABELLED = PORTS + ("VB1R",)
 
 
 def draw(schematic, tech):
@@ -248,30 +256,30 @@ def draw_side(block, stack, at, sign, side, cap, res, mos):
 
     # G3 to the bottom plate of its capacitor below the bus's outer end
     x, y = gate_via("G3", "outer")
-    block.vias(x - 95, y - 95, x + 95, y + 95, "Metal3", "Metal4")
+    block.wiring.joint(x, y, "Metal3", "Metal4")
     tab = um(28.6)
     block.metal("Metal5", x - 400, um(27.6), x + 400, um(29.1))
     block.metal("Metal4", x - 155, tab - 155, x + 155, y + 155)
-    block.wiring.via_at(x, tab, "Metal4", "Metal5", width=190, height=190)
+    block.wiring.joint(x, tab, "Metal4", "Metal5", "y")
     block.label("Metal4", f"G3{side}", x, (tab + y) // 2)
 
     # G1 to the bottom plate of the input capacitor
     x, y = gate_via("G1", "outer")
     target = X(-56.6)
     track(block, y, min(x, target), max(x, target))
-    block.wiring.via_at(target, y, "Metal3", "Metal4", width=190, height=190)
+    block.wiring.joint(target, y, "Metal3", "Metal4")
     tab = um(28.0)
     block.metal("Metal5", target - 400, um(26.8), target + 400, um(28.5))
     block.metal("Metal4", target - 155, tab - 155, target + 155, y + 155)
-    block.wiring.via_at(target, tab, "Metal4", "Metal5", width=190, height=190)
+    block.wiring.joint(target, tab, "Metal4", "Metal5", "y")
 
     # G2 up to the bottom plate of its capacitor above the bus's outer end
     x, y = gate_via("G2", "outer")
-    block.vias(x - 95, y - 95, x + 95, y + 95, "Metal3", "Metal4")
+    block.wiring.joint(x, y, "Metal3", "Metal4")
     tab = um(49.2)
     block.metal("Metal5", min(x - 400, X(-65.0)), um(48.6), max(x + 400, X(-65.0)), um(50.2))
     block.metal("Metal4", x - 155, y - 155, x + 155, tab + 155)
-    block.wiring.via_at(x, tab, "Metal4", "Metal5", width=190, height=190)
+    block.wiring.joint(x, tab, "Metal4", "Metal5", "y")
 
     # join the drain strap to the output capacitor's top plate, and take both plates to the top edge
     block.metal("TopMetal1", X(-44.5), um(41.0), X(-23.5), um(45.0))
@@ -280,10 +288,10 @@ def draw_side(block, stack, at, sign, side, cap, res, mos):
 
     # the output bleed resistor: top to the output plate, bottom to the gate capacitor's ground plate
     x, y = head_centre(rout, "B")
-    block.wiring.via_at(x, y, "Metal1", "Metal5", width=190, height=190)
+    block.wiring.joint(x, y, "Metal1", "Metal5")
     block.metal("Metal5", x, y - 250, X(-46.0), y + 250)
     x, y = head_centre(rout, "A")
-    block.wiring.via_at(x, y, "Metal1", "TopMetal1", width=190, height=190)
+    block.wiring.joint(x + sign * 400, y, "Metal1", "TopMetal1")
     block.metal("TopMetal1", x, y - 820, X(-52.0), y + 820)
 
     # input: the input capacitor's top plate to the bottom edge, and the shunt capacitor's bottom plate to it
@@ -294,7 +302,7 @@ def draw_side(block, stack, at, sign, side, cap, res, mos):
 
     # ground plates of the gate and shunt capacitors up to TopMetal2
     for x_centre, y0, y1, via_y in ((-65.0, 22.0, 34.0, 23.0), (-24.4, 22.5, 34.0, 23.5), (-58.0, 35.0, 58.0, 57.0)):
-        block.vias(X(x_centre) - 500, um(via_y) - 500, X(x_centre) + 500, um(via_y) + 500, "TopMetal1", "TopMetal2")
+        block.wiring.joint(X(x_centre), um(via_y), "TopMetal1", "TopMetal2", "y")
         block.metal("TopMetal2", X(x_centre) - 1000, um(y0), X(x_centre) + 1000, um(y1))
 
     # gate feeds in the centre column, each drop at its own x
@@ -321,7 +329,7 @@ def draw_side(block, stack, at, sign, side, cap, res, mos):
     mcap = side_place(block, mos(f"XMCAP{1 if side == 'P' else 2}"), sign, -19.5, 16.0)
     x = X(-18.5)
     for name in ("B", "S", "D"):
-        block.wiring.via_at(x, pin_box(mcap, name).center().y, "Metal1", "Metal4", width=190, height=190)
+        block.wiring.joint(x, pin_box(mcap, name).center().y, "Metal1", "Metal4")
     drop(block, x, pin_box(mcap, "B").center().y, um(TRACKS["VSS"]), "Metal1")
     gate = pin_box(mcap, "G1").center()
     drop(block, gate.x, gate.y, um(TRACKS["VB1"]), "Metal1")
@@ -330,17 +338,17 @@ def draw_side(block, stack, at, sign, side, cap, res, mos):
     side_place(block, cap("XCT2" if side == "P" else "XCT3"), sign, -17.6, 1.0)
     bias = TRACKS["T2"] if side == "P" else TRACKS["T3"]
     block.metal("Metal5", X(-7.5), um(13.8), X(-6.5), um(15.6))
-    block.wiring.via_at(X(-7.0), um(15.0), "Metal4", "Metal5", width=190, height=190)
+    block.wiring.joint(X(-7.0), um(15.0), "Metal4", "Metal5", "y")
     drop(block, X(-7.0), um(15.0), um(bias), "Metal4")
-    block.vias(X(-11.0) - 500, um(7.6) - 500, X(-11.0) + 500, um(7.6) + 500, "TopMetal1", "TopMetal2")
+    block.wiring.joint(X(-11.0), um(7.6), "TopMetal1", "TopMetal2", "x")
     block.metal("TopMetal2", X(-12.0), um(6.6), X(0.0), um(8.6))
 
     # the level-shift diode of this side's tap: drain and gate to the tap, source to the divider
     diode = side_place(block, mos("XMD2" if side == "P" else "XMD3"), sign, -4.6, 22.5)
     tap_net, divider = ("T2", "X2") if side == "P" else ("T3", "X3")
     x = X(-4.3)
-    block.wiring.via_at(x, pin_box(diode, "D").center().y, "Metal1", "Metal4", width=190, height=190)
-    drop(block, x, pin_box(diode, "G1").center().y, um(TRACKS[tap_net]), "Metal1")
+    block.wiring.joint(X(-4.06), pin_box(diode, "D").center().y, "Metal1", "Metal4")
+    drop(block, x, pin_box(diode, "G1").center().y, um(TRACKS[tap_net]), "Metal1", pin_x=X(-4.06), track_x=X(-4.06))
     source = pin_box(diode, "S")
     block.metal("Metal1", source.left, source.bottom, X(-2.8), source.top)
     drop(block, X(-3.0), source.center().y, um(TRACKS[divider]), "Metal1")
@@ -358,37 +366,47 @@ def draw_centre(block, res, replica_part):
     rlc = block.place(res("XRLC"), um(-10.0), um(56.4))
     x, y = head_centre(rla, "A")
     drop(block, x, y, um(TRACKS["VSS"]), "Metal1")
-    for lower, upper, net, lane in ((rla, rlb, "X2", -8.7), (rlb, rlc, "X3", -8.0)):
+    for lower, upper, net, lane, joint in ((rla, rlb, "X2", -8.75, -8.85), (rlb, rlc, "X3", -8.0, -8.0)):
         top, bottom = pin_box(lower, "B"), pin_box(upper, "A")
         block.metal("Metal1", top.left, top.bottom, top.right, bottom.top)
         y = (top.center().y + bottom.center().y) // 2
         block.metal("Metal1", top.left, y - 155, um(lane) + 155, y + 155)
-        drop(block, um(lane), y, um(TRACKS[net]), "Metal1")
+        drop(block, um(lane), y, um(TRACKS[net]), "Metal1", along="y", track_x=um(joint))
     pin = pin_box(rlc, "B")
-    block.metal("Metal1", pin.left, pin.bottom, um(-7.3) + 155, pin.top)
-    drop(block, um(-7.3), pin.center().y, um(TRACKS["VS"]), "Metal1")
+    block.metal("Metal1", pin.left, pin.bottom, um(-7.2) + 155, pin.top)
+    drop(block, um(-7.2), pin.center().y, um(TRACKS["VS"]), "Metal1", along="y")
 
     # the reference resistor from VDD, and the tap feeds from VS
     rref = block.place(res("XRREF"), um(-6.5), um(40.0))
     rf2 = block.place(res("XRF2"), um(5.3), um(40.0))
     rf3 = block.place(res("XRF3"), um(9.3), um(40.0))
-    for placed, net in ((rref, "VB1"), (rf2, "T2"), (rf3, "T3")):
+    for placed, net in ((rref, "VB1R"), (rf2, "T2"), (rf3, "T3")):
         x, y = head_centre(placed, "A")
         drop(block, x, y, um(TRACKS[net]), "Metal1")
 
-    # the replica: reference to VB1, source and ring to ground
+    # the replica: the reference current enters its drain strap below the gate's joint, and VB1 leaves above it
     replica = block.place(replica_part, um(-1.71), um(21.0))
     ref = pin_box(replica, "REF").center()
-    drop(block, ref.x, ref.y, um(TRACKS["VB1"]), "Metal1")
+    current = (ref.x - 500, ref.y + 65)
+    sense = (ref.x + 500, ref.y + 965)
+    block.metal("Metal2", current[0], ref.y - 235, ref.x + 100, ref.y + 165)
+    # a second cut from the gate's pad to the strap, beside the primitive's own
+    block.metal("Metal1", ref.x - 600, ref.y - 155, ref.x, ref.y + 155)
+    block.wiring.via_at(ref.x - 450, ref.y, "Metal1", "Metal2", width=190, height=190)
+    block.metal("Metal2", ref.x - 100, ref.y, ref.x + 100, sense[1] + 100)
+    block.metal("Metal2", ref.x - 100, sense[1] - 200, sense[0], sense[1] + 100)
+    drop(block, current[0], current[1], um(TRACKS["VB1R"]), "Metal2", along="y")
+    drop(block, sense[0], sense[1], um(TRACKS["VB1"]), "Metal2", along="y")
+
+    # the replica's source straight up to the ground spine, and its ring to the ground track
+    source = pin_box(replica, "S").center()
+    block.wiring.joint(source.x, source.y, "Metal3", "TopMetal2", "y")
     ring = pin_box(replica, "B")
-    source = pin_box(replica, "S")
-    lane = um(1.1)
-    block.metal("Metal3", source.right - 100, um(22.5), lane + 155, um(23.0))
-    block.wiring.via_at(lane, um(22.75), "Metal3", "Metal4", width=190, height=190)
-    drop(block, lane, ring.center().y, um(TRACKS["VSS"]), "Metal1")
+    drop(block, um(1.3), ring.center().y, um(TRACKS["VSS"]), "Metal1")
 
     # ground: the channel's ground track up to TopMetal2, the centre bar and the spine to the ground pin
-    block.vias(um(-2.0) - 95, um(TRACKS["VSS"]) - 95, um(-2.0) + 95, um(TRACKS["VSS"]) + 95, "Metal3", "TopMetal2")
+    block.wiring.joint(um(-2.0), um(TRACKS["VSS"]), "Metal3", "Metal4", "x")
+    block.wiring.joint(um(-2.0), um(TRACKS["VSS"]) - 155 + 1930, "Metal4", "TopMetal2", "y")
     block.spans[um(TRACKS["VSS"])][0] = min(block.spans[um(TRACKS["VSS"])][0], um(-2.0))
     block.metal("TopMetal2", um(-XC - 1.0), um(33.7), um(XC + 1.0), um(35.7))
     block.metal("TopMetal2", um(-2.0), 0, um(2.0), um(35.7))
@@ -410,25 +428,28 @@ def draw_supplies(block, res, feeds):
     block.metal("TopMetal1", um(-4.18), left.bottom, um(-1.18), um(HEIGHT))
     block.wiring.pin("VS", "TopMetal1", box(um(1.18), um(HEIGHT) - 1000, um(4.18), um(HEIGHT)))
     block.metal("TopMetal1", um(1.18), um(35.0), um(4.18), um(HEIGHT))
-    block.wiring.via_at(um(2.0), um(TRACKS["VS"]), "Metal3", "TopMetal1", width=190, height=190)
-    span = block.spans.setdefault(um(TRACKS["VS"]), [um(2.0), um(2.0)])
-    span[1] = max(span[1], um(2.0))
+    # The joint's Metal3 is 420 nm tall, so it sits 10 nm high to keep the wide-metal space to the ground track.
+    block.wiring.joint(um(2.68), um(TRACKS["VS"]) + 10, "Metal3", "TopMetal1", "x")
+    span = block.spans.setdefault(um(TRACKS["VS"]), [um(2.68), um(2.68)])
+    span[1] = max(span[1], um(2.68))
 
     # the reference resistor's top to VDD, the tap feeds' tops to VS
     rref, rf2, rf3 = feeds
     for placed, edge in ((rref, um(-1.18)), (rf2, um(1.18)), (rf3, um(1.18))):
         x, y = head_centre(placed, "B")
-        block.wiring.via_at(x, y, "Metal1", "TopMetal1", width=190, height=190)
+        block.wiring.joint(x, y, "Metal1", "TopMetal1", "x")
         block.metal("TopMetal1", x, y - 820, edge, y + 820)
 
 
 def draw_tracks(block):
-    """Draw each channel track from its leftmost to its rightmost drop, and name it."""
+    """Draw each channel track from its leftmost to its rightmost drop, and name the inner nets among them."""
     names = {um(y): net for net, y in TRACKS.items()}
     for y, (x0, x1) in sorted(block.spans.items()):
         if y in names:
             track(block, y, x0, x1)
-            block.label("Metal3", names[y], (x0 + x1) // 2, y)
+            # A port keeps its one label on its pin, which rc extraction takes as the port's node.
+            if names[y] not in UNLABELLED:
+                block.label("Metal3", names[y], (x0 + x1) // 2, y)
 
 
 def label_islands(block, stack, at):

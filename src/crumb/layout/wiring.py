@@ -122,6 +122,23 @@ class Wiring:
             self.metal(metal, pad.left, pad.bottom, pad.right, pad.top)
         return drawn
 
+    def joint(self, x, y, low, high, along="x"):
+        """A via block of at least two cuts a level from low to high, in a row along x or y, centred on a point."""
+        metals = span(low, high)
+        levels = [VIAS[pair] for pair in zip(metals, metals[1:])]
+        length = max(2 * via.size + via.space + 2 * max(via.below, via.above) for via in levels)
+        across = max(via.size for via in levels)
+        half_length, half_across = length // 2, across // 2
+        if along == "x":
+            box = kdb.Box(x - half_length, y - half_across, x + half_length, y + half_across)
+        else:
+            box = kdb.Box(x - half_across, y - half_length, x + half_across, y + half_length)
+        drawn = self.vias(box, low, high)
+        single = [name for name, count in drawn.items() if count < 2]
+        if single:
+            raise ValueError(f"joint at {x}, {y} holds one {', '.join(single)}")
+        return drawn
+
     def via_at(self, x, y, low, high, width=None, height=None):
         """A via block centred on a point, one via wide unless width or height say more."""
         half_w = (width or 0) // 2
