@@ -35,10 +35,10 @@ field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
 RING_GDS := $(foreach s,$(RINGED),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all first layouts driver benches check-rings check-ladders check-antenna signoff test sizes clean picture paths
+.PHONY: all first layouts driver benches check-rings check-ladders check-antenna signoff check-rc rc test sizes clean picture paths
 .DELETE_ON_ERROR:
 
-all: check-rings check-ladders check-antenna signoff
+all: check-rings check-ladders check-antenna signoff check-rc
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -190,9 +190,21 @@ signoff: layouts driver $(BENCH_DECKS)
 	status=0; signoff run signoff/prims.toml || status=1; \
 		signoff run signoff/driver.toml || status=1; exit $$status
 
+# the op bench on an "rc" extraction at every corner, checked against the Iq of the signed-off "c" run
+# The check also runs after signoff sim misses a row, so that its table is printed. CORES=n limits the runs to n cores.
+RC_SIM := signoff sim signoff/driver.toml -D parasitics=rc --samples 0 $(if $(CORES),-j $(CORES))
+check-rc: driver $(BENCH_DECKS)
+	status=0; $(RC_SIM) op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/signoff/driver_rc || status=1; \
+		$(VENV)/bin/python -m crumb.rccheck --c build/signoff/driver --rc build/signoff/driver_rc || status=1; \
+		exit $$status
+
+# every driver bench on "rc" at tt, outside CI, for the driver document
+rc: driver $(BENCH_DECKS)
+	$(RC_SIM) op ac pout startup twotone --corner tt --out build/signoff/driver_rc_tt
+
 test: $(VENV)/installed driver $(BENCH_DECKS)
 	$(VENV)/bin/pytest -v -s
-	$(MAKE) check-rings check-ladders check-antenna signoff
+	$(MAKE) check-rings check-ladders check-antenna signoff check-rc
 
 # a first result: one stack drawn into try/, outside the folders that make builds, and checked in DRC and LVS
 first: $(VENV)/installed

@@ -40,7 +40,20 @@ def split_error(devices, stress, spans):
     return found
 
 
-def report(devices, stacks, vs_net, voltages, limits):
+def source_rise(devices, voltages, ground):
+    """Return (volts, device) of the highest source above ground of any stack device at position 1."""
+    found = None
+    base = voltage(voltages, ground)
+    for device in devices:
+        if device.position != 1:
+            continue
+        source = min(voltage(voltages, device.nets["d"]), voltage(voltages, device.nets["s"]))
+        if found is None or source - base > found[0]:
+            found = (source - base, device.path)
+    return found
+
+
+def report(devices, stacks, vs_net, vss_net, voltages, limits):
     stress = {device.path: pairs(device, voltages) for device in devices}
     lines = []
 
@@ -69,6 +82,11 @@ def report(devices, stacks, vs_net, voltages, limits):
     lines.append(f"split_err_mv = {error * 1000:.6g}")
     lines.append(f"split_worst_k = {position}")
 
+    # find the highest source at the bottom of the stacks
+    rise, path = source_rise(devices, voltages, vss_net)
+    lines.append(f"src_rise_mv = {rise * 1000:.6g}")
+    lines.append(f"# src_rise_mv from {path}")
+
     # list the devices outside the stacks by their schematic names
     named = set()
     for device in devices:
@@ -91,10 +109,11 @@ def run(folder):
     # read the netlist as ngspice ran it
     found = circuit(folder)
     vs_net = found.port("vs")
+    vss_net = found.port("vss")
 
     # read the operating point and the kit's ratings
     voltages = read_voltages(folder / "op.raw")
-    lines = report(found.devices, found.stacks, vs_net, voltages, ratings())
+    lines = report(found.devices, found.stacks, vs_net, vss_net, voltages, ratings())
     lines += [f"# {name} is defined twice, and ngspice kept the first definition" for name in found.redefined]
     return lines
 

@@ -138,6 +138,7 @@ op.iq_ma           current from VDD, replica and divider included, mA
 op.vs_v            stack supply, V
 op.vdsK_min_v      least VDS of position K over both sides and all fingers (also _max, vgsK, vdbK)
 op.split_err_mv    largest distance of any stack device's VDS from its share (30, 34 and 36% of its drain voltage), mV
+op.src_rise_mv     highest source of any position 1 stack device above the VSS pin, mV (0 on a "c" netlist)
 op.dc_ratio        worst DC terminal-pair voltage of any MOS device over its rating
 op.gb_max_v        largest gate-to-bulk voltage, printed and not gated
 op.vds_NAME_v      VDS and VGS of each bias device (replica, diodes, MOS capacitors)
@@ -384,6 +385,8 @@ rc              275          1,099       2,426          265.6        0.95 s     
 =============== ============ =========== ============== ============ =========== ========== ======
 
 CI runs about 4,500 such periods (pout and twotone at five corners and the fault's pout), so "c" takes about 20 minutes of transients on two cores and "rc" well over the 45-minute budget. CI therefore uses "c". The "rc" figures at tt are far from the "c" ones: the stack's sources sit about 0.1 V above the VSS pin in the "rc" netlist, which cuts the quiescent current to 7.5 mA. A drop that size needs about 13 ohm between the sources and the pin. With the typical sheet and via resistances of the process specification (sections 2.13 and 2.14) the drawn path comes to under 1 ohm by hand: about 0.4 ohm for the 21 source risers of a side (four vias at 9 ohm on each of three levels and a TopVia1 at 2.2 ohm each), and 0.1 to 0.2 ohm for each TopMetal1 strap and TopMetal2 bar. The cause is not found yet, and the finding is listed as crumb:review:R22 for step 8, where the "rc" figures are to stand beside the "c" ones.
+
+Because a "c" netlist cannot show a fault in the DC wiring, ``make check-rc`` runs the op bench on an "rc" extraction at the five corners into build/signoff/driver_rc, and ``python -m crumb.rccheck`` compares it with the signed-off "c" run in build/signoff/driver. The check fails where a corner's "rc" Iq differs from its "c" Iq by more than 5%, or where op.src_rise_mv exceeds 15 mV. A missing or garbled log, or a pair of runs that are not one "c" and one "rc" extraction, also fails it. ``make`` and ``make test`` run it after the sign-off. ``make rc`` runs every driver bench on "rc" at tt into build/signoff/driver_rc_tt, outside CI.
 
 Specification rows
 ------------------

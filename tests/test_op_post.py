@@ -137,12 +137,13 @@ def test_draft_run_prints_every_figure(draft, capsys):
     status, lines, _ = run_post(draft, capsys)
     assert status == 0
     values = figures(lines)
-    names = ["dc_ratio", "gb_max_v", "split_err_mv", "split_worst_k", "vs_v", "devices"]
+    names = ["dc_ratio", "gb_max_v", "split_err_mv", "split_worst_k", "src_rise_mv", "vs_v", "devices"]
     names += [f"{kind}{k}_{end}_v" for k in (1, 2, 3) for kind, end in
               (("vds", "min"), ("vds", "max"), ("vgs", "min"), ("vgs", "max"), ("vdb", "max"))]
     names += [f"{kind}_{name}_v" for name in ("xmr1", "xmr2", "xmcap1", "xmcap2", "xmd2", "xmd3") for kind in ("vds", "vgs")]
     assert sorted(values) == sorted(names)
     assert values["devices"] == 174
+    assert values["src_rise_mv"] == 0
     assert any(re.match(r"^# dc_ratio from x1\.\S+ v(gs|gd|ds|db|sb) ", line) for line in lines)
     assert all(line.startswith("#") or re.match(r"^\w+ = \S+$", line) for line in lines)
 
@@ -326,7 +327,7 @@ def small_voltages(p=BALANCED, n=BALANCED, a=(1.0, 1.0), b=(1.0, 1.0)):
 
 def small_report(tmp_path, voltages, **netlist):
     devices, stacks, _ = small(tmp_path, **netlist)
-    lines = post.report(devices, stacks, "vs", voltages, LIMITS)
+    lines = post.report(devices, stacks, "vs", "0", voltages, LIMITS)
     print("\n".join(lines))
     return figures(lines), lines
 
@@ -372,6 +373,48 @@ def test_split_error_arithmetic_just_past_50_mv(tmp_path):
     values, _ = small_report(tmp_path, small_voltages(p=(0.9501, 1.0, 1.0499)))
     assert values["split_err_mv"] == pytest.approx(50.1, abs=1e-6)
     assert values["split_worst_k"] == 1
+
+
+# highest stack source on a resistive VSS
+@pytest.mark.parametrize("swapped", [False, True])
+@pytest.mark.parametrize("worse", ["p", "n"])
+def test_source_rise_picks_the_higher_source(tmp_path, worse, swapped):
+    cells = SMALL_CELLS.replace("xsp DP G1 G2 G3 VSS VSS", "xsp DP G1 G2 G3 VSS__1 VSS")
+    cells = cells.replace("xsn DN G1 G2 G3 VSS VSS", "xsn DN G1 G2 G3 VSS__2 VSS")
+    if swapped:
+        cells = cells.replace("XM1_0 n1_0 G1 S B", "X7 S G1 n1_0 B")
+    voltages = small_voltages()
+    high, low = 0.0121, 0.0119
+    voltages["x1.vss__1"], voltages["x1.vss__2"] = (high, low) if worse == "p" else (low, high)
+    values, lines = small_report(tmp_path, voltages, cells=cells)
+    device = "x7" if swapped else "xm1_0"
+    assert values["src_rise_mv"] == pytest.approx(12.1)
+    assert f"# src_rise_mv from x1.xs{worse}.{device}" in lines
+
+
+def test_source_rise_is_taken_from_the_vss_pin(tmp_path):
+    cells = SMALL_CELLS.replace("xsp DP G1 G2 G3 VSS VSS", "xsp DP G1 G2 G3 VSS__1 VSS")
+    folder = small_folder(tmp_path, cells=cells, run=SMALL_RUN.replace("VS 0 driver", "VS VSSX driver"))
+    found = stress.circuit(folder)
+    voltages = dict(small_voltages(), vssx=0.005)
+    voltages["x1.vss__1"] = 0.0121
+    lines = post.report(found.devices, found.stacks, "vs", found.port("vss"), voltages, LIMITS)
+    print("\n".join(line for line in lines if "src_rise" in line))
+    assert figures(lines)["src_rise_mv"] == pytest.approx(7.1)
+    assert "# src_rise_mv from x1.xsp.xm1_0" in lines
+
+
+def test_source_rise_on_a_source_piece_at_a_known_voltage(draft, tmp_path, capsys):
+    # a source held at 12 mV under one side, the other side on VSS
+    folder = copy_of(draft, tmp_path)
+    (folder / "op.raw").unlink()
+    edit(folder / "cells.spice", "xsp DP G1P G2P G3P VSS VSS driver_stack",
+         "xsp DP G1P G2P G3P VSS__1 VSS driver_stack\nVSP VSS__1 VSS 12m")
+    run_ngspice(folder)
+    status, lines, _ = run_post(folder, capsys)
+    assert status == 0
+    assert figures(lines)["src_rise_mv"] == pytest.approx(12, abs=1e-6)
+    assert any(re.match(r"^# src_rise_mv from x1\.xsp\.xm1_\d+$", line) for line in lines)
 
 
 @pytest.mark.parametrize("first", ["p", "n"])

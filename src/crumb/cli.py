@@ -5,6 +5,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import klayout.db as kdb
+
 from crumb import antenna, ratios, rppd, units
 from crumb import tech as kit
 from crumb.layout import capcol, driver, inspect, ladder, matched, mirror, pair, parts, ring, ringcheck
@@ -53,6 +55,13 @@ def make_folder(path):
         raise Refused(f"-o: cannot create folder {path.parent} ({error.strerror})") from None
 
 
+def write_gds(layout, path):
+    """Write a layout without the GDS time stamps, so that the same drawing gives the same file."""
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
 def write_output(out, writer):
     """Write one output through a temporary file; an error names the output, never the temporary file."""
     try:
@@ -65,7 +74,7 @@ def write_cell(out, layout, spice):
     """Write the layout and its netlist beside it."""
     make_folder(out)
     spice_path = out.with_suffix(".spice")
-    write_output(out, lambda path: layout.write(path))
+    write_output(out, lambda path: write_gds(layout, path))
     write_output(spice_path, lambda path: Path(path).write_text(spice))
     return spice_path
 
@@ -284,7 +293,7 @@ def run_block(args):
         raise Refused(f"--schematic: {error}") from None
     layout = driver.draw(schematic, tech)
     make_folder(out)
-    write_output(out, lambda path: layout.write(path))
+    write_output(out, lambda path: write_gds(layout, path))
     box = layout.top_cell().bbox()
     width, height = box.width() / 1000, box.height() / 1000
     print(
