@@ -35,7 +35,7 @@ field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
 RING_GDS := $(foreach s,$(RINGED),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all first layouts driver benches check-rings check-ladders check-antenna signoff check-rc rc test sizes clean picture paths
+.PHONY: all first layouts driver benches check-rings check-ladders check-antenna signoff check-rc rc-reference rc test sizes clean picture paths
 .DELETE_ON_ERROR:
 
 all: check-rings check-ladders check-antenna signoff check-rc
@@ -193,10 +193,16 @@ signoff: layouts driver $(BENCH_DECKS)
 # the op bench on an "rc" extraction at every corner, checked against the Iq of the signed-off "c" run
 # The check also runs after signoff sim misses a row, so that its table is printed. CORES=n limits the runs to n cores.
 RC_SIM := signoff sim signoff/driver.toml -D parasitics=rc --samples 0 $(if $(CORES),-j $(CORES))
+RC_REFERENCE ?= build/signoff/driver
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 check-rc: driver $(BENCH_DECKS)
-	status=0; $(RC_SIM) op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/signoff/driver_rc || status=1; \
-		$(VENV)/bin/python -m crumb.rccheck --c build/signoff/driver --rc build/signoff/driver_rc || status=1; \
+	status=0; $(RC_SIM) op --corner $(CORNERS) --out build/signoff/driver_rc || status=1; \
+		$(VENV)/bin/python -m crumb.rccheck --c $(RC_REFERENCE) --rc build/signoff/driver_rc || status=1; \
 		exit $$status
+
+# the op bench on "c" at every corner, the reference of check-rc in a copy that holds no signed-off run
+rc-reference: driver $(BENCH_DECKS)
+	signoff sim signoff/driver.toml --samples 0 $(if $(CORES),-j $(CORES)) op --corner $(CORNERS) --out build/signoff/driver_c
 
 # every driver bench on "rc" at tt, outside CI, for the driver document
 rc: driver $(BENCH_DECKS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R9), a case raised in a second review of the plan (C1), the faults of the plan found in its schematic study (R10 to R14), the findings of a fresh review of the changed plan (R15 to R17), those of a third review after the schematic steps (R18 to R21), and a finding of the first run on the extracted layout (R22). Each has its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
+This table keeps the findings of the plan's design review (R1 to R9), a case raised in a second review of the plan (C1), the faults of the plan found in its schematic study (R10 to R14), the findings of a fresh review of the changed plan (R15 to R17), those of a third review after the schematic steps (R18 to R21), a finding of the first run on the extracted layout (R22), and the findings of the review after the driver's layout (R23 to R30). Each has its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,47 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - Step 7 measures the pout time per period for "c" and "rc", chooses the style and times the whole .ci/run before the layout lands.
      - doc/driver.rst (Extraction and run time) and doc/benchmark.rst: the pout bench at tt on the extracted driver took 72.1 s with "c" (0.26 s a period) and 265.6 s with "rc" (0.95 s a period). CI uses "c". The whole .ci/run with the extracted driver took 1535 s under ``taskset -c 0,1`` at commit 8603085.
    * - R22
-     - The "rc" extraction of the layout at commit 8603085 puts the stack's sources about 0.1 V above the VSS pin at tt, so the quiescent current falls to 7.5 mA (16.7 mA with "c") and OP1dB to 5.12 dBm. A hand estimate of the drawn ground path gives under 1 ohm, where the drop needs about 13 ohm.
+     - The "rc" extraction of the layout at commit 8603085 puts the stack's sources about 0.1 V above the VSS pin at tt, so the quiescent current falls to 7.5 mA (16.7 mA with "c") and OP1dB to 5.12 dBm. VSS and VS were labelled on their pins and again on the Metal3 tracks of the centre channel, and the "rc" extraction kept the track's label as the port's node, behind a joint of single cuts (21.3 ohm).
+     - high
+     - Label each port once, on its pin. A test holds each port name once among the built layout's labels, and ``make rc`` sets the "rc" figures beside the "c" ones.
+     - tests/test_block.py, test_each_port_is_labelled_once, counts every label of every layer in the built layout. doc/driver.rst (Wire resistance) gives every row at tt on "c" and "rc" from ``make rc`` on the layout of commit 32cb171: Iq 16.14 mA against 16.69 mA (-3.3%), OP1dB 13.00 against 13.26 dBm, and names the wires behind the gain, S11 and stress differences.
+   * - R23
+     - The bias ground joins the TopMetal2 bar through one cut a level, about 0.5 mA through one Via3 against 0.4 mA a via, and VDD, VS and the feeds join their tracks through single cuts. The current-path table covered the stack's path only.
      - medium
-     - Not found yet. Find whether the drawn ground path or the extraction of its vias and top metals sets the drop, and mend the one that does, before the "rc" figures are put beside the "c" ones in step 8.
-     - The "rc" pout and op runs at tt in doc/driver.rst (Extraction and run time). Pending as crumb:review:R22.
+     - Two or more cuts a level at every supply and bias joint, and the current-path table over every DC path.
+     - ``python -m crumb.layout.joints`` finds every via joint of the built layout with its net, and tests/test_joints.py requires two cuts or more at each joint of VDD, VS, VSS, DP, DN, VB1, T2, T3, X2, X3 and the gate nets, and fails copies with one cut taken out of a VB1, T2, VSS and VS joint. The stack's per-finger gate heads and drain bus taps (one Via1 of the primitive's own) are left out and named in doc/driver.rst (Layout). The current-path table over every DC path is doc/current_paths.rst.
+   * - R24
+     - RB1P and RB1N tap VB1 between RREF and the replica, 10.8 mV above the replica's gate in the "rc" netlist, so the stack runs 12.6% above its "c" current.
+     - medium
+     - The feeds take the replica's gate node.
+     - The reference current enters the replica's drain strap on its own track (VB1R), and the VB1 track to RB1P, RB1N and the MOS capacitors leaves the strap above the gate pad's joint. In the "rc" op run at ff_cold of commit 32cb171 the M1 gates and the replica's gate differ by 20 uV. ``make check-rc`` holds the "rc" Iq within 5% of "c" at the five corners.
+   * - R27
+     - A capacitance netlist cannot see DC wiring faults such as R22 and R24, so CI stayed green at commit 8603085 with the "rc" Iq at 7.5 mA.
+     - high
+     - CI runs the op bench on an "rc" extraction at the five corners, and a check of the project's own fails where a corner's "rc" Iq differs from the signed-off "c" Iq by more than 5%, or a stack source sits more than 15 mV above the VSS pin. The replica's source is tied to the stacks' source bars.
+     - ``make check-rc`` (in ``make`` and ``make test``) and src/crumb/rccheck.py, with tests/test_rccheck.py just inside and past each limit, in both orders, and on missing or garbled runs. The fault vss_track_label labels the VSS track again and must fail the check (signoff/driver.toml). At commit 32cb171 the check passes with -3.80% at worst (ff_cold) and a source rise of 7.12 mV at worst (ff_hot), which a hand sum over the drawn path gives within 7% at tt. The replica's source rises straight to the TopMetal2 spine that the stacks' source bars feed.
+   * - R28
+     - ROP and RON (0.5 by 2 um) carry about 0.62 mA RMS at the extracted P1dB at ff_cold, 1.25 mA/um against the 1.2 mA/um of rppd.
+     - medium
+     - Draw ROP and RON at least 1 um wide with the same resistance, and put every RF-carrying resistor in the current-path table at its RMS current at the first step past P1dB.
+     - ROP and RON are 1 by 4.225 um, 1155.5 ohm against 1155.6 ohm before by the kit's typical model. doc/current_paths.rst holds them, the gate feeds and every other RF-carrying resistor at their RMS current at the first step past P1dB.
+   * - R25
+     - In the "c" netlist of commit 452df03, G3P holds 43.3 fF of wiring against C3's 113 fF, 16.1 fF of it to G1P, because the two buses run side by side below the row. G1 swings against the drain, and with G3's wiring removed M3's share of the swing at ff_cold fell from 0.47 to 0.40.
+     - medium
+     - G1 to G3 and drain to G2 at most 5 fF per side, by spacing, bus order or a grounded shield.
+     - Not built yet (step 8b): the coupling table of the user guide from ``signoff extract`` and a check of the project's own. Pending as crumb:review:R25.
+   * - R26
+     - The schematic missed P1dB at ss_hot and 3.0 V (9.994 dBm) and stress at ff_cold and 3.6 V (1.034), neither of which the crossings table held, and op and ac print neither figure.
+     - high
+     - The crossings table adds ss_hot and ff_cold at the supply ends and fast cold devices with slow passives, each with pout, and the re-tune holds ss_hot at 3.0 V and ff_cold at 3.6 V as targets.
+     - Not built yet (steps 8c and 8d). Pending as crumb:review:R26.
+   * - R29
+     - Compaction after the re-tune would move the stress by about 0.014, half of the re-tune's 0.03 margin, and leave the records describing a layout that no longer exists.
+     - low
+     - Compaction comes after the first release, and the re-tune, the records and the views are repeated on the compacted layout.
+     - The work order puts compaction last (step 12). Pending as crumb:review:R29 until then.
+   * - R30
+     - Magic's resistance extraction can fail on cells with no MOS, and the ladder's wiring (about 1 ohm against a 2 kohm unit) moves a ratio by under 0.1%.
+     - low
+     - Only the mirror cells use "rc", and the ladders keep "c".
+     - Not built yet (step 8b). Pending as crumb:review:R30.

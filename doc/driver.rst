@@ -353,7 +353,11 @@ MD2, MD3, MCAP1/2   either side of the replica, drawn by the stack generator as 
 CT2, CT3            at the bottom of the centre column
 =================== ==================================================================================================
 
-VDD and VS leave at the top edge on 3 um TopMetal1 bars over RDROP's heads, and VSS leaves at the bottom edge on a 4 um TopMetal2 spine that joins a TopMetal2 bar over both stacks. The bias nets cross the centre on a channel of Metal3 tracks (VB1, T3, T2, X3, X2, VSS and VS), with a Metal4 drop from every pin to its track. Each rppd is drawn by the ladder generator as a ladder of one unit of the schematic's size.
+VDD and VS leave at the top edge on 3 um TopMetal1 bars over RDROP's heads, and VSS leaves at the bottom edge on a 4 um TopMetal2 spine that joins a TopMetal2 bar over both stacks. The bias nets cross the centre on a channel of Metal3 tracks (VB1, VB1R, T3, T2, X3, X2, VSS and VS), with a Metal4 drop from every pin to its track. Each rppd is drawn by the ladder generator as a ladder of one unit of the schematic's size.
+
+The reference current runs from RREF on its own short track (VB1R) into the replica's Metal2 drain strap, below the joint of the replica's gate pad. The VB1 track that feeds RB1P, RB1N and the MOS capacitors leaves from the top of that strap, where no current flows, so the feeds take the replica's gate voltage and not a point on the reference current's path. The replica's source bus rises straight to the TopMetal2 ground spine, which the two stacks' source bars feed, instead of through the channel's ground track. Every joint on a supply or bias net holds at least two cuts a level (``python -m crumb.layout.joints`` lists every via joint of the layout with its net and fails on a single cut, and tests/test_joints.py runs it on the built layout and on copies with one cut taken out). Each column riser of the stacks holds two TopVia1 and eight cuts on each lower level, and each source strap reaches its TopMetal2 bar through 16 TopVia2. The one exception is inside the stack primitive: each finger's gate head and each drain column's tap to the Metal1 drain bus hold one Via1 of the primitive's own, because the drain current takes the column risers and a gate carries none. The joint check leaves those out. ROP and RON are 1 um wide and 4.225 um long, the same resistance as the earlier 0.5 by 2 um, so their RF current stays under the rppd density.
+
+Each port is labelled once, on its pin at the cell edge. The channel's VSS and VS tracks carry no label, because an "rc" extraction keeps one label of each connected piece as the port's node (Extraction below). tests/test_block.py counts every label of every layer in the built layout and requires each port name exactly once.
 
 C2, C3, CT2, CT3, CSHP and CSHN hold VSS on their top plate (the first terminal of cap_cmim) and the signal on the bottom plate, so each ground plate reaches the TopMetal2 ground through a TopVia2. The schematic holds the same orientation. The kit's cap_cmim model puts 55 mohm in series with the top plate and is otherwise the same both ways round.
 
@@ -384,9 +388,50 @@ c               275          709         0              72.1         0.26 s     
 rc              275          1,099       2,426          265.6        0.95 s      5.12 dBm   7.5 mA
 =============== ============ =========== ============== ============ =========== ========== ======
 
-CI runs about 4,500 such periods (pout and twotone at five corners and the fault's pout), so "c" takes about 20 minutes of transients on two cores and "rc" well over the 45-minute budget. CI therefore uses "c". The "rc" figures at tt are far from the "c" ones: the stack's sources sit about 0.1 V above the VSS pin in the "rc" netlist, which cuts the quiescent current to 7.5 mA. A drop that size needs about 13 ohm between the sources and the pin. With the typical sheet and via resistances of the process specification (sections 2.13 and 2.14) the drawn path comes to under 1 ohm by hand: about 0.4 ohm for the 21 source risers of a side (four vias at 9 ohm on each of three levels and a TopVia1 at 2.2 ohm each), and 0.1 to 0.2 ohm for each TopMetal1 strap and TopMetal2 bar. The cause is not found yet, and the finding is listed as crumb:review:R22 for step 8, where the "rc" figures are to stand beside the "c" ones.
+CI runs about 4,500 such periods (pout and twotone at five corners and the fault's pout), so "c" takes about 20 minutes of transients on two cores and "rc" well over the 45-minute budget. CI therefore uses "c".
 
-Because a "c" netlist cannot show a fault in the DC wiring, ``make check-rc`` runs the op bench on an "rc" extraction at the five corners into build/signoff/driver_rc, and ``python -m crumb.rccheck`` compares it with the signed-off "c" run in build/signoff/driver. The check fails where a corner's "rc" Iq differs from its "c" Iq by more than 5%, or where op.src_rise_mv exceeds 15 mV. A missing or garbled log, or a pair of runs that are not one "c" and one "rc" extraction, also fails it. ``make`` and ``make test`` run it after the sign-off. ``make rc`` runs every driver bench on "rc" at tt into build/signoff/driver_rc_tt, outside CI.
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The "rc" Iq of 7.5 mA in the table above came from the labels, not from the drawn path. The layout of commit 8603085 labelled VSS and VS twice, on the pin and again on the Metal3 track of the centre channel. signoff's "rc" extraction keeps one label of each connected piece as the port's node, and it kept the track's. The whole stack current then reached the port through the track's joint to the top metals, one cut on each of Via3, Via4, TopVia1 and TopVia2, and the stack's sources sat about 0.1 V above the port. The layout now labels each port once, on its pin, and every supply and bias joint holds two cuts or more (Layout above).
+
+signoff/driver.toml extracts with "c" unless you set ``-D parasitics=rc``. ``make rc`` runs every driver bench on the "rc" extraction at tt into build/signoff/driver_rc_tt. The table sets its figures beside those of ``signoff run signoff/driver.toml`` ("c"), both on the layout of commit 32cb171.
+
+============== ================ ============ ============ ============
+row            limit            "c" at tt    "rc" at tt   difference
+============== ================ ============ ============ ============
+gain           at least 10 dB   17.92 dB     16.60 dB     -1.31 dB
+p1db           at least 10 dBm  13.26 dBm    13.00 dBm    -0.27 dB
+stress         at most 1.0      1.069        1.047        -0.022
+stress_startup at most 1.0      0.630        0.626        -0.004
+iq             at most 25 mA    16.69 mA     16.14 mA     -3.3%
+stability      at least 1.0     1.091        1.088        -0.002
+pae            at least 15%     26.01%       25.11%       -0.90%
+oip3           at least 20 dBm  25.00 dBm    24.08 dBm    -0.92 dB
+s11            at most -10 dB   -23.86 dB    -14.16 dB    +9.70 dB
+============== ================ ============ ============ ============
+
+Three figures move by more than the plan's 0.3 dB or 0.02 of stress. To find the wire behind each, the "rc" decks of ``make rc`` were run again by hand with the wire resistors of one group of nets set to 1 uohm in a copy of the extracted netlist.
+
+- The gain, S11 and OIP3 follow the G1 wiring. With the G1P and G1N wires shorted, the gain is 17.75 dB and S11 -19.8 dB, and with every wire shorted 17.85 dB and -24.4 dB. In the "rc" network, CINP's plate sees about 25 ohm to the 40 gates of M1 in parallel. The path runs through the two-cut joints from Metal5 down to the Metal1 gate bus (about 4.5 ohm a level), the 12.7 um Metal3 track from the bus's outer end to CINP, the Metal1 bus itself, fed from that one end, and each finger's gate. The input match of step 8c is re-tuned on this netlist as well.
+- The stress follows the ground wiring. With the VSS wires shorted it is 1.061, and with every wire shorted 1.069, the "c" figure.
+- The quiescent current is 3.3% lower, because the stack's sources sit 6.1 mV above the VSS pin and the replica's source about 3 mV (below).
+
+``make check-rc``, which ``make`` and ``make test`` run after the sign-off, runs the op bench on the "rc" extraction at the five corners into build/signoff/driver_rc, and ``python -m crumb.rccheck`` holds it against the op runs of the signed-off "c" run in build/signoff/driver. It fails where a corner's "rc" Iq differs from its "c" Iq by more than 5%, or where a stack source sits more than 15 mV above the VSS pin (op.src_rise_mv, the highest source of a position 1 device). A missing or garbled log, or a pair of runs that are not one "c" and one "rc" extraction, also fails it. It takes about 20 s. In a copy of the project that holds no signed-off run, ``make rc-reference`` runs the "c" op runs first and ``RC_REFERENCE=build/signoff/driver_c`` points the check at them. The table is from ``make check-rc`` on the layout of commit 32cb171.
+
+========= =========== ============ ============ ======= ============ ==================
+corner    "c" Iq (mA) "rc" Iq (mA) difference   margin  source rise  margin (of 15 mV)
+========= =========== ============ ============ ======= ============ ==================
+tt        16.69       16.14        -3.30%       1.70%   6.10 mV      8.90 mV
+ss_cold   14.46       14.01        -3.17%       1.83%   5.29 mV      9.71 mV
+ss_hot    14.96       14.55        -2.73%       2.27%   5.50 mV      9.50 mV
+ff_cold   18.71       18.00        -3.80%       1.20%   6.80 mV      8.20 mV
+ff_hot    19.46       18.82        -3.33%       1.67%   7.12 mV      7.88 mV
+========= =========== ============ ============ ======= ============ ==================
+
+The fault vss_track_label (tests/faults/vss_track_label.patch) labels the channel's VSS track again, as commit 8603085 did. signoff/driver.toml lists it with ``make rc-reference check-rc RC_REFERENCE=build/signoff/driver_c`` as its command, which must fail. With it, the "rc" Iq at tt is 14.49 mA against 16.69 mA, 13% low.
+
+The source rise was compared once with a hand calculation from the drawn path and Magic's resistances (the kit's Magic extraction rules, ihp-sg13g2-extract.tech, at the typical corner: 9 ohm for each cut of Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2, 17 ohm for a contact, 11 mohm a square of TopMetal2). At tt on "rc" each side carries 8.07 mA, and an inner source column of two fingers 0.40 mA. The farthest inner column drops 2.6 mV through its 14 contacts, 11 Via1 and its riser of eight cuts a level and two TopVia1 (6.5 ohm). The 16 TopVia2 of a side add 0.6 mV, the TopMetal2 bar over the stack 1.0 mV at its far end (half of its 0.24 ohm, the current spread along it), the centre bar 0.9 mV (0.11 ohm) and the ground spine, which carries both sides, 1.5 mV (0.09 ohm). The sum is 6.5 mV, against 6.10 mV from the op bench, 7% high. tests/test_rccheck.py repeats this sum from the drawn layout.
 
 Specification rows
 ------------------

@@ -1,6 +1,7 @@
 """Resistive extraction check"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -227,3 +228,56 @@ def test_corner_outside_the_runs_fails(tmp_path, capsys):
     limits = tmp_path / "driver.limits.toml"
     limits.write_text(LIMITS.read_text() + '\n[[corner]]\nname = "fs_hot"\nprocess = "fs"\nvdd = 3.3\ntemp = 125\n')
     refused(c_run, rc_run, capsys, "no op run at fs_hot", limits)
+
+
+# the source rise against a hand sum over the drawn ground path
+GDS = ROOT / "build" / "driver" / "driver.gds"
+EXTRACT_RULES = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
+# op bench at tt on "rc", make check-rc on the layout of commit 32cb171
+IQ_TT_MA = 16.144
+SOURCE_RISE_TT_MV = 6.1029
+
+
+def magic_resistances():
+    """Typical via resistance (ohm a cut) and sheet resistance (ohm a square) from the kit's Magic rules."""
+    from crumb import tech as kit
+
+    text = kit.kit_root().joinpath(*EXTRACT_RULES).read_text()
+    typical = text[:text.index("variants (hrhc)")]
+    cuts = {name: float(value) / 1000 for name, value in re.findall(r"^\s*contact\s+(\w+)\s+(\d+)", typical, re.M)}
+    sheets = {name: float(value) / 1000 for name, value in re.findall(r"^\s*resist\s+\(\w+\)/(metal\d)\s+(\d+)", typical, re.M)}
+    return cuts, sheets
+
+
+def test_source_rise_against_a_hand_sum():
+    import klayout.db as kdb
+
+    from crumb import tech as kit
+    from crumb.layout import inspect, paths
+
+    cuts, sheets = magic_resistances()
+    drawn = paths.measure(GDS).values
+    tech = kit.load()
+    layout, cell = inspect.read_layout(GDS)
+    rows = sorted((polygon.bbox() for polygon in inspect.region(layout, cell, tech, "Activ.drawing").merged().each()
+                   if polygon.is_box() and polygon.bbox().width() > 20_000), key=lambda box: box.left)
+    vss = paths.pins(layout, cell, tech)["VSS"][1]
+    row = rows[0]
+
+    # split the supply current over the fingers, an inner source column serving two
+    side_ma = IQ_TT_MA / 2
+    column_ma = 2 * side_ma / (2 * (drawn["stackP.columns"] - 1) // 2)
+    column_ohm = (cuts["alldiffcont"] / drawn["stackP.contacts_per_column"] + cuts["via1"] / drawn["stackP.Via1_per_column"]
+                  + sum(cuts[via] / drawn[f"stackP.source.{name}"] for via, name in
+                        (("via2", "Via2"), ("via3", "Via3"), ("via4", "Via4"), ("via5", "TopVia1"))))
+
+    # run the side's current up the TopVia2, along the bar over the stack, the centre bar and the spine
+    bar_um = drawn["stackP.source_bar_um"]
+    strap_ohm = cuts["via6"] / drawn["stackP.source.TopVia2"]
+    far_ohm = sheets["metal7"] * row.width() / 1000 / bar_um / 2
+    centre_ohm = sheets["metal7"] * (vss.left - row.right) / 1000 / 2.0
+    spine_ohm = sheets["metal7"] * ((row.bottom + 700) - vss.center().y) / 1000 / drawn["VSS.bar_um"]
+    hand_mv = (column_ma * column_ohm + side_ma * (strap_ohm + far_ohm + centre_ohm) + IQ_TT_MA * spine_ohm)
+    print(f"column {column_ma:.3f} mA x {column_ohm:.2f} ohm, strap {strap_ohm:.3f}, bar {far_ohm:.3f}, centre "
+          f"{centre_ohm:.3f}, spine {spine_ohm:.3f} ohm: {hand_mv:.2f} mV by hand, {SOURCE_RISE_TT_MV} mV on the bench")
+    assert hand_mv == pytest.approx(SOURCE_RISE_TT_MV, rel=0.2)
