@@ -901,7 +901,7 @@ VDD    TopMetal1  top, left of the centre line
 VSS    TopMetal2  bottom, on the centre line
 ====== ========== =============================================
 
-signoff/driver.toml names build/driver/driver.gds as the driver's layout and build/driver/driver.spice as its schematic, so ``signoff run signoff/driver.toml`` judges the layout in DRC and LVS and runs every bench on its extracted netlist.
+signoff/driver.toml names build/driver/driver.gds as the driver's layout and build/driver/driver.spice as its schematic, so ``signoff run signoff/driver.toml`` judges the layout in DRC and LVS and runs every bench on its extracted netlist. It extracts with capacitance only ("c"), and ``-D parasitics=rc`` adds the wire resistance. ``make check-rc`` runs the op bench on the "rc" extraction at the five corners and fails where its quiescent current differs from the signed-off "c" run's by more than 5%, or a stack source sits more than 15 mV above the VSS pin. ``make rc`` runs every driver bench on "rc" at tt into build/signoff/driver_rc_tt. ``python -m crumb.layout.joints GDS`` lists every via joint of a driver layout with fewer than two cuts on a supply or bias net and exits 1 when it finds one.
 
 Two commands write the driver's figures for doc/ from the built layout. ``make picture`` draws doc/driver_layout.png with ``python -m crumb.picture GDS PNG [--width N]``, which refuses a picture over 200 kB. ``make paths`` writes doc/current_paths.rst with ``python -m crumb.layout.paths GDS --run build/signoff/driver``, which measures the widths and the contact and via counts on the current paths from the GDS and sets them against the process specification's densities. The current is the largest pout.idd_max_ma over the corners of the last sign-off run, read from each corner's post.log in that run's folder. The command refuses in one line when the folder holds no report, when the report is of another layout than the GDS (by its hash), or when a corner's figure is missing or garbled. ``--current-ma I`` gives the current by hand instead. Both commands exit 2 with one line when the layout is missing or cannot be measured.
 
