@@ -35,10 +35,10 @@ field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
 RING_GDS := $(foreach s,$(RINGED),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all first layouts driver benches check-rings check-ladders check-antenna signoff check-rc rc-reference rc test sizes clean picture paths
+.PHONY: all first layouts driver benches check-rings check-ladders check-antenna signoff check-rc rc-reference rc check-run test sizes clean picture paths
 .DELETE_ON_ERROR:
 
-all: check-rings check-ladders check-antenna signoff check-rc
+all: check-rings check-ladders check-antenna signoff check-rc check-run
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -163,8 +163,8 @@ check-rings: $(RING_GDS)
 check-antenna: $(STACK_GDS) $(RING_GDS) $(LADDER_GDS) $(CAPCOL_GDS) $(PAIR_GDS) $(MIRROR_GDS) $(DRIVER)/driver.gds
 	$(CRUMB) check antenna $^
 
-# the driver's picture and current-path table in doc/, from the built layout; the table takes the largest mean
-# supply current of the pout bench up to P1dB over the corners of the last sign-off run of that layout
+# the driver's picture and current-path table in doc/, from the built layout; the table takes its currents from
+# the op and pout runs of the last sign-off run of that layout
 picture: $(DRIVER)/driver.gds
 	$(VENV)/bin/python -m crumb.picture $< doc/driver_layout.png
 
@@ -208,9 +208,13 @@ rc-reference: driver $(BENCH_DECKS)
 rc: driver $(BENCH_DECKS)
 	$(RC_SIM) op ac pout startup twotone --corner tt --out build/signoff/driver_rc_tt
 
+# the tests that read the last sign-off run, such as the current-path table's
+check-run: $(VENV)/installed
+	$(VENV)/bin/pytest -v -s -m run
+
 test: $(VENV)/installed driver $(BENCH_DECKS)
-	$(VENV)/bin/pytest -v -s
-	$(MAKE) check-rings check-ladders check-antenna signoff check-rc
+	$(VENV)/bin/pytest -v -s -m "not run"
+	$(MAKE) check-rings check-ladders check-antenna signoff check-rc check-run
 
 # a first result: one stack drawn into try/, outside the folders that make builds, and checked in DRC and LVS
 first: $(VENV)/installed

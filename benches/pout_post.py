@@ -117,6 +117,33 @@ def compression(pin, pout, pdc):
     }
 
 
+def rms(wave, samples):
+    """RMS of the AC part of a wave over whole periods."""
+    part = wave[samples]
+    return float(np.sqrt(np.mean((part - np.mean(part)) ** 2)))
+
+
+def gate_nets(devices):
+    """The gate net of every stack position on each side, by the net's own name, in stack order."""
+    found = {}
+    stacked = sorted((device for device in devices if device.stack), key=lambda device: (device.stack, device.position))
+    for device in stacked:
+        net = device.nets["g"]
+        name = net.rsplit(".", 1)[-1]
+        if found.get(name, net) != net:
+            raise BenchError(f"gate nets {found[name]} and {net} both end in {name}")
+        found[name] = net
+    return found
+
+
+def swing_lines(nodes, nets, step, periods, window_periods):
+    """RMS of the AC part of each named net over the window of one step."""
+    samples = window(step, periods, window_periods)
+    lines = [f"vrms_{name}_v = {rms(voltage(nodes, net), samples):.6g}" for name, net in nets.items()]
+    lines.append(f"# vrms_*_v over the window of step {step}, the first step past P1dB")
+    return lines
+
+
 def stress_lines(devices, voltages, step_of, drains, limits, soa):
     """Stress figures over the sampled windows, each with the device and step that set it."""
     values, where = peaks(devices, voltages)
@@ -153,9 +180,10 @@ def run(folder):
     # read the netlist, the deck's schedule and the waveforms
     found = circuit(folder)
     drains = [found.port("dp"), found.port("dn")]
+    swung = {"outp": found.port("outp"), "outn": found.port("outn")} | gate_nets(found.devices)
     echo = read_echoes(folder / "run.log", ECHOES)
     steps, periods, window_periods = schedule(echo)
-    vectors = node_vectors(found, "src", "out", "vdd", *drains) + [SUPPLY_CURRENT]
+    vectors = node_vectors(found, "src", "out", "vdd", *drains, *swung.values()) + [SUPPLY_CURRENT]
     time, nodes, currents = read_waves(folder / "pout.raw", vectors)
     check_time(time, echo["f0_hz"], steps, periods)
 
@@ -166,6 +194,7 @@ def run(folder):
     lines.append(f"steps_to_compression = {last}")
     current, step = supply_ma(currents, last, periods, window_periods)
     lines += [f"idd_max_ma = {current:.6g}", f"# idd_max_ma at step {step}, the largest mean up to the first step past P1dB"]
+    lines += swing_lines(nodes, swung, last, periods, window_periods)
 
     # take the stress over the windows up to the first step past the 1 dB point
     samples = np.concatenate([window(step, periods, window_periods) for step in range(last + 1)])

@@ -368,13 +368,35 @@ The layout is clean in the kit's DRC deck and in its antenna deck (``make check-
 Current paths
 ~~~~~~~~~~~~~
 
-The table below holds every wire, contact and via on the stack current's path against the maximum current densities of the process specification (section 2.15, and section 2.8 for rppd). It was written by ``make paths CURRENT_MA=25.01``, which measures the drawn widths and counts from build/driver/driver.gds (``python -m crumb.layout.paths``). The current is the largest mean supply current of the pout bench up to the first step past P1dB over the five corners, pout.idd_max_ma, 25.01 mA at ff_cold in the run of commit 8603085. VDD, RDROP, VS and VSS carry all of it, and each side's drain and source carry half. A drain column and an inner source column each serve two fingers, so each carries the side's current over its 20 drain columns. The Metal1 of a column and its Metal2 strap are each taken as carrying the whole column current, although they run in parallel. RDROP's heads hold one row of contacts, counted at the kit's pitch of 0.34 um.
+The table below holds every wire, contact and via that carries DC in the block, and every resistor that carries RF current, against the maximum current densities of the process specification (section 2.15, and section 2.8 for rppd). ``make paths`` writes it with ``python -m crumb.layout.paths build/driver/driver.gds --run build/signoff/driver``, which measures the drawn widths and cut counts in the layout and takes the currents from the last sign-off run, and refuses a run whose report names another layout. The table here was made from ``signoff run signoff/driver.toml -j 3 --only spec`` on the uncommitted tree of branch paths (based on commit 32cb171).
 
-The densities of the specification hold for 11 years at 105 C, and the table is held at that temperature. ff_hot and ss_hot run at 125 C, where the table claims no lifetime, because the specification gives neither a density there nor a derating. The least margin is on RDROP's head contacts (1.13), which carry 28.2 mA at 0.3 mA each.
+===== ======================================================== =========================================================
+rows  what they cover                                          current
+===== ======================================================== =========================================================
+stack VDD, RDROP, VS, the drain and source paths of both       the largest mean supply current of the pout bench up to
+      stacks, VSS                                              the first step past P1dB (pout.idd_max_ma)
+bias  RREF and the replica, RF2, RF3, MD2 and MD3, the         DC on the op bench, from the voltage across each resistor
+      divider RLC, RLB and RLA, the gate feeds, the joints
+      between the centre channel's Metal3 tracks and the top
+      metals, the replica's source lift to the TopMetal2 spine
+RF    ROP, RON, RB1P, RB1N, RG2P, RG2N, RG3P and RG3N, with    RMS on the pout bench at the first step past P1dB, from
+      their own joints and wires                               the swing of the driven end (vrms figures of
+                                                               benches/pout_post.py)
+===== ======================================================== =========================================================
+
+Every current is the largest over the five corners, and the from column names the bench and corner that set it. A row that carries both DC and RF current takes the larger of the two. In the stack rows VDD, RDROP, VS and VSS carry all of the supply current and each side's drain and source carry half. A drain column and an inner source column each serve two fingers, so each carries the side's current over its 20 drain columns, and the Metal1 of a column and its Metal2 strap are each taken as carrying the whole column current.
+
+A bias branch current is the voltage across its resistor divided by Rppd.resistance at the corner's resistor process (res in signoff/driver.limits.toml), with the resistor's size from build/driver/driver.spice. A device group (the replica MR1 and MR2, MD2, MD3) carries what the resistors bring to its drain net. The RF current of a resistor is the RMS of its driven end over its resistance, with the far end at AC ground. At the first step past P1dB VB1, T2 and T3 swing by at most 2.2 mV RMS at every corner, against 165 mV or more on the G1 gates (read from the pout.raw of the same run), and the P and N feeds of one bias net are taken as equal and opposite there, so their currents run from one feed to the other along the track and none reaches the bias devices.
+
+The current in the metal follows from where it enters. A joint that splits the metal carries what enters on one side of it. A wire is cut across at every step between its vias and contacts, and its row gives the cut with the least margin. Current spreads evenly over the cuts of one via level and over the contacts of a head or diffusion. A wire inside a loop of metal is held to all the current that enters the loop, at its least width. The pads between the levels of one via stack have no row of their own, and a joint's row names every level and is held to the level with the least capacity. An rppd head counts the contacts of 0.16 um that fit at the kit's pitch of 0.34 um along its contact bar, which gives one contact for a 0.5 um resistor and three for a 1 um one.
+
+The densities of the specification hold for 11 years at 105 C, and the table holds at that temperature only. The currents include ss_hot and ff_hot, which run at 125 C, but the limits are those of 105 C, because the specification gives neither a density nor a derating at 125 C. The table therefore claims no lifetime at 125 C. The resistances hold no temperature term, and the note under the table gives how far the currents can be off at the corners' temperatures by the kit's rppd model card.
 
 .. include:: current_paths.rst
 
-tests/test_paths.py regenerates the table from the built layout and requires it to equal this one, so a change of a drawn width or of a contact or via count fails the test until the table is written again. It also requires every margin to be at least 1, checks RDROP's head contacts by hand (31.86 um of contact bar, 94 contacts, 28.2 mA), and takes one TopVia1 out of the first and then the last drain riser, which must lower the count.
+The rows that miss are listed under the table. RLA is 0.5 um wide, so each of its heads holds one contact, which carries 0.365 mA of DC at ff_hot against 0.3 mA. RB1P and RB1N carry 0.671 mA RMS at ss_hot, which is more than their 0.31 um Metal3 and Metal4 wiring can take (0.62 mA), and more than the 0.3 um Metal1 from the VB1 head to its drop and the 0.31 um G1 bus where the feed joins it (0.36 mA). They need a wider RLA in the schematic and wider feed wiring in the layout generator, and they stay in the table until then.
+
+tests/test_paths.py regenerates the table from the built layout and the last sign-off run and requires it to equal this one, so a change of a drawn width, a cut count or a current fails the test until the table is written again. It requires every margin to be at least 1, every joint of a supply or bias net to hold two cuts a level, and the list under the table to name every row under its limit. It checks the RREF, MD2, VS track, ground track and replica lift rows against hand figures from the run's node voltages, and an RMS row against a hand sine. It takes one cut out of the ground track's joint and one out of RB1P's feed joint, which must lower the count and be named, and a missing or damaged op.raw or post.log must make the command fail with one line.
 
 Extraction and run time
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -29,7 +29,7 @@ def without_cut(tmp_path, net, via):
     top.flatten(True)
     shapes = top.shapes(layout.find_layer(*TECH.layer(f"{via}.drawing")))
     point = kdb.Point(round(joint.x * 1000), round(joint.y * 1000))
-    shapes.erase(next(shape for shape in shapes.each() if shape.bbox().contains(point)))
+    shapes.erase(min(shapes.each(), key=lambda shape: shape.bbox().center().distance(point)))
     path = tmp_path / "driver.gds"
     layout.write(str(path))
     print(f"{net} {via} joint at {joint.x:g}, {joint.y:g} um left with one cut")

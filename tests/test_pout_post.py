@@ -36,7 +36,7 @@ def load_post():
 post = load_post()
 
 CELLS = """\
-.subckt driver DP DN VS VSS
+.subckt driver DP DN OUTP OUTN VS VSS
 xsp DP G1 G2 G3 VSS VSS driver_stack
 xsn DN G1 G2 G3 VSS VSS driver_stack
 XMA A GA VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -48,7 +48,7 @@ XM2_0 n2_0 G2 n1_0 B sg13_lv_nmos w=5u l=0.13u
 XM3_0 D G3 n2_0 B sg13_lv_nmos w=5u l=0.13u
 .ends
 """
-RUN = "* small pout run\n.include cells.spice\nx1 DP DN VS 0 driver\n.end\n"
+RUN = "* small pout run\n.include cells.spice\nx1 DP DN OUTP OUTN VS 0 driver\n.end\n"
 
 # bias of the small driver; the drains swing 0.3 V about 3 V in antiphase
 NODES = {
@@ -58,6 +58,8 @@ NODES = {
 }
 DRAIN_V = 3.0
 DRAIN_SWING = 0.3
+# each output plate carries half the output swing about a small offset, which the RMS leaves out
+OUTPUT_DC = 0.05
 # worst pair of the bias: VDS of M3 at the drain crest
 BASE_VDS = DRAIN_V + DRAIN_SWING - 1.92
 
@@ -121,6 +123,8 @@ def waves(pin_dbm=PIN_DBM, amplifier=tanh_amplifier, spikes=(), points=None):
         "i(vdd)": -np.where(inside, SUPPLY_A + 0.01 * np.sin(2 * phase), 0),
         "v(dp)": DRAIN_V + DRAIN_SWING * np.sin(phase) + np.where(inside, 0, 0.5),
         "v(dn)": DRAIN_V - DRAIN_SWING * np.sin(phase),
+        "v(outp)": OUTPUT_DC + output[step] * np.sin(phase + 0.3) / 2,
+        "v(outn)": OUTPUT_DC - output[step] * np.sin(phase + 0.3) / 2,
     }
     vectors |= {f"v({net})": np.full(count, value) for net, value in NODES.items()}
     for net, at, volts, place in spikes:
@@ -318,8 +322,77 @@ def test_model_limits_and_range_on_the_bias(tmp_path, capsys):
     assert values["ds_range_margin_v"] == pytest.approx(soa["ds_range"] - BASE_VDS, abs=1e-5)
     assert values["drain_peak_v"] == pytest.approx(DRAIN_V + DRAIN_SWING, abs=1e-5)
     names = ["gain_ss_db", "op1db_dbm", "ip1db_dbm", "pae_pct", "steps_to_compression", "idd_max_ma", "stress_ratio",
-             "gb_max_v", "soa_ratio", "ds_range_margin_v", "worst_vds_v", "drain_peak_v"]
+             "gb_max_v", "soa_ratio", "ds_range_margin_v", "worst_vds_v", "drain_peak_v",
+             "vrms_outp_v", "vrms_outn_v", "vrms_g1_v", "vrms_g2_v", "vrms_g3_v"]
     assert sorted(values) == sorted(names)
+
+
+# swing of the outputs and gates at the first step past the 1 dB point
+def test_output_swing_of_a_known_sine(tmp_path, capsys):
+    last = compression_step()
+    # each plate carries half the output amplitude as a sine about OUTPUT_DC
+    amplitude = float(tanh_amplifier(emf(PIN_DBM[last]))) / 2
+    print(f"step {last}: plate amplitude {amplitude:.5f} V, hand RMS {amplitude / math.sqrt(2):.5f} V")
+    status, lines, _ = run_post(run_folder(tmp_path), capsys)
+    assert status == 0
+    values = figures(lines)
+    assert values["vrms_outp_v"] == pytest.approx(amplitude / math.sqrt(2), rel=1e-5)
+    assert values["vrms_outn_v"] == pytest.approx(amplitude / math.sqrt(2), rel=1e-5)
+    assert f"# vrms_*_v over the window of step {last}, the first step past P1dB" in lines
+
+
+def test_gate_swing_of_a_known_sine(tmp_path, capsys):
+    # 0.4 V on G1's 0.7 V bias and nothing on G2 and G3
+    last = compression_step()
+    status, lines, _ = run_post(run_folder(tmp_path, spikes=[("x1.g1", last, 0.4, "window")]), capsys)
+    assert status == 0
+    values = figures(lines)
+    print(f"hand: G1 {0.4 / math.sqrt(2):.6f} V RMS")
+    assert values["vrms_g1_v"] == pytest.approx(0.4 / math.sqrt(2), rel=1e-5)
+    assert values["vrms_g2_v"] == pytest.approx(0.0, abs=1e-9)
+    assert values["vrms_g3_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("at_last, before", [(0.5, 0.3), (0.3, 0.5)])
+def test_gate_swing_is_taken_at_the_first_step_past_p1db_in_either_order(tmp_path, capsys, at_last, before):
+    last = compression_step()
+    spikes = [("x1.g2", last, at_last, "window"), ("x1.g2", last - 1, before, "window"), ("x1.g2", last + 1, 0.9, "window")]
+    print(f"G2 sine of {before} V at step {last - 1}, {at_last} V at step {last}, 0.9 V at step {last + 1}")
+    status, lines, _ = run_post(run_folder(tmp_path, spikes=spikes), capsys)
+    assert status == 0
+    assert figures(lines)["vrms_g2_v"] == pytest.approx(at_last / math.sqrt(2), rel=1e-5)
+
+
+def test_gate_swing_outside_the_window_is_left_out(tmp_path, capsys):
+    last = compression_step()
+    status, lines, _ = run_post(run_folder(tmp_path, spikes=[("x1.g3", last, 0.9, "outside")]), capsys)
+    assert status == 0
+    assert figures(lines)["vrms_g3_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gate_nets_of_both_sides_are_named_apart(tmp_path, capsys):
+    # each side's stack on its own gate nets, as in the driver
+    folder = run_folder(tmp_path)
+    (folder / "cells.spice").write_text(CELLS.replace("xsn DN G1 G2 G3", "xsn DN G1N G2N G3N"))
+    time, vectors = waves()
+    last = compression_step()
+    phase = 2 * np.pi * F0 * time
+    vectors |= {f"v(x1.g{k}n)": NODES[f"x1.g{k}"] - (0.1 * k) * np.sin(phase) for k in (1, 2, 3)}
+    write_raw(folder / "pout.raw", time, vectors)
+    status, lines, _ = run_post(folder, capsys)
+    assert status == 0
+    values = figures(lines)
+    print(f"step {last}: " + ", ".join(f"{name} {value:.5f}" for name, value in values.items() if name.startswith("vrms_g")))
+    for k in (1, 2, 3):
+        assert values[f"vrms_g{k}_v"] == pytest.approx(0.0, abs=1e-9)
+        assert values[f"vrms_g{k}n_v"] == pytest.approx(0.1 * k / math.sqrt(2), rel=1e-5)
+
+
+def test_netlist_without_an_output_port_fails(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "cells.spice").write_text(CELLS.replace("DP DN OUTP OUTN VS VSS", "DP DN OUTP VS VSS"))
+    (folder / "run.sp").write_text(RUN.replace("x1 DP DN OUTP OUTN VS 0", "x1 DP DN OUTP VS 0"))
+    refused(folder, capsys, "driver has no OUTN port")
 
 
 # one device on a real ngspice transient, against the hand values
@@ -409,7 +482,7 @@ def test_garbled_raw_file_fails(tmp_path, capsys, how, message):
     refused(folder, capsys, message)
 
 
-@pytest.mark.parametrize("vector", ["v(src)", "v(out)", "v(vdd)", "i(vdd)", "v(dp)", "v(x1.a)", "v(x1.xsn.n2_0)"])
+@pytest.mark.parametrize("vector", ["v(src)", "v(out)", "v(vdd)", "i(vdd)", "v(dp)", "v(x1.a)", "v(x1.xsn.n2_0)", "v(outp)", "v(outn)"])
 def test_missing_vector_fails(tmp_path, capsys, vector):
     folder = run_folder(tmp_path)
     time, vectors = waves()

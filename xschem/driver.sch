@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} -800 130 0 0 {name=l42 lab=X3}
 C {sg13g2_pr/rppd.sym} -800 200 0 0 {name=RLB w=0.5e-6 l=8.38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 170 0 0 {name=l43 lab=X3}
 C {devices/lab_pin.sym} -800 230 0 0 {name=l44 lab=X2}
-C {sg13g2_pr/rppd.sym} -800 300 0 0 {name=RLA w=0.5e-6 l=4.64e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -800 300 0 0 {name=RLA w=1e-6 l=9.445e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 270 0 0 {name=l45 lab=X2}
 C {devices/lab_pin.sym} -800 330 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/rppd.sym} -650 100 0 0 {name=RF3 w=0.5e-6 l=17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

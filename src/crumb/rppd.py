@@ -11,6 +11,8 @@ MODELS = "resistors_mod.lib"
 SUBCKT = "rppd"
 MODEL = "res_rppd"
 PROCESSES = ("typ", "bcs", "wcs")
+# r3_cmc takes its temperature coefficients about the simulator's default tnom
+NOMINAL_C = 27.0
 
 PARAM = re.compile(r"(\w+)\s*=\s*([^\s=;]+)")
 OFFSET = re.compile(r"^w\+(\S+)$", re.IGNORECASE)
@@ -22,16 +24,30 @@ class ModelError(Exception):
 
 @dataclass(frozen=True)
 class Rppd:
-    """Sheet resistance in ohm/sq, width offset in um and head resistance in ohm um."""
+    """Sheet resistance in ohm/sq, width offset in um and head resistance in ohm um.
+
+    tc1 and tc2 are the body's temperature coefficients (1/K, 1/K2) and head_tc the heads', about NOMINAL_C.
+    """
 
     sheet: float
     width_offset: float
     head: float
     process: str = "typ"
+    tc1: float = 0.0
+    tc2: float = 0.0
+    head_tc: float = 0.0
 
     def resistance(self, w, l):
         """Resistance in ohm of one unbent rppd, w and l in um."""
         return self.sheet * l / (w + self.width_offset) + 2 * self.head / w
+
+    def drift(self, w, l, temp):
+        """Relative change of the resistance from NOMINAL_C to temp (C), by the model card's coefficients."""
+        rise = temp - NOMINAL_C
+        body = self.sheet * l / (w + self.width_offset)
+        heads = 2 * self.head / w
+        moved = body * (1 + self.tc1 * rise + self.tc2 * rise**2) + heads * (1 + self.head_tc * rise)
+        return moved / (body + heads) - 1
 
     def length(self, r, w):
         """Body length in um that gives r ohm at width w um; zero or less when the heads alone exceed r."""
@@ -73,7 +89,7 @@ def read(process="typ", folder=None):
         folder = Path(folder) if folder else spice.models_dir()
         sheet = spice.library_section(folder / CORNERS, f"res_{process}").get("rsh_rppd")
         text = (folder / MODELS).read_text()
-        card = spice.model_parameters(folder / MODELS, MODEL, {}, ["xw"])
+        card = spice.model_parameters(folder / MODELS, MODEL, {}, ["xw", "tc1", "tc2", "tc1rc"])
     except (OSError, spice.SpiceError) as error:
         raise ModelError(str(error)) from None
     if sheet is None:
@@ -96,4 +112,7 @@ def read(process="typ", folder=None):
     head = number(params["rzspec"], "rzspec") * 1e6
     if sheet <= 0 or head < 0 or offset < 0:
         raise ModelError(f"rppd figures out of range: sheet {sheet}, head {head}, width offset {offset}")
-    return Rppd(sheet=sheet, width_offset=offset, head=head, process=process)
+    return Rppd(
+        sheet=sheet, width_offset=offset, head=head, process=process,
+        tc1=card["tc1"], tc2=card["tc2"], head_tc=card["tc1rc"],
+    )

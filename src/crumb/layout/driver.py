@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from crumb.layout import parts
-from crumb.layout.common import Drawing, to_nm
+from crumb.layout.common import Drawing, snap_down, to_nm
 from crumb.layout.stack import MERGED, StackParams, draw_stack
 from crumb.layout.wiring import Wiring
 
@@ -362,14 +362,15 @@ def draw_centre(block, res, replica_part):
 
     # the divider VS, X3, X2, VSS from the top, one resistor above the other
     rla = block.place(res("XRLA"), um(-10.0), um(40.0))
-    rlb = block.place(res("XRLB"), um(-10.0), um(46.3))
-    rlc = block.place(res("XRLC"), um(-10.0), um(56.4))
+    rlb = block.place(res("XRLB"), um(-10.0), rla.bbox.top + 485)
+    rlc = block.place(res("XRLC"), um(-10.0), rlb.bbox.top + 500)
+    # RLA's joints lean away from the X2 lane beside it
     x, y = head_centre(rla, "A")
-    drop(block, x, y, um(TRACKS["VSS"]), "Metal1")
+    drop(block, x, y, um(TRACKS["VSS"]), "Metal1", pin_x=x - 250, track_x=x - 250)
     for lower, upper, net, lane, joint in ((rla, rlb, "X2", -8.75, -8.85), (rlb, rlc, "X3", -8.0, -8.0)):
         top, bottom = pin_box(lower, "B"), pin_box(upper, "A")
         block.metal("Metal1", top.left, top.bottom, top.right, bottom.top)
-        y = (top.center().y + bottom.center().y) // 2
+        y = snap_down((top.center().y + bottom.center().y) // 2, 5)
         block.metal("Metal1", top.left, y - 155, um(lane) + 155, y + 155)
         drop(block, um(lane), y, um(TRACKS[net]), "Metal1", along="y", track_x=um(joint))
     pin = pin_box(rlc, "B")
@@ -435,9 +436,10 @@ def draw_supplies(block, res, feeds):
 
     # the reference resistor's top to VDD, the tap feeds' tops to VS
     rref, rf2, rf3 = feeds
-    for placed, edge in ((rref, um(-1.18)), (rf2, um(1.18)), (rf3, um(1.18))):
+    # RREF's joint sits 0.3 um towards VDD, clear of the VS lane beside it
+    for placed, edge, shift in ((rref, um(-1.18), 300), (rf2, um(1.18), 0), (rf3, um(1.18), 0)):
         x, y = head_centre(placed, "B")
-        block.wiring.joint(x, y, "Metal1", "TopMetal1", "x")
+        block.wiring.joint(x + shift, y, "Metal1", "TopMetal1", "x")
         block.metal("TopMetal1", x, y - 820, edge, y + 820)
 
 

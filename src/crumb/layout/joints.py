@@ -2,7 +2,7 @@
 
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
@@ -35,6 +35,27 @@ class Joint:
     cuts: int
     x: float
     y: float
+    # index of the piece below and above among the merged pieces of their metals, each cut's centre in nm, and
+    # whether it is a stack finger's own Via1
+    below: int = field(default=-1, compare=False)
+    above: int = field(default=-1, compare=False)
+    centres: tuple = field(default=(), compare=False)
+    finger: bool = field(default=False, compare=False)
+
+
+@dataclass
+class Extraction:
+    """The metals of a layout joined through their vias, the merged pieces of each metal and every joint."""
+
+    l2n: kdb.LayoutToNetlist
+    metals: dict
+    pieces: dict
+    joints: list
+
+    def net(self, metal, x, y):
+        """Name of the net of a metal at a point in um, or None where there is no metal."""
+        net = self.l2n.probe_net(self.metals[metal], kdb.DPoint(x, y))
+        return net.expanded_name() if net is not None else None
 
 
 def joints(path, tech=None):
@@ -44,7 +65,11 @@ def joints(path, tech=None):
         layout, cell = inspect.read_layout(path)
     except inspect.LayoutError as error:
         raise JointError(str(error)) from None
+    return [joint for joint in extract(layout, cell, tech).joints if not joint.finger]
 
+
+def extract(layout, cell, tech):
+    """Connect the metals of a layout through its vias and find every joint, the stacks' finger Via1 included."""
     # connect the metals through the vias, named by the labels on each metal's text layer
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     metals = {}
@@ -60,17 +85,19 @@ def joints(path, tech=None):
         l2n.connect(cuts, metals[upper])
     l2n.extract_netlist()
 
-    # group each level's cuts by the pieces of metal they join, leaving out the stacks' finger terminals
+    # group each level's cuts by the pieces of metal they join, and mark the stacks' finger terminals
     flat = {name: inspect.region(layout, cell, tech, f"{name}.drawing").merged() for name in METALS + VIAS}
     fingers = kdb.Region()
     for row in inspect.region(layout, cell, tech, "Activ.drawing").merged().each():
         box = row.bbox()
         if row.is_box() and box.width() > 20_000:
             fingers.insert(box.enlarged(*FINGER_REACH))
-    flat[FINGER_VIA] = flat[FINGER_VIA].not_inside(fingers)
+    in_fingers = flat[FINGER_VIA].inside(fingers)
+    pieces = {name: list(flat[name].each()) for name in METALS}
     found = []
     for lower, via, upper in zip(METALS, VIAS, METALS[1:]):
-        for piece in flat[lower].each():
+        uppers = {polygon: index for index, polygon in enumerate(pieces[upper])}
+        for below, piece in enumerate(pieces[lower]):
             inside = flat[via].interacting(kdb.Region(piece))
             if inside.is_empty():
                 continue
@@ -78,14 +105,19 @@ def joints(path, tech=None):
             for top in flat[upper].interacting(inside).each():
                 shared = inside.interacting(kdb.Region(top))
                 joined += shared.count()
-                centre = next(iter(shared.each())).bbox().center()
-                net = l2n.probe_net(metals[lower], kdb.DPoint(centre.x / 1000, centre.y / 1000))
+                first = next(iter(shared.each())).bbox().center()
+                centre = shared.bbox().center()
+                net = l2n.probe_net(metals[lower], kdb.DPoint(first.x / 1000, first.y / 1000))
                 name = net.expanded_name() if net is not None else "?"
-                found.append(Joint(via, name, shared.count(), centre.x / 1000, centre.y / 1000))
+                centres = tuple((cut.bbox().center().x, cut.bbox().center().y) for cut in shared.each())
+                finger = via == FINGER_VIA and (shared - in_fingers).is_empty()
+                found.append(Joint(
+                    via, name, shared.count(), centre.x / 1000, centre.y / 1000, below, uppers[top], centres, finger,
+                ))
             if joined < inside.count():
                 centre = next(iter(inside.each())).bbox().center()
                 raise JointError(f"{via} at {centre.x / 1000:g}, {centre.y / 1000:g} um has no {upper} above")
-    return found
+    return Extraction(l2n, metals, pieces, found)
 
 
 def single(found, nets=GUARDED, least=LEAST_CUTS):
