@@ -35,10 +35,10 @@ field = $(word $(2),$(subst :, ,$(1)))
 STACK_GDS := $(foreach s,$(STACKS),$(GDS)/$(call field,$(s),1).gds)
 RING_GDS := $(foreach s,$(RINGED),$(GDS)/$(call field,$(s),1).gds)
 
-.PHONY: all first layouts driver benches check-rings check-ladders check-antenna signoff check-rc rc-reference rc check-run test sizes clean picture paths
+.PHONY: all first layouts driver benches check-rings check-ladders check-antenna check-coupling signoff check-rc rc-reference rc check-run test sizes clean picture paths
 .DELETE_ON_ERROR:
 
-all: check-rings check-ladders check-antenna signoff check-rc check-run
+all: check-rings check-ladders check-antenna check-coupling signoff check-rc check-run
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -163,6 +163,11 @@ check-rings: $(RING_GDS)
 check-antenna: $(STACK_GDS) $(RING_GDS) $(LADDER_GDS) $(CAPCOL_GDS) $(PAIR_GDS) $(MIRROR_GDS) $(DRIVER)/driver.gds
 	$(CRUMB) check antenna $^
 
+# the stack's gate couplings on the extracted driver, G1 to G3 and drain to G2 at most 5 fF a side
+check-coupling: driver
+	signoff extract signoff/driver.toml driver
+	$(VENV)/bin/python -m crumb.coupling build/extracted/driver.spice
+
 # the driver's picture and current-path table in doc/, from the built layout; the table takes its currents from
 # the op and pout runs of the last sign-off run of that layout
 picture: $(DRIVER)/driver.gds
@@ -214,7 +219,7 @@ check-run: $(VENV)/installed
 
 test: $(VENV)/installed driver $(BENCH_DECKS)
 	$(VENV)/bin/pytest -v -s -m "not run"
-	$(MAKE) check-rings check-ladders check-antenna signoff check-rc check-run
+	$(MAKE) check-rings check-ladders check-antenna check-coupling signoff check-rc check-run
 
 # a first result: one stack drawn into try/, outside the folders that make builds, and checked in DRC and LVS
 first: $(VENV)/installed

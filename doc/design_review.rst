@@ -131,7 +131,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - The bias ground joins the TopMetal2 bar through one cut a level, about 0.5 mA through one Via3 against 0.4 mA a via, and VDD, VS and the feeds join their tracks through single cuts. The current-path table covered the stack's path only.
      - medium
      - Two or more cuts a level at every supply and bias joint, and the current-path table over every DC path.
-     - ``python -m crumb.layout.joints`` finds every via joint of the built layout with its net, and tests/test_joints.py requires two cuts or more at each joint of VDD, VS, VSS, DP, DN, VB1, T2, T3, X2, X3 and the gate nets, and fails copies with one cut taken out of a VB1, T2, VSS and VS joint. The stack's per-finger gate heads and drain bus taps (one Via1 of the primitive's own) are left out and named in doc/driver.rst (Layout). The current-path table over every DC path is doc/current_paths.rst.
+     - ``python -m crumb.layout.joints`` finds every via joint of the built layout with its net, and tests/test_joints.py requires two cuts or more at each joint of VDD, VS, VSS, DP, DN, VB1, T2, T3, X2, X3 and the gate nets, and fails copies with one cut taken out of a VB1, T2, VSS and VS joint. The stack's per-finger gate heads, drain bus taps and the source taps of its shield (one Via1 of the primitive's own) are left out and named in doc/driver.rst (Layout). The current-path table over every DC path is doc/current_paths.rst.
    * - R24
      - RB1P and RB1N tap VB1 between RREF and the replica, 10.8 mV above the replica's gate in the "rc" netlist, so the stack runs 12.6% above its "c" current.
      - medium
@@ -151,7 +151,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - In the "c" netlist of commit 452df03, G3P holds 43.3 fF of wiring against C3's 113 fF, 16.1 fF of it to G1P, because the two buses run side by side below the row. G1 swings against the drain, and with G3's wiring removed M3's share of the swing at ff_cold fell from 0.47 to 0.40.
      - medium
      - G1 to G3 and drain to G2 at most 5 fF per side, by spacing, bus order or a grounded shield.
-     - Not built yet (step 8b): the coupling table of the user guide from ``signoff extract`` and a check of the project's own. Pending as crumb:review:R25.
+     - The driver's stacks are drawn with the stack generator's shield (``--shield``). ``make check-coupling``, which ``make`` and ``make test`` run, extracts the driver with ``signoff extract signoff/driver.toml driver`` and runs src/crumb/coupling.py, which sums the capacitance between each pair of a side's stack nets and fails where G1 to G3 or the drain to G2 is above 5 fF on either side. On the uncommitted tree of branch couple it gives 3.62 fF from G1 to G3 and 3.71 fF from the drain to G2 a side, against 16.36 and 11.78 fF at commit 2e8bdfc (the user guide's coupling table). tests/test_coupling.py holds the check just past and just inside the limit, on either side in both orders, and on a missing net, a garbled value and a missing file, and compares its figure for two parallel Metal1 buses extracted by signoff (40 um long, 0.31 um wide, 0.5 um apart) with a hand calculation from the kit's Magic sidewall rule (2.595 fF by hand, 2.554 fF extracted). tests/test_stack.py holds that no gate bus of a shielded stack faces another gate bus or the drain bus. On the pout bench ("c", five corners) the stress at ff_cold moved from 1.116 to 1.104 (doc/driver.rst), which the re-tune of step 8c starts from.
    * - R26
      - The schematic missed P1dB at ss_hot and 3.0 V (9.994 dBm) and stress at ff_cold and 3.6 V (1.034), neither of which the crossings table held, and op and ac print neither figure.
      - high
@@ -166,4 +166,4 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - Magic's resistance extraction can fail on cells with no MOS, and the ladder's wiring (about 1 ohm against a 2 kohm unit) moves a ratio by under 0.1%.
      - low
      - Only the mirror cells use "rc", and the ladders keep "c".
-     - Not built yet (step 8b). Pending as crumb:review:R30.
+     - signoff/prims.toml extracts mirror_nmos_1x4, mirror_pmos_1x4 and mirror_replica with parasitics = "rc", and the ladders keep "c". ``signoff run signoff/prims.toml -j 3`` on the uncommitted tree of branch couple ended SIGNOFF PASS prims. The mirror ratios moved from 4.00000 at every corner ("c") to 4.0045 to 4.0056 for the NMOS mirror and 4.0030 to 4.0040 for the PMOS mirror, within the rows' 3.92 to 4.08 (the user guide's mirror section).

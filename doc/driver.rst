@@ -334,7 +334,7 @@ The picture is drawn from build/driver/driver.gds by ``make picture`` (``python 
 
 The block is 142.46 um wide and 73.5 um tall, 10,471 um2 against the 20,000 um2 area row and the plan's budget of 8,000 um2. The MIM capacitors take 3,356 um2 of it (Devices above).
 
-The two stacks lie left and right of the centre line, the N side a mirror image of the P side, with the drains towards the top edge and the gates towards the bottom edge. Each stack is the merged three-device stack of the stack generator with 0.8 um source and drain straps, inside a ptap ring on VSS drawn by the ring generator. Every source column rises to a TopMetal1 source strap over the diffusion, and every drain column rises to a TopMetal1 drain strap above it. The three gate buses run past both ends of the row and rise to Metal3 there, so the outer end of each bus carries its capacitor and the inner end its feed from the centre.
+The two stacks lie left and right of the centre line, the N side a mirror image of the P side, with the drains towards the top edge and the gates towards the bottom edge. Each stack is the merged three-device stack of the stack generator with 0.8 um source and drain straps and its shield (``--shield`` in the user guide), inside a ptap ring on VSS drawn by the ring generator. The shield keeps the G1 and G3 buses apart with the source bus between them, and puts a source line between the G2 bus and the drain bus, so the coupling from G1 to G3 and from the drain to G2 is under 4 fF a side (the user guide's coupling table, held at 5 fF by ``make check-coupling``). Every source column rises to a TopMetal1 source strap over the diffusion, and every drain column rises to a TopMetal1 drain strap above it. The three gate buses run past both ends of the row and rise to Metal3 there, so the outer end of each bus carries its capacitor and the inner end its feed from the centre.
 
 =================== ==================================================================================================
 part                place
@@ -355,7 +355,7 @@ CT2, CT3            at the bottom of the centre column
 
 VDD and VS leave at the top edge on 3 um TopMetal1 bars over RDROP's heads, and VSS leaves at the bottom edge on a 4 um TopMetal2 spine that joins a TopMetal2 bar over both stacks. The bias nets cross the centre on a channel of Metal3 tracks (VB1, VB1R, T3, T2, X3, X2, VSS and VS), with a Metal4 drop from every pin to its track. Each rppd is drawn by the ladder generator as a ladder of one unit of the schematic's size.
 
-The reference current runs from RREF on its own short track (VB1R) into the replica's Metal2 drain strap, below the joint of the replica's gate pad. The VB1 track that feeds RB1P, RB1N and the MOS capacitors leaves from the top of that strap, where no current flows, so the feeds take the replica's gate voltage and not a point on the reference current's path. The replica's source bus rises straight to the TopMetal2 ground spine, which the two stacks' source bars feed, instead of through the channel's ground track. Every joint on a supply or bias net holds at least two cuts a level (``python -m crumb.layout.joints`` lists every via joint of the layout with its net and fails on a single cut, and tests/test_joints.py runs it on the built layout and on copies with one cut taken out). Each column riser of the stacks holds two TopVia1 and eight cuts on each lower level, and each source strap reaches its TopMetal2 bar through 16 TopVia2. The one exception is inside the stack primitive: each finger's gate head and each drain column's tap to the Metal1 drain bus hold one Via1 of the primitive's own, because the drain current takes the column risers and a gate carries none. The joint check leaves those out. ROP and RON are 1 um wide and 4.225 um long, the same resistance as the earlier 0.5 by 2 um, so their RF current stays under the rppd density.
+The reference current runs from RREF on its own short track (VB1R) into the replica's Metal2 drain strap, below the joint of the replica's gate pad. The VB1 track that feeds RB1P, RB1N and the MOS capacitors leaves from the top of that strap, where no current flows, so the feeds take the replica's gate voltage and not a point on the reference current's path. The replica's source bus rises straight to the TopMetal2 ground spine, which the two stacks' source bars feed, instead of through the channel's ground track. Every joint on a supply or bias net holds at least two cuts a level (``python -m crumb.layout.joints`` lists every via joint of the layout with its net and fails on a single cut, and tests/test_joints.py runs it on the built layout and on copies with one cut taken out). Each column riser of the stacks holds two TopVia1 and eight cuts on each lower level, and each source strap reaches its TopMetal2 bar through 16 TopVia2. The one exception is inside the stack primitive: each finger's gate head, each drain column's tap to the Metal1 drain bus and each source column's taps to the source bus and the source line of the shield hold one Via1 of the primitive's own, because the stack current takes the column risers and a gate or a shield carries none. The joint check leaves those out. ROP and RON are 1 um wide and 4.225 um long, the same resistance as the earlier 0.5 by 2 um, so their RF current stays under the rppd density.
 
 Each port is labelled once, on its pin at the cell edge. The channel's VSS and VS tracks carry no label, because an "rc" extraction keeps one label of each connected piece as the port's node (Extraction below). tests/test_block.py counts every label of every layer in the built layout and requires each port name exactly once.
 
@@ -496,3 +496,20 @@ The worst VDS is M3's at every corner, at the first step past P1dB. The supply c
 The schematic met every row at commit dfe01d8 (gain 15.12 dB, P1dB 11.14 dBm and stability 1.082 at ss_hot, stress 0.944 at ff_cold, Iq 19.46 mA at ff_hot, S11 -26.47 dB), and the fault top_cap_4x failed its stress row at every corner (1.108 to 1.270).
 
 Each run of ``signoff run signoff/driver.toml`` leaves its figures in build/signoff/driver/. report.json holds the verdict and every check with its items and figures, and spec/table.md and spec/values.csv hold the row table with the least, greatest and worst figure of each row and where the worst one was found. The deck, log and post-script output of every corner and sample are in the bench's folder under spec/ (spec/pout/ff_cold/post.log, for example). ``signoff sim`` leaves the same files for one bench, in the folder it names on its last line.
+
+Stress after the stack's shield
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stacks were then drawn with their shield (Layout above), which took the coupling from G1 to G3 from 16.36 to 3.62 fF a side and from the drain to G2 from 11.78 to 3.71 fF (the user guide's coupling table), with no capacitor re-tuned. Both columns come from ``signoff sim signoff/driver.toml pout --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`` on the "c" extraction, before at commit 2e8bdfc and after on the uncommitted tree of branch couple (into build/signoff/pout_after). The worst pair is M3's drain-source voltage at the first step past P1dB at every corner, before and after.
+
+=========== ============== ============= ==================== =================== ==================== ===================
+corner      stress before  stress after  OP1dB before (dBm)   OP1dB after (dBm)   M3 VDS before (V)    M3 VDS after (V)
+=========== ============== ============= ==================== =================== ==================== ===================
+tt          1.069          1.068         13.26                13.37               1.764                1.762
+ss_cold     1.071          1.071         13.38                13.47               1.767                1.767
+ss_hot      0.984          0.965         12.16                12.21               1.623                1.592
+ff_cold     1.116          1.104         13.28                13.38               1.841                1.821
+ff_hot      1.027          1.025         12.46                12.54               1.695                1.692
+=========== ============== ============= ==================== =================== ==================== ===================
+
+The shield bought 0.012 of stress at ff_cold and 0.019 at ss_hot, and under 0.002 at tt, ss_cold and ff_hot. OP1dB rose by 0.05 to 0.10 dB and the small-signal gain by 0.29 to 0.47 dB, while the wiring on G1 fell from 44.32 to 38.23 fF a side. The capacitance that G3 lost to G1 went mostly to VSS, so G3 still holds about as much wiring as before (41.57 against 43.87 fF), and the stress row is still missed at four corners. The re-tune of C2, C3 and the drain load in step 8c starts from these figures.

@@ -22,13 +22,15 @@ Stacked NMOS
 
 ::
 
-    crumb prim stack --n N --w W --fingers F (--merged | --contacted) [--l L] [--no-tap] -o OUT.gds
+    crumb prim stack --n N --w W --fingers F (--merged | --contacted) [--l L] [--no-tap] [--strap S] [--shield] -o OUT.gds
 
 Every finger is one series chain from S to D. The fingers lie side by side on one diffusion row and are mirrored in turn, so neighbouring fingers share their source or drain column. The source bus (Metal1) runs under the row and the drain bus (Metal1) over it.
 
 The gates are placed so that no gate poly runs under the drain or under another position's bus, because in the driver a gate-to-drain capacitance round the stack couples the output back to the input. Gate positions 1 and 3 are contacted below the row, beyond the source bus, and positions 2 and 4 above it, between the row and the drain bus. Neighbouring positions always go to opposite sides, because a head cannot sit beside its neighbour's poly at Gat.b. On each side the heads of both positions lie on one level and the buses lie beyond it. The outer position's heads reach their bus in Metal2 through Via1, over the inner bus. Each drain column reaches the drain bus through Via1 and a Metal2 strap over the gate buses above the row. The D pin stays on Metal1. Gate head centres are snapped to the grid, so any gate length on the 5 nm grid draws on grid.
 
 A substrate tap strip under the cell ties the bulk, unless ``--no-tap`` leaves it out for a cell that will be placed in a guard ring.
+
+With ``--shield`` no gate bus runs beside another gate bus or beside the drain bus. Below the row of a stack of three or four, the heads of position 3 lie next to the row, and the G1 bus runs one level further out through G1's own heads, two spacings (0.44 um) below them, so no G1 metal lies beside a G3 head. The source bus follows, as wide as a gate bus, and the G3 bus lies beyond it, so G3's Metal2 jumps cross the G1 bus and the source bus. Above the row, a source line as wide as a gate bus lies outside each gate bus, so the last one sits between the gate buses and the drain bus. Every source column reaches the source bus and the lines through its own Metal2 and one Via1 at each, so a shielded cell suits a block that takes the source current from the columns, as the driver does through its risers. The devices and the netlist are the same as without the option. G1's poly runs on past position 3's heads to its own, and no gate poly runs under another position's bus or the drain. Outside CI, a scratch run of ``signoff run --only drc,lvs`` on eleven shielded stacks (n of 2 to 4, both styles, 1 to 8 fingers, widths of 0.15 to 10 um, with and without straps) found every cell clean, and ``crumb check antenna`` found no violation, on the uncommitted tree of branch couple.
 
 The table gives the coupling between the ports of the extracted stacks (w 4 um, 8 fingers), summed from the capacitors that ``signoff extract signoff/prims.toml stack3_merged stack3_contacted`` wrote. Before is commit e5a4995, where G1 and G3 were contacted above the drain bus. After is commit aae19a5.
 
@@ -81,6 +83,9 @@ Options
    * - ``--strap``
      - width of every source and drain column's Metal1, a length; the source columns get Metal2 of the same width over the row, and the drain straps are as wide
      - optional, merged stacks only; at least one Via1 with its end caps (0.29 um), at most the column pitch less M1.e, a multiple of 10 nm
+   * - ``--shield``
+     - source metal between neighbouring gate buses and between the gate buses and the drain bus
+     - optional, 2 to 4 devices
    * - ``-o``
      - output GDS; the netlist is written beside it as .spice
      - a name ending in .gds; missing folders are created
@@ -95,7 +100,7 @@ port     net
 ======== ============================================================
 D        drain of the top device of every finger (Metal1 bus above the row)
 G1 to Gn gate of position 1 (bottom) to n (top), one Metal1 bus each, G1 and G3 below the row, G2 and G4 above it
-S        source of the bottom device of every finger (Metal1 bus below the row)
+S        source of the bottom device of every finger (Metal1 bus below the row, between the gate buses with ``--shield``)
 B        substrate, through the tap strip (or the guard ring)
 ======== ============================================================
 
@@ -846,19 +851,21 @@ mirror_pmos_1x4  ``--type pmos --ratio 4 --w 5``           65.06      21.23
 mirror_replica   ``--type nmos --ratio 0 --w 5``           23.94      5.34
 ================ ========================================= ========== ===========
 
-========= ============ ============ ====================== ============
-corner    NMOS ratio   PMOS ratio   NMOS VGS, replica (V)  PMOS VSG (V)
-========= ============ ============ ====================== ============
-tt        4.00000      4.00000      0.6526                 0.7574
-ss_cold   4.00000      4.00000      0.7306                 0.8359
-ss_hot    4.00000      4.00000      0.6699                 0.8032
-ff_cold   4.00000      4.00000      0.6280                 0.7030
-ff_hot    4.00000      4.00000      0.5586                 0.6488
-========= ============ ============ ====================== ============
+signoff/prims.toml extracts the three mirrors with parasitics = "rc", so their netlists hold the wire resistance of the source, drain and gate wiring as well as its capacitance. The ladders keep "c", because Magic's "rc" extraction can fail on a cell with no MOS device. The table gives the ratios of both extractions. The "c" figures are from ``signoff run signoff/prims.toml -j 3`` on the uncommitted tree of branch couple before its mirrors were set to "rc", with every primitive's GDS equal to that of commit 2e8bdfc, and the "rc" figures from the same command after. The gate voltages are those of the "c" run.
 
-Over the 40 mismatch samples at tt, the NMOS ratio had a mean of 4.027 and a standard deviation of 0.119 (3.0% of 4), from 3.773 to 4.252, and the PMOS ratio a mean of 3.986 and a standard deviation of 0.098 (2.4%), from 3.817 to 4.234.
+========= ============ ============ ============ ============ ====================== ============
+corner    NMOS, "c"    NMOS, "rc"   PMOS, "c"    PMOS, "rc"   NMOS VGS, replica (V)  PMOS VSG (V)
+========= ============ ============ ============ ============ ====================== ============
+tt        4.00000      4.00522      4.00000      4.00354      0.6526                 0.7574
+ss_cold   4.00000      4.00554      4.00000      4.00370      0.7306                 0.8359
+ss_hot    4.00000      4.00447      4.00000      4.00304      0.6699                 0.8032
+ff_cold   4.00000      4.00563      4.00000      4.00402      0.6280                 0.7030
+ff_hot    4.00000      4.00460      4.00000      4.00342      0.5586                 0.6488
+========= ============ ============ ============ ============ ====================== ============
 
-The ratio is 4 at every corner to the six digits printed. The extraction holds capacitance only, every finger has the same size and junctions, and the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits take no layout-stress parameters, so the extracted mirror can only differ from N through leakage. What the dummies and the shared centroid do against stress and gradients therefore does not show in these figures.
+Over the 40 mismatch samples at tt of the "rc" run, the NMOS ratio had a mean of 4.032 and a standard deviation of 0.119 (3.0% of 4), from 3.780 to 4.255, and the PMOS ratio a mean of 3.989 and a standard deviation of 0.097 (2.4%), from 3.822 to 4.235. With "c" they were 4.027 and 0.119, from 3.773 to 4.252, and 3.986 and 0.098, from 3.817 to 4.234.
+
+With "c" the ratio is 4 at every corner to the six digits printed. That extraction holds capacitance only, every finger has the same size and junctions, and the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits take no layout-stress parameters, so the extracted mirror can only differ from N through leakage. What the dummies and the shared centroid do against stress and gradients therefore does not show in these figures. The wire resistance of "rc" raises the ratio by 0.11 to 0.14% for the NMOS mirror and 0.08 to 0.10% for the PMOS mirror, well inside the goals' 2%.
 
 Hand check
 ~~~~~~~~~~
@@ -883,7 +890,7 @@ The driver is drawn whole by one command, from its schematic netlist and the pri
 
     crumb block driver [--schematic build/driver/driver.spice] [-o build/driver/driver.gds]
 
-``make driver`` netlists xschem/driver.sch into build/driver/driver.spice and then runs the command. The option ``--datasheet`` is refused with one line that names its row in signoff/pending (crumb:datasheet), because the CACE datasheet is not built yet. It reads every device size from that netlist: the stack's finger width, length and finger count, each rppd's width and length, each cap_cmim's side and the replica's, diodes' and MOS capacitors' sizes. It draws two merged stacks with 0.8 um straps inside ptap rings, one capacitor column of one unit for each cap_cmim, a one-unit ladder for each rppd, the reference half of a mirror for the replica and a one-device stack for each other MOS device, places them as doc/driver.rst describes, and wires them. The command exits 2 with one line when the netlist is missing or cannot be read, and prints the block's size when it has written the GDS.
+``make driver`` netlists xschem/driver.sch into build/driver/driver.spice and then runs the command. The option ``--datasheet`` is refused with one line that names its row in signoff/pending (crumb:datasheet), because the CACE datasheet is not built yet. It reads every device size from that netlist: the stack's finger width, length and finger count, each rppd's width and length, each cap_cmim's side and the replica's, diodes' and MOS capacitors' sizes. It draws two merged stacks with 0.8 um straps and ``--shield`` inside ptap rings, one capacitor column of one unit for each cap_cmim, a one-unit ladder for each rppd, the reference half of a mirror for the replica and a one-device stack for each other MOS device, places them as doc/driver.rst describes, and wires them. The command exits 2 with one line when the netlist is missing or cannot be read, and prints the block's size when it has written the GDS.
 
 The cell is named driver. Its ports are labelled in the top cell on the metal they leave on.
 
@@ -900,6 +907,26 @@ VS     TopMetal1  top, right of the centre line
 VDD    TopMetal1  top, left of the centre line
 VSS    TopMetal2  bottom, on the centre line
 ====== ========== =============================================
+
+The couplings between the stack's gates and its drain are held by a check of the project's own. ``make check-coupling`` extracts the driver with ``signoff extract signoff/driver.toml driver`` (a few seconds) and runs ``python -m crumb.coupling build/extracted/driver.spice`` on the netlist. The check sums the capacitors between each pair of one side's stack nets (G1P, G2P, G3P, DP and VSS on the P side, and the same on the N side), taking every piece of a net in an "rc" netlist (NET__n) as the net. It prints every pair above 1 fF on either side and exits 1 where G1 to G3 or the drain to G2 is above 5 fF on either side, naming the larger side. A missing netlist, a stack net with no capacitor or a value that is not a capacitance makes it exit 2 with one line. ``make`` and ``make test`` run the target.
+
+The table gives both sides before and after the stacks were drawn with ``--shield``, each from ``signoff extract signoff/driver.toml driver`` and ``python -m crumb.coupling build/extracted/driver.spice``. Before is commit 2e8bdfc, where the G1 and G3 buses ran 0.22 um apart below the row and the G2 bus as close to the drain bus above it. After is the uncommitted tree on branch couple.
+
+======== ============ ============ ============ ============
+pair     before, P    before, N    after, P     after, N
+======== ============ ============ ============ ============
+D-G2     11.78 fF     11.78 fF     3.71 fF      3.71 fF
+D-G3     2.61 fF      2.61 fF      3.69 fF      3.69 fF
+D-VSS    73.70 fF     73.70 fF     82.39 fF     82.39 fF
+G1-G2    1.22 fF      1.22 fF      1.37 fF      1.37 fF
+G1-G3    16.36 fF     16.36 fF     3.62 fF      3.62 fF
+G1-VSS   23.11 fF     23.09 fF     29.38 fF     29.36 fF
+G2-G3    1.18 fF      1.18 fF      1.18 fF      1.18 fF
+G2-VSS   15.91 fF     15.91 fF     23.84 fF     23.84 fF
+G3-VSS   22.53 fF     22.53 fF     31.87 fF     31.87 fF
+======== ============ ============ ============ ============
+
+G1 to G3 falls from 16.36 to 3.62 fF and the drain to G2 from 11.78 to 3.71 fF a side, and most of what they lose now goes to VSS, so the G2 and G3 buses keep their wiring for the re-tune. Summed over every capacitor of the same netlists, G3P holds 41.57 fF (43.87 fF before) and G2P 30.93 fF (30.92 fF before). What is left between G1 and G3 is mostly G3's Metal2 jumps over the G1 bus, and between the drain and G2 the drain straps over the G2 bus and the drain columns' ends below it. D to G3 rises by about 1 fF, because the source bus no longer lies between the row and the heads, so G3's heads sit nearer the drain columns' ends.
 
 signoff/driver.toml names build/driver/driver.gds as the driver's layout and build/driver/driver.spice as its schematic, so ``signoff run signoff/driver.toml`` judges the layout in DRC and LVS and runs every bench on its extracted netlist. It extracts with capacitance only ("c"), and ``-D parasitics=rc`` adds the wire resistance. ``make check-rc`` runs the op bench on the "rc" extraction at the five corners and fails where its quiescent current differs from the signed-off "c" run's by more than 5%, or a stack source sits more than 15 mV above the VSS pin. ``make rc`` runs every driver bench on "rc" at tt into build/signoff/driver_rc_tt. ``python -m crumb.layout.joints GDS`` lists every via joint of a driver layout with fewer than two cuts on a supply or bias net and exits 1 when it finds one.
 

@@ -450,3 +450,111 @@ def test_short_gate_head_is_square():
     heads = Heads.from_rules(rules)
     print(f"l=0.13: {heads}")
     assert heads.poly_height == heads.poly
+
+
+# source metal between the gate buses
+def shield_params(n=3, style=MERGED, strap=None, fingers=8, shield=True, l=0.13):
+    return StackParams(n=n, w=4, fingers=fingers, style=style, l=l, tap=True, strap=strap, shield=shield)
+
+
+SHIELD_CASES = [(2, MERGED, None), (3, MERGED, None), (3, MERGED, 0.8), (3, CONTACTED, None), (4, MERGED, 0.6),
+                (4, CONTACTED, None)]
+# Two buses with source metal between them lie two spacings and a line apart (0.75 um), so metal that faces
+# across less than that has nothing between.
+FACING_NM = 700
+LONGEST_RUN_NM = 2000
+
+
+def facing_runs(layout, cell, first, second):
+    """Lengths of the Metal1 edges of two nets that face each other closer than FACING_NM, longest first."""
+    nets = inspect.net_shapes(layout, cell, TECH)
+    pairs = nets[first]["Metal1.drawing"].separation_check(
+        nets[second]["Metal1.drawing"], FACING_NM, False, kdb.Metrics.Projection
+    )
+    return sorted((min(pair.first.length(), pair.second.length()) for pair in pairs.each()), reverse=True)
+
+
+def test_shield_needs_a_second_device():
+    with pytest.raises(ParamError) as refused:
+        check_params(shield_params(n=1), TECH)
+    print(refused.value)
+    assert refused.value.param == "--shield"
+
+
+@pytest.mark.parametrize("n, style, strap", SHIELD_CASES)
+def test_shield_keeps_devices_and_netlist(tmp_path, n, style, strap):
+    found = {}
+    for shield in (False, True):
+        params = shield_params(n=n, style=style, strap=strap, shield=shield)
+        check_params(params, TECH)
+        layout, cell, _ = draw_stack(params, TECH, "cell")
+        out = tmp_path / f"shield_{shield}.gds"
+        layout.write(str(out))
+        found[shield] = (
+            inspect.islands_per_position(out, TECH),
+            sorted(position for _, position in inspect.gate_positions(layout, cell, TECH)),
+            sorted(inspect.net_shapes(layout, cell, TECH)),
+            netlist(params, "cell"),
+        )
+        print(f"n={n} {style} strap {strap} shield {shield}: islands {found[shield][0]}, nets {found[shield][2]}")
+        assert inspect.uncontacted_terminals(out, TECH) == []
+        assert off_grid(out, to_nm(TECH.rule("grid"))) == []
+    assert found[False] == found[True]
+
+
+@pytest.mark.parametrize("n, style, strap", SHIELD_CASES)
+def test_shielded_gate_buses_face_no_other_bus(n, style, strap):
+    layout, cell, _ = draw_stack(shield_params(n=n, style=style, strap=strap), TECH, "cell")
+    gates = [f"G{position}" for position in range(1, n + 1)]
+    pairs = [(first, second) for index, first in enumerate(gates) for second in gates[index + 1:] + ["D"]]
+    for first, second in pairs:
+        runs = facing_runs(layout, cell, first, second)
+        print(f"n={n} {style} strap {strap}: {first} and {second} face over {runs[:3]} nm within {FACING_NM} nm")
+        assert not runs or runs[0] <= LONGEST_RUN_NM
+
+
+def test_unshielded_gate_buses_run_side_by_side():
+    layout, cell, _ = draw_stack(shield_params(shield=False), TECH, "cell")
+    for first, second in (("G1", "G3"), ("G2", "D")):
+        runs = facing_runs(layout, cell, first, second)
+        print(f"unshielded: {first} and {second} face over {runs[:3]} nm within {FACING_NM} nm")
+        assert runs[0] > 3 * LONGEST_RUN_NM
+
+
+def poly_under_others(params):
+    """Area of each position's poly off the row under the drain's metal or another position's, in nm2."""
+    layout, cell, _ = draw_stack(params, TECH, "cell")
+    nets = inspect.net_shapes(layout, cell, TECH)
+
+    # A strap covers the gates beside its column over the row and their end caps, so only the poly beyond is held.
+    endcap = to_nm(TECH.rule("Gat_c"))
+    row = kdb.Region(kdb.Box(-100_000, -endcap, 100_000, to_nm(params.w) + endcap))
+    poly = {position: kdb.Region() for position in range(1, params.n + 1)}
+    for piece, position in inspect.gate_positions(layout, cell, TECH):
+        poly[position] += piece - row
+    found = {}
+    for position, region in poly.items():
+        for other in ["D", *(f"G{index}" for index in range(1, params.n + 1) if index != position)]:
+            found[(position, other)] = (region & net_metal(nets, other)).area()
+    return found
+
+
+@pytest.mark.parametrize("n, style, strap", SHIELD_CASES)
+def test_shielded_poly_clear_of_drain_and_other_buses(n, style, strap):
+    shielded = poly_under_others(shield_params(n=n, style=style, strap=strap))
+    plain = poly_under_others(shield_params(n=n, style=style, strap=strap, shield=False))
+    print(f"n={n} {style} strap {strap}: poly under other metal {({k: v for k, v in shielded.items() if v})}")
+    assert shielded == plain
+    if strap is None:
+        assert not any(shielded.values())
+
+
+def test_shield_from_the_command_line(tmp_path, capsys):
+    status, out = draw(tmp_path, 3, 4, 8, "merged", extra=["--shield", "--strap", "0.8"])
+    assert status == 0
+    layout, cell = inspect.read_layout(out)
+    assert facing_runs(layout, cell, "G1", "G3")[0] <= LONGEST_RUN_NM
+    status, _ = draw(tmp_path, 1, 4, 8, "merged", extra=["--shield"], name="single")
+    err = capsys.readouterr().err
+    print(err)
+    assert status == 2 and "--shield" in err

@@ -111,6 +111,7 @@ def run_stack(args):
             l=units.length(args.l, "--l"),
             tap=not args.no_tap,
             strap=None if args.strap is None else units.length(args.strap, "--strap"),
+            shield=args.shield,
         )
     except ParamError as error:
         raise Refused(str(error)) from None
@@ -347,6 +348,10 @@ def build_parser():
     style.add_argument("--contacted", action="store_true", help="internal nodes contacted and strapped")
     stack.add_argument("--no-tap", action="store_true", help="leave out the substrate tap, for a cell placed in a ring")
     stack.add_argument("--strap", help="width of the source and drain column metal, um or with a suffix (merged stacks)")
+    stack.add_argument(
+        "--shield", action="store_true",
+        help="source metal between neighbouring gate buses and between the gate bus and the drain bus",
+    )
     stack.add_argument("-o", dest="output", required=True, help="output GDS; the netlist goes beside it")
     stack.set_defaults(run=run_stack)
 

@@ -21,8 +21,9 @@ DRAIN_VIAS = 7550
 RISER_HALF = 1050
 RISER_TOP = 8200
 
-# how far each gate bus runs past the row to its via block, nm; staggered so the blocks clear each other
-BUS_REACH = {"G1": 1250, "G2": 550, "G3": 1650}
+# how far each gate bus runs past the row to its via block, nm; staggered so the blocks clear each other,
+# and G2's block clears the Metal2 that ties the end source columns to the source line above the row
+BUS_REACH = {"G1": 1250, "G2": 750, "G3": 1650}
 
 
 def box(x0, y0, x1, y1):
@@ -44,7 +45,7 @@ def build_stack(layout, tech, schematic, name):
     """Draw one side's merged stack with its straps, gate risers and ring."""
     params = StackParams(
         n=schematic.stack_n, w=schematic.stack_w, fingers=schematic.stack_fingers, style=MERGED,
-        l=schematic.stack_l, tap=False, strap=STRAP_UM,
+        l=schematic.stack_l, tap=False, strap=STRAP_UM, shield=True,
     )
     core_layout, core_cell, columns = draw_stack(params, tech, f"{name}_core")
     pins = parts.read_pins(core_layout, core_cell, tech)

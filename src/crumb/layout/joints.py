@@ -16,8 +16,9 @@ GUARDED = (
     "VDD", "VS", "VSS", "DP", "DN", "VB1", "T2", "T3", "X2", "X3", "G1P", "G1N", "G2P", "G2N", "G3P", "G3N",
 )
 LEAST_CUTS = 2
-# Each finger of a stack reaches its gate bus and each drain column its Metal1 drain bus through one Via1 of
-# the stack primitive's own; the drain current takes the column risers, and a gate carries none.
+# Each finger of a stack reaches its gate bus, each drain column its Metal1 drain bus and each source column the
+# source bus and line that shield the gate buses through one Via1 of the stack primitive's own; the stack current
+# takes the column risers, and a gate or a shield carries none.
 FINGER_VIA = "Via1"
 FINGER_REACH = (0, 2500)
 

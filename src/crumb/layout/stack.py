@@ -30,6 +30,7 @@ class StackParams:
     l: float = 0.13
     tap: bool = True
     strap: float | None = None
+    shield: bool = False
 
 
 def check_params(params, tech):
@@ -65,6 +66,8 @@ def check_params(params, tech):
         raise ParamError("--l", f"gate length {params.l} um is off the {grid_nm} nm grid")
     if params.strap is not None:
         check_strap(params, tech)
+    if params.shield and params.n < 2:
+        raise ParamError("--shield", "a single device has no gate bus beside another bus to shield")
 
 
 def check_strap(params, tech):
@@ -186,7 +189,9 @@ class Side:
     outward: int
     positions: list
     head_centre: int = 0
+    head_centres: dict = field(default_factory=dict)
     bus_centres: dict = field(default_factory=dict)
+    source_lines: list = field(default_factory=list)
     far_edge: int = 0
 
 
@@ -274,21 +279,52 @@ def gate_sides(n):
     return Side(BELOW, below), Side(ABOVE, above)
 
 
-def place_side(side, near_edge, heads, rules):
-    """Stack the head level and the gate buses of one side outward from near_edge."""
+def place_side(side, near_edge, heads, rules, lines=None):
+    """Stack the head level and the gate buses of one side outward from near_edge.
+
+    lines maps a bus's rank to the width of a source line drawn just outside that bus.
+    """
+    lines = lines or {}
     space = rules.m1_space_wide
     outward = side.outward
     side.head_centre = near_edge + outward * heads.pad // 2
-    if len(side.positions) == 1:
-        # run a lone bus through its own heads
-        side.bus_centres = {side.positions[0]: side.head_centre}
-        side.far_edge = side.head_centre + outward * heads.pad // 2
-        return side
-    centre = side.head_centre + outward * (heads.pad + space)
-    for position in side.positions:
-        side.bus_centres[position] = centre
-        centre += outward * (heads.pad + space)
-    side.far_edge = side.bus_centres[side.positions[-1]] + outward * heads.pad // 2
+    side.head_centres = dict.fromkeys(side.positions, side.head_centre)
+    edge = side.head_centre + outward * heads.pad // 2
+    for rank, position in enumerate(side.positions):
+        if len(side.positions) == 1:
+            # run a lone bus through its own heads
+            side.bus_centres[position] = side.head_centre
+        else:
+            side.bus_centres[position] = edge + outward * (space + heads.pad // 2)
+            edge += outward * (space + heads.pad)
+        if rank in lines:
+            near = edge + outward * space
+            edge = near + outward * lines[rank]
+            side.source_lines.append((min(near, edge), max(near, edge)))
+    side.far_edge = edge
+    return side
+
+
+def place_apart(side, near_edge, heads, rules):
+    """Place the outer position's heads next to the row, the inner bus through its own heads one level out,
+    then the source bus and the outer bus.
+
+    No Metal1 of the inner position lies beside an outer head, and the source bus separates the two buses.
+    """
+    inner, outer = side.positions
+    space = rules.m1_space_wide
+    outward = side.outward
+    half = heads.pad // 2
+    side.head_centre = near_edge + outward * half
+    # Leave two spacings between the outer heads and the inner bus, because each head faces that bus.
+    inner_centre = side.head_centre + outward * (heads.pad + 2 * space)
+    side.head_centres = {outer: side.head_centre, inner: inner_centre}
+    side.bus_centres[inner] = inner_centre
+    near = inner_centre + outward * (half + space)
+    edge = near + outward * heads.pad
+    side.source_lines.append((min(near, edge), max(near, edge)))
+    side.bus_centres[outer] = edge + outward * (space + half)
+    side.far_edge = side.bus_centres[outer] + outward * half
     return side
 
 
@@ -364,13 +400,25 @@ def draw_stack(params, tech, cell_name):
     # place the gate levels
     below, above = gate_sides(params.n)
     clearance = head_clearance(params, rules, heads)
-    source_bus = (metal_bottom - space - BUS_NM, metal_bottom - space)
+    # A shielded stack runs its source bus between the two gate buses below the row, and a source line
+    # outside each bus above it, so that no gate bus runs beside another gate bus or the drain bus.
+    inside = params.shield and len(below.positions) > 1
+    if inside:
+        source_reach = metal_bottom
+    else:
+        source_bus = (metal_bottom - space - BUS_NM, metal_bottom - space)
+        source_reach = source_bus[0]
     # Keep every gate level off the end caps of the other positions' poly.
-    near_below = min(source_bus[0] - space, activ_bottom - clearance + heads.pad // 2, -rules.gate_endcap)
-    place_side(below, snap_down(near_below, rules.grid), heads, rules)
+    near_below = min(source_reach - space, activ_bottom - clearance + heads.pad // 2, -rules.gate_endcap)
+    if inside:
+        place_apart(below, snap_down(near_below, rules.grid), heads, rules)
+        source_bus = below.source_lines[0]
+    else:
+        place_side(below, snap_down(near_below, rules.grid), heads, rules)
     if above.positions:
         near_above = max(metal_top + space, activ_top + clearance - heads.pad // 2, w_nm + rules.gate_endcap)
-        place_side(above, snap_up(near_above, rules.grid), heads, rules)
+        lines = {rank: heads.pad for rank in range(len(above.positions))} if params.shield else None
+        place_side(above, snap_up(near_above, rules.grid), heads, rules, lines)
         drain_bottom = above.far_edge + space
     else:
         drain_bottom = snap_up(max(metal_top + space, w_nm + rules.gate_endcap), rules.grid)
@@ -378,6 +426,7 @@ def draw_stack(params, tech, cell_name):
     drain_centre = drain_bottom + BUS_NM // 2
 
     # draw the contacted columns
+    source_lines = (below.source_lines if inside else []) + above.source_lines
     column_half = rules.via // 2 + rules.m1_via_enclosure
     strap_half = None if params.strap is None else to_nm(params.strap) // 2
     drain_heads = heads
@@ -391,13 +440,24 @@ def draw_stack(params, tech, cell_name):
         x1 = x0 + rules.contact
         for y in rows:
             drawing.box("Cont.drawing", x0, y, x1, y + rules.contact)
-        if column["net"] == "S" and strap_half is not None:
-            # Double the source column in Metal2, because the column carries the current of two fingers.
+        if column["net"] == "S" and (strap_half is not None or params.shield):
             centre = x0 + rules.contact // 2
-            drawing.box("Metal1.drawing", centre - strap_half, source_bus[0], centre + strap_half, metal_top)
-            drawing.box("Metal2.drawing", centre - strap_half, metal_bottom, centre + strap_half, metal_top)
-            for y in via_rows(metal_bottom + rules.m1_via_endcap, metal_top - rules.m1_via_endcap, rules):
+            drawing.box("Metal1.drawing", centre - column_half, source_reach, centre + column_half, metal_top)
+            vias = via_rows(metal_bottom + rules.m1_via_endcap, metal_top - rules.m1_via_endcap, rules)
+            for y in vias:
                 drawing.box("Via1.drawing", centre - rules.via // 2, y, centre + rules.via // 2, y + rules.via)
+            if strap_half is not None:
+                # Double the source column in Metal2, because the column carries the current of two fingers.
+                drawing.box("Metal2.drawing", centre - strap_half, metal_bottom, centre + strap_half, metal_top)
+            else:
+                draw_strap(drawing, rules, heads, centre, vias[0] + rules.via // 2, vias[-1] + rules.via // 2)
+
+            # tie the source bus and lines across the gate levels
+            for line in source_lines:
+                middle = (line[0] + line[1]) // 2
+                end = vias[0] if middle < 0 else vias[-1]
+                draw_via(drawing, rules, centre, middle)
+                draw_strap(drawing, rules, heads, centre, end + rules.via // 2, middle)
         elif column["net"] == "S":
             drawing.box("Metal1.drawing", x0, source_bus[0], x1, metal_top)
         elif column["net"] == "D" and not above.positions:
@@ -422,6 +482,8 @@ def draw_stack(params, tech, cell_name):
     bus_x1 = max(centres) + column_half
     drawing.box("Metal1.drawing", bus_x0, source_bus[0], bus_x1, source_bus[1])
     drawing.box("Metal1.drawing", bus_x0, drain_bus[0], bus_x1, drain_bus[1])
+    for line in above.source_lines:
+        drawing.box("Metal1.drawing", bus_x0, line[0], bus_x1, line[1])
     drawing.pin("S", "Metal1", bus_x0, source_bus[0], bus_x1, source_bus[1])
     drawing.pin("D", "Metal1", bus_x0, drain_bus[0], bus_x1, drain_bus[1])
 
@@ -437,14 +499,14 @@ def draw_stack(params, tech, cell_name):
             drawing.text("Activ.drawing", column["net"], x, snap_down(w_nm // 2, rules.grid))
 
     if params.tap:
-        lowest = min(below.far_edge, below.head_centre - heads.poly_height // 2)
+        lowest = min(below.far_edge, min(below.head_centres.values()) - heads.poly_height // 2)
         draw_tap(drawing, rules, tech, lowest, row_end)
     return drawing.layout, drawing.cell, columns
 
 
 def draw_gate(drawing, rules, heads, side, rank, position, gates, w_nm):
     """Draw the poly of one position up to its heads, and join the heads to the position's bus."""
-    head_centre = side.head_centre
+    head_centre = side.head_centres[position]
     bus_centre = side.bus_centres[position]
     poly_half = heads.poly // 2
     height_half = heads.poly_height // 2

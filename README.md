@@ -11,7 +11,7 @@ On a fresh machine with the tools listed below, run from the repository root:
 | command | what it does |
 |---|---|
 | `make first` | creates the virtual environment in .venv, draws one three-device stack into try/ and checks it in DRC and LVS with `signoff run --only drc,lvs`, a first result in about half a minute |
-| `make` | creates the virtual environment, builds every layout and netlist into build/, runs the ring continuity, ladder ratio and antenna checks on the primitives, and runs `signoff run` on every configuration (signoff/prims.toml and signoff/driver.toml) |
+| `make` | creates the virtual environment, builds every layout and netlist into build/, runs the ring continuity, ladder ratio and antenna checks on the primitives and the gate coupling check on the driver, and runs `signoff run` on every configuration (signoff/prims.toml and signoff/driver.toml) |
 | `make test` | the same, with the unit tests first |
 
 The whole build takes a while, because the driver's benches run on its extracted layout at five corners with mismatch samples. The times below are wall-clock times on a clean clone with an empty HOME, with make held to one or two cores by `taskset`.
@@ -67,7 +67,7 @@ The user guide in doc/user_guide.rst gives the options, ports and limits of ever
 
 ## The driver
 
-The 2.4 GHz driver is an xschem schematic (xschem/driver.sch) built from two merged three-device stacks of 40 fingers, an rppd bias network with a replica, cap_cmim capacitors and a lumped input match whose series inductors are bench elements. `make driver` netlists it into build/driver/driver.spice and draws its layout into build/driver/driver.gds with `crumb block driver`, from that netlist and the primitives above. `signoff run signoff/driver.toml` checks the layout in DRC and LVS, extracts it and runs its benches on the extracted netlist at every corner: operating point and small signal with 40 mismatch samples, a power sweep with the stress of every device, a supply ramp and two tones. Every row but the stress row is met after extraction, and the stress row is open in signoff/pending. `make check-rc`, which `make` runs after the sign-off, extracts the driver again with wire resistance ("rc") and fails where its quiescent current at any corner differs from the signed-off one by more than 5% or a stack source sits more than 15 mV above the VSS pin, and `make rc` runs every driver bench on that extraction at tt. Each bench schematic sets its own simulator tolerance, and `python -m crumb.convergence` runs every row figure at that tolerance and at ten times tighter. doc/driver.rst gives the schematic, the device table, the layout with its current-path table, the figures and the convergence record, and doc/compression_study.rst compares the two ways the plan named to keep the devices within their rating.
+The 2.4 GHz driver is an xschem schematic (xschem/driver.sch) built from two merged three-device stacks of 40 fingers, an rppd bias network with a replica, cap_cmim capacitors and a lumped input match whose series inductors are bench elements. `make driver` netlists it into build/driver/driver.spice and draws its layout into build/driver/driver.gds with `crumb block driver`, from that netlist and the primitives above. `signoff run signoff/driver.toml` checks the layout in DRC and LVS, extracts it and runs its benches on the extracted netlist at every corner: operating point and small signal with 40 mismatch samples, a power sweep with the stress of every device, a supply ramp and two tones. Every row but the stress row is met after extraction, and the stress row is open in signoff/pending. `make check-coupling` extracts the driver with `signoff extract` and fails where G1 to G3 or a drain to G2 holds more than 5 fF on either side. `make check-rc`, which `make` runs after the sign-off, extracts the driver again with wire resistance ("rc") and fails where its quiescent current at any corner differs from the signed-off one by more than 5% or a stack source sits more than 15 mV above the VSS pin, and `make rc` runs every driver bench on that extraction at tt. Each bench schematic sets its own simulator tolerance, and `python -m crumb.convergence` runs every row figure at that tolerance and at ten times tighter. doc/driver.rst gives the schematic, the device table, the layout with its current-path table, the figures and the convergence record, and doc/compression_study.rst compares the two ways the plan named to keep the devices within their rating.
 
 ## Open items
 
