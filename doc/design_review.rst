@@ -126,7 +126,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - The "rc" extraction of the layout at commit 8603085 puts the stack's sources about 0.1 V above the VSS pin at tt, so the quiescent current falls to 7.5 mA (16.7 mA with "c") and OP1dB to 5.12 dBm. VSS and VS were labelled on their pins and again on the Metal3 tracks of the centre channel, and the "rc" extraction kept the track's label as the port's node, behind a joint of single cuts (21.3 ohm).
      - high
      - Label each port once, on its pin. A test holds each port name once among the built layout's labels, and ``make rc`` sets the "rc" figures beside the "c" ones.
-     - tests/test_block.py, test_each_port_is_labelled_once, counts every label of every layer in the built layout. doc/driver.rst (Wire resistance) gives every row at tt on "c" and "rc" from ``make rc`` on the layout of commit 32cb171: Iq 16.14 mA against 16.69 mA (-3.3%), OP1dB 13.00 against 13.26 dBm, and names the wires behind the gain, S11 and stress differences.
+     - tests/test_block.py, test_each_port_is_labelled_once, counts every label of every layer in the built layout. doc/driver.rst (Wire resistance) gives every row at tt on "c" and "rc" from ``make rc`` on the layout of commit 72fd61a: Iq 16.13 mA against 16.69 mA (-3.4%), OP1dB 13.07 against 13.37 dBm, and names the wires behind the gain, S11 and stress differences.
    * - R23
      - The bias ground joins the TopMetal2 bar through one cut a level, about 0.5 mA through one Via3 against 0.4 mA a via, and VDD, VS and the feeds join their tracks through single cuts. The current-path table covered the stack's path only.
      - medium
@@ -141,7 +141,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - A capacitance netlist cannot see DC wiring faults such as R22 and R24, so CI stayed green at commit 8603085 with the "rc" Iq at 7.5 mA.
      - high
      - CI runs the op bench on an "rc" extraction at the five corners, and a check of the project's own fails where a corner's "rc" Iq differs from the signed-off "c" Iq by more than 5%, or a stack source sits more than 15 mV above the VSS pin. The replica's source is tied to the stacks' source bars.
-     - ``make check-rc`` (in ``make`` and ``make test``) and src/crumb/rccheck.py, with tests/test_rccheck.py just inside and past each limit, in both orders, and on missing or garbled runs. The fault vss_track_label labels the VSS track again and must fail the check (signoff/driver.toml). At commit 32cb171 the check passes with -3.80% at worst (ff_cold) and a source rise of 7.12 mV at worst (ff_hot), which a hand sum over the drawn path gives within 7% at tt. The replica's source rises straight to the TopMetal2 spine that the stacks' source bars feed.
+     - ``make check-rc`` (in ``make`` and ``make test``) and src/crumb/rccheck.py, with tests/test_rccheck.py just inside and past each limit, in both orders, and on missing or garbled runs. The fault vss_track_label labels the VSS track again and must fail the check (signoff/driver.toml). On the layout of commit 72fd61a the check passes with -3.87% at worst (ff_cold) and a source rise of 7.17 mV at worst (ff_hot), and a hand sum over the drawn path gives the source rise at tt within 6%. The replica's source rises straight to the TopMetal2 spine that the stacks' source bars feed.
    * - R28
      - ROP and RON (0.5 by 2 um) carry about 0.62 mA RMS at the extracted P1dB at ff_cold, 1.25 mA/um against the 1.2 mA/um of rppd.
      - medium
@@ -151,7 +151,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - In the "c" netlist of commit 452df03, G3P holds 43.3 fF of wiring against C3's 113 fF, 16.1 fF of it to G1P, because the two buses run side by side below the row. G1 swings against the drain, and with G3's wiring removed M3's share of the swing at ff_cold fell from 0.47 to 0.40.
      - medium
      - G1 to G3 and drain to G2 at most 5 fF per side, by spacing, bus order or a grounded shield.
-     - The driver's stacks are drawn with the stack generator's shield (``--shield``). ``make check-coupling``, which ``make`` and ``make test`` run, extracts the driver with ``signoff extract signoff/driver.toml driver`` and runs src/crumb/coupling.py, which sums the capacitance between each pair of a side's stack nets and fails where G1 to G3 or the drain to G2 is above 5 fF on either side. On the uncommitted tree of branch couple it gives 3.62 fF from G1 to G3 and 3.71 fF from the drain to G2 a side, against 16.36 and 11.78 fF at commit 2e8bdfc (the user guide's coupling table). tests/test_coupling.py holds the check just past and just inside the limit, on either side in both orders, and on a missing net, a garbled value and a missing file, and compares its figure for two parallel Metal1 buses extracted by signoff (40 um long, 0.31 um wide, 0.5 um apart) with a hand calculation from the kit's Magic sidewall rule (2.595 fF by hand, 2.554 fF extracted). tests/test_stack.py holds that no gate bus of a shielded stack faces another gate bus or the drain bus. On the pout bench ("c", five corners) the stress at ff_cold moved from 1.116 to 1.104 (doc/driver.rst), which the re-tune of step 8c starts from.
+     - The driver's stacks are drawn with the stack generator's shield (``--shield``). ``make check-coupling``, which ``make`` and ``make test`` run, extracts the driver with ``signoff extract signoff/driver.toml driver`` and runs src/crumb/coupling.py, which sums the capacitance between each pair of a side's stack nets and fails where G1 to G3 or the drain to G2 is above 5 fF on either side. On the tree of commit 72fd61a it gives 3.62 fF from G1 to G3 and 3.71 fF from the drain to G2 a side, against 16.36 and 11.78 fF at commit 2e8bdfc (the user guide's coupling table). tests/test_coupling.py holds the check just past and just inside the limit, on either side in both orders, and on a missing net, a garbled value and a missing file, and compares its figure for two parallel Metal1 buses extracted by signoff (40 um long, 0.31 um wide, 0.5 um apart) with a hand calculation from the kit's Magic sidewall rule (2.595 fF by hand, 2.554 fF extracted). tests/test_stack.py holds that no gate bus of a shielded stack faces another gate bus or the drain bus. On the pout bench ("c", five corners) the stress at ff_cold moved from 1.116 to 1.104 (doc/driver.rst), which the re-tune of step 8c starts from.
    * - R26
      - The schematic missed P1dB at ss_hot and 3.0 V (9.994 dBm) and stress at ff_cold and 3.6 V (1.034), neither of which the crossings table held, and op and ac print neither figure.
      - high
@@ -166,4 +166,4 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - Magic's resistance extraction can fail on cells with no MOS, and the ladder's wiring (about 1 ohm against a 2 kohm unit) moves a ratio by under 0.1%.
      - low
      - Only the mirror cells use "rc", and the ladders keep "c".
-     - signoff/prims.toml extracts mirror_nmos_1x4, mirror_pmos_1x4 and mirror_replica with parasitics = "rc", and the ladders keep "c". ``signoff run signoff/prims.toml -j 3`` on the uncommitted tree of branch couple ended SIGNOFF PASS prims. The mirror ratios moved from 4.00000 at every corner ("c") to 4.0045 to 4.0056 for the NMOS mirror and 4.0030 to 4.0040 for the PMOS mirror, within the rows' 3.92 to 4.08 (the user guide's mirror section).
+     - signoff/prims.toml extracts mirror_nmos_1x4, mirror_pmos_1x4 and mirror_replica with parasitics = "rc", and the ladders keep "c". ``signoff run signoff/prims.toml -j 3`` on the tree of commit 72fd61a ended SIGNOFF PASS prims. The mirror ratios moved from 4.00000 at every corner ("c") to 4.0045 to 4.0056 for the NMOS mirror and 4.0030 to 4.0040 for the PMOS mirror, within the rows' 3.92 to 4.08 (the user guide's mirror section).

@@ -30,7 +30,7 @@ The gates are placed so that no gate poly runs under the drain or under another 
 
 A substrate tap strip under the cell ties the bulk, unless ``--no-tap`` leaves it out for a cell that will be placed in a guard ring.
 
-With ``--shield`` no gate bus runs beside another gate bus or beside the drain bus. Below the row of a stack of three or four, the heads of position 3 lie next to the row, and the G1 bus runs one level further out through G1's own heads, two spacings (0.44 um) below them, so no G1 metal lies beside a G3 head. The source bus follows, as wide as a gate bus, and the G3 bus lies beyond it, so G3's Metal2 jumps cross the G1 bus and the source bus. Above the row, a source line as wide as a gate bus lies outside each gate bus, so the last one sits between the gate buses and the drain bus. Every source column reaches the source bus and the lines through its own Metal2 and one Via1 at each, so a shielded cell suits a block that takes the source current from the columns, as the driver does through its risers. The devices and the netlist are the same as without the option. G1's poly runs on past position 3's heads to its own, and no gate poly runs under another position's bus or the drain. Outside CI, a scratch run of ``signoff run --only drc,lvs`` on eleven shielded stacks (n of 2 to 4, both styles, 1 to 8 fingers, widths of 0.15 to 10 um, with and without straps) found every cell clean, and ``crumb check antenna`` found no violation, on the uncommitted tree of branch couple.
+With ``--shield`` no gate bus runs beside another gate bus or beside the drain bus. Below the row of a stack of three or four, the heads of position 3 lie next to the row, and the G1 bus runs one level further out through G1's own heads, two spacings (0.44 um) below them, so no G1 metal lies beside a G3 head. The source bus follows, as wide as a gate bus, and the G3 bus lies beyond it, so G3's Metal2 jumps cross the G1 bus and the source bus. Above the row, a source line as wide as a gate bus lies outside each gate bus, so the last one sits between the gate buses and the drain bus. Every source column reaches the source bus and the lines through its own Metal2 and one Via1 at each, so a shielded cell suits a block that takes the source current from the columns, as the driver does through its risers. The devices and the netlist are the same as without the option. G1's poly runs on past position 3's heads to its own, and no gate poly runs under another position's bus or the drain. Outside CI, a scratch run of ``signoff run --only drc,lvs`` on eleven shielded stacks (n of 2 to 4, both styles, 1 to 8 fingers, widths of 0.15 to 10 um, with and without straps) found every cell clean, and ``crumb check antenna`` found no violation, on the tree of commit 72fd61a.
 
 The table gives the coupling between the ports of the extracted stacks (w 4 um, 8 fingers), summed from the capacitors that ``signoff extract signoff/prims.toml stack3_merged stack3_contacted`` wrote. Before is commit e5a4995, where G1 and G3 were contacted above the drain bus. After is commit aae19a5.
 
@@ -851,7 +851,7 @@ mirror_pmos_1x4  ``--type pmos --ratio 4 --w 5``           65.06      21.23
 mirror_replica   ``--type nmos --ratio 0 --w 5``           23.94      5.34
 ================ ========================================= ========== ===========
 
-signoff/prims.toml extracts the three mirrors with parasitics = "rc", so their netlists hold the wire resistance of the source, drain and gate wiring as well as its capacitance. The ladders keep "c", because Magic's "rc" extraction can fail on a cell with no MOS device. The table gives the ratios of both extractions. The "c" figures are from ``signoff run signoff/prims.toml -j 3`` on the uncommitted tree of branch couple before its mirrors were set to "rc", with every primitive's GDS equal to that of commit 2e8bdfc, and the "rc" figures from the same command after. The gate voltages are those of the "c" run.
+signoff/prims.toml extracts the three mirrors with parasitics = "rc", so their netlists hold the wire resistance of the source, drain and gate wiring as well as its capacitance. The ladders keep "c", because Magic's "rc" extraction can fail on a cell with no MOS device. The table gives the ratios of both extractions. The "c" figures are from ``signoff run signoff/prims.toml -j 3`` on the tree of commit 72fd61a before its mirrors were set to "rc", with every primitive's GDS equal to that of commit 2e8bdfc, and the "rc" figures from the same command after. The gate voltages are those of the "c" run.
 
 ========= ============ ============ ============ ============ ====================== ============
 corner    NMOS, "c"    NMOS, "rc"   PMOS, "c"    PMOS, "rc"   NMOS VGS, replica (V)  PMOS VSG (V)
@@ -910,7 +910,7 @@ VSS    TopMetal2  bottom, on the centre line
 
 The couplings between the stack's gates and its drain are held by a check of the project's own. ``make check-coupling`` extracts the driver with ``signoff extract signoff/driver.toml driver`` (a few seconds) and runs ``python -m crumb.coupling build/extracted/driver.spice`` on the netlist. The check sums the capacitors between each pair of one side's stack nets (G1P, G2P, G3P, DP and VSS on the P side, and the same on the N side), taking every piece of a net in an "rc" netlist (NET__n) as the net. It prints every pair above 1 fF on either side and exits 1 where G1 to G3 or the drain to G2 is above 5 fF on either side, naming the larger side. A missing netlist, a stack net with no capacitor or a value that is not a capacitance makes it exit 2 with one line. ``make`` and ``make test`` run the target.
 
-The table gives both sides before and after the stacks were drawn with ``--shield``, each from ``signoff extract signoff/driver.toml driver`` and ``python -m crumb.coupling build/extracted/driver.spice``. Before is commit 2e8bdfc, where the G1 and G3 buses ran 0.22 um apart below the row and the G2 bus as close to the drain bus above it. After is the uncommitted tree on branch couple.
+The table gives both sides before and after the stacks were drawn with ``--shield``, each from ``signoff extract signoff/driver.toml driver`` and ``python -m crumb.coupling build/extracted/driver.spice``. Before is commit 2e8bdfc, where the G1 and G3 buses ran 0.22 um apart below the row and the G2 bus as close to the drain bus above it. After is the tree of commit 72fd61a.
 
 ======== ============ ============ ============ ============
 pair     before, P    before, N    after, P     after, N

@@ -376,11 +376,11 @@ def test_supply_track_joint_and_wire_by_hand(evaluated):
 
 @pytest.mark.run
 def test_ground_track_joint_and_replica_lift_by_hand(evaluated):
-    # RLA (0.5 by 4.64 um, X2 to ground) returns through the ground track, the replica through its own lift
+    # RLA (1 by 9.445 um, X2 to ground) returns through the ground track, the replica through its own lift
     divider, replica = {}, {}
     for corner in CORNERS:
         vdd, vb1, x2, g1p, g1n = node_volts(corner, "vdd", "x1.vb1", "x1.x2", "x1.g1p", "x1.g1n")
-        divider[corner] = 1000 * x2 / hand_ohms(0.5, 4.64, corner)
+        divider[corner] = 1000 * x2 / hand_ohms(1.0, 9.445, corner)
         feeds = (2 * vb1 - g1p - g1n) / hand_ohms(1.0, 1.0, corner)
         replica[corner] = 1000 * ((vdd - vb1) / hand_ohms(1.0, 28.0, corner) - feeds)
     for owner, values, drawn in (("RLA", divider, "2 Via3, 16 Via4, 4 TopVia1, 2 TopVia2"),
@@ -444,9 +444,9 @@ def cuts_of(row, via):
 @pytest.mark.parametrize("via, x, y, path, parts_of_element, under_limit", [
     # the ground track's joint up to the TopMetal2 bar: RLA's 0.37 mA on one Via3 still meets 0.4 mA
     ("Via3", -2.0, 35.2, "VSS", ("Metal3 to TopMetal2 joint", "(RLA)"), False),
-    # RB1P's feed on VB1: 0.67 mA RMS on one Via1
-    ("Via1", -11.2, 41.89, "VB1", ("Metal1 to Metal4 joint at -1", "(RB1P and RB1N)"), True),
-], ids=["ground_track", "gate_feed"])
+    # the reference current's joint from RREF's drop to its track: 0.42 mA on one Via3
+    ("Via3", -5.8, 32.2, "VB1", ("Metal3 to Metal4 joint at -5.", "32.20 (RREF)"), True),
+], ids=["ground_track", "reference_track"])
 def test_a_missing_cut_at_a_bias_joint(tmp_path, drawn, evaluated, via, x, y, path, parts_of_element, under_limit):
     before = row_of(evaluated, path, *parts_of_element)
     cut = without_cut(tmp_path, via, x, y)

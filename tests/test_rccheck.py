@@ -233,9 +233,9 @@ def test_corner_outside_the_runs_fails(tmp_path, capsys):
 # the source rise against a hand sum over the drawn ground path
 GDS = ROOT / "build" / "driver" / "driver.gds"
 EXTRACT_RULES = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
-# op bench at tt on "rc", make check-rc on the layout of commit 32cb171
-IQ_TT_MA = 16.144
-SOURCE_RISE_TT_MV = 6.1029
+# op bench at tt on "rc", make check-rc on the layout of commit 72fd61a
+IQ_TT_MA = 16.1314
+SOURCE_RISE_TT_MV = 6.14
 
 
 def magic_resistances():

@@ -7,7 +7,7 @@ from collections import defaultdict
 from itertools import combinations
 from pathlib import Path
 
-from crumb import spice
+from crumb import spice, textfile
 
 LIMIT_FF = 5.0
 SHOWN_FF = 1.0
@@ -48,12 +48,7 @@ def capacitance(text, path, line_number):
 def read(path):
     """Capacitance in fF between each pair of nets, keyed by the two names in sorted order."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise CouplingError(f"{path} missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CouplingError(f"{path} not readable ({error})") from None
+    text = textfile.read(path, CouplingError)
 
     # sum every capacitor between two different nets, pieces of a net taken as the net
     pairs = defaultdict(float)
@@ -104,12 +99,7 @@ def table(found):
             continue
         limit = f"{LIMIT_FF:g}" if pair in LIMITED else ""
         rows.append((label(pair), *(f"{values[side]:.2f}" for side in SIDES), limit))
-    widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
-    lines = [
-        "  ".join([row[0].ljust(widths[0])] + [cell.rjust(width) for cell, width in zip(row[1:], widths[1:])])
-        for row in [header, *rows]
-    ]
-    return "\n".join(line.rstrip() for line in lines)
+    return textfile.columns(header, rows, left=1)
 
 
 def verdict(found):

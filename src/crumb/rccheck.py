@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from crumb import textfile
+
 LIMITS = Path("signoff") / "driver.limits.toml"
 IQ_PCT = 5.0
 RISE_MV = 15.0
@@ -59,12 +61,7 @@ def corners(limits):
 
 def figure(path, name):
     """The one finite value printed as 'name = value' in a log."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise CheckError(f"{path} missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"{path} not readable ({error})") from None
+    text = textfile.read(path, CheckError)
     pattern = re.compile(rf"^\s*{name}\s*=(.*)$")
     values = [match.group(1).strip() for match in map(pattern.match, text.splitlines()) if match]
     if not values:
@@ -83,12 +80,7 @@ def figure(path, name):
 
 def resistive(path):
     """Whether a run's netlist holds the NET__n pieces of an "rc" extraction."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise CheckError(f"{path} missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"{path} not readable ({error})") from None
+    text = textfile.read(path, CheckError)
     return any(PIECE.match(token) for line in text.splitlines() if not line.startswith("*") for token in line.split())
 
 
@@ -132,8 +124,7 @@ def table(found):
          f"{corner.iq_margin:.2f}", f"{corner.rise:.2f}", f"{RISE_MV:g}", f"{corner.rise_margin:.2f}")
         for corner in found
     ]
-    widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
-    return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in [header, *rows])
+    return textfile.columns(header, rows)
 
 
 def verdict(found):

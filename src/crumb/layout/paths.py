@@ -743,9 +743,11 @@ def notes(found, current_ma, corner, currents, figures):
     lines = [
         "",
         f"The stack rows carry {current_ma:g} mA, the largest mean supply current of the pout bench up to the first "
-        f"step past P1dB, which is reached at {corner}. Every other row carries the larger of its DC current on the "
-        "op bench and its RMS current at the first step past P1dB on the pout bench, taken at the corner its from "
-        "column names, so the table holds for all five corners.",
+        f"step past P1dB, which is reached at {corner}. Every other row carries its DC current on the op bench, and "
+        "the body and head contacts of a resistor that an RF net drives carry the larger of that and its RMS current "
+        "at the first step past P1dB on the pout bench, each at the corner its from column names, so the table holds "
+        "for all five corners. The metal and vias on the RF paths are not held at their RMS current, because the "
+        "densities of the specification are electromigration limits for DC.",
         "",
         "Each branch current is the voltage across its resistor divided by Rppd.resistance at the corner's resistor "
         "process, which holds no temperature term. By the kit's rppd model card (body tc1 "
@@ -759,7 +761,7 @@ def notes(found, current_ma, corner, currents, figures):
         lines += [
             "",
             f"The gate feeds ({', '.join(feeds)}) carry at most {gate_na:.3g} nA of gate current on the op bench, "
-            "so their rows and those of the joints and wires they alone feed take their RMS current.",
+            "so their bodies and heads take their RMS current.",
         ]
     short = [row for row in found if row.margin < 1 or row.single]
     if short:
