@@ -16,7 +16,13 @@ On a fresh machine with the tools listed below, run from the repository root:
 
 The whole build takes a while, because the driver's benches run on its extracted layout at five corners with mismatch samples. The times below are wall-clock times on a clean clone with an empty HOME, with make held to one or two cores by `taskset`.
 
-TIMES_TABLE
+| command | one core (`taskset -c 2`) | two cores (`taskset -c 0,1`) |
+|---|---|---|
+| `make first` | 31 s | |
+| `make` | 46 min 9 s | 26 min 34 s |
+| `make test` | 49 min 42 s | 32 min 15 s, as `bash .ci/run` with its Debian package step |
+
+These times are from clean clones of commit 00a7368, run side by side on separate cores of one machine, so each shared the memory and disk with the others. `make first` was timed alone at commit 87aee9a.
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs (make and poppler-utils) and then calls `make test`.
 
