@@ -255,9 +255,9 @@ def test_run_current_is_the_largest_corner(tmp_path, largest):
     ({"ff_hot": None}, "ff_hot/post.log missing"),
     ({"ff_hot": "idd_max_ma = lots"}, "idd_max_ma = lots is not a number"),
     ({"ff_hot": "idd_max_ma = 0"}, "is not a supply current"),
-    ({"ff_hot": "idd_max_ma = nan"}, "is not a supply current"),
-    ({"ff_hot": "idd_max_ma = 20\nidd_max_ma = 21"}, "2 idd_max_ma lines"),
-    ({"ff_hot": "op1db_dbm = 1"}, "0 idd_max_ma lines"),
+    ({"ff_hot": "idd_max_ma = nan"}, "idd_max_ma = nan is not a finite number"),
+    ({"ff_hot": "idd_max_ma = 20\nidd_max_ma = 21"}, "idd_max_ma printed twice"),
+    ({"ff_hot": "pae_pct = 20"}, "no idd_max_ma line"),
 ])
 def test_run_current_refuses_a_garbled_run(tmp_path, change, message):
     currents = {corner: "idd_max_ma = 20" for corner in CORNERS} | change
@@ -468,7 +468,7 @@ def test_a_missing_cut_at_a_bias_joint(tmp_path, drawn, evaluated, via, x, y, pa
     ("op", "ss_cold", b"not a raw file\n", "not readable"),
     ("op", "tt", "cut short", "not readable"),
     ("pout", "ff_cold", None, "post.log missing"),
-    ("pout", "ss_hot", ("vrms_g1n_v", ""), "0 vrms_g1n_v lines"),
+    ("pout", "ss_hot", ("vrms_g1n_v", ""), "no vrms_g1n_v line"),
     ("pout", "tt", ("vrms_outp_v", "vrms_outp_v = lots"), "vrms_outp_v = lots is not a number"),
     ("pout", "ff_hot", ("vrms_g3p_v", "vrms_g3p_v = -0.1"), "is not an RMS voltage"),
 ])

@@ -1,19 +1,17 @@
 """Resistive extraction check"""
 
 import argparse
-import math
 import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from crumb import textfile
+from crumb import spice, textfile
 
 LIMITS = Path("signoff") / "driver.limits.toml"
 IQ_PCT = 5.0
 RISE_MV = 15.0
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 PIECE = re.compile(r"^\S+__\S+$")
 
 
@@ -61,21 +59,10 @@ def corners(limits):
 
 def figure(path, name):
     """The one finite value printed as 'name = value' in a log."""
-    text = textfile.read(path, CheckError)
-    pattern = re.compile(rf"^\s*{name}\s*=(.*)$")
-    values = [match.group(1).strip() for match in map(pattern.match, text.splitlines()) if match]
-    if not values:
-        raise CheckError(f"{path}: no {name} line")
-    if len(values) > 1:
-        raise CheckError(f"{path}: {name} printed {len(values)} times")
-    if not values[0]:
-        raise CheckError(f"{path}: {name} line has no value")
-    if not NUMBER.match(values[0]):
-        raise CheckError(f"{path}: {name} = {values[0]} is not a finite number")
-    value = float(values[0])
-    if not math.isfinite(value):
-        raise CheckError(f"{path}: {name} = {values[0]} is not a finite number")
-    return value
+    try:
+        return spice.figure(textfile.read(path, CheckError), name)
+    except spice.SpiceError as error:
+        raise CheckError(f"{path}: {error}") from None
 
 
 def resistive(path):

@@ -30,14 +30,18 @@ def parse_value(text):
     return value * SI.get(suffix, 1.0)
 
 
-def number(text, line_number, error=SpiceError):
+def number(text, line_number, error=SpiceError, name=None):
     """A finite float printed on a numbered line of a run's output."""
+    shown = text if name is None else f"{name} = {text}"
+    # Python's float() takes digit separators, which no simulator prints
     try:
-        value = float(text)
+        value = float(text) if "_" not in text else None
     except ValueError:
-        raise error(f"line {line_number}: {text} is not a number") from None
+        value = None
+    if value is None:
+        raise error(f"line {line_number}: {shown} is not a number") from None
     if not math.isfinite(value):
-        raise error(f"line {line_number}: {text} is not a finite number")
+        raise error(f"line {line_number}: {shown} is not a finite number")
     return value
 
 
@@ -267,18 +271,21 @@ def run_deck(deck, includes, folder, process="tt", vdd=3.3, temp=27, res=None):
 def figures(output):
     """Every 'name = number' line of a run; a value that is no number, or a name printed twice, fails."""
     found = {}
-    for number, line in enumerate(output.splitlines(), 1):
+    for line_number, line in enumerate(output.splitlines(), 1):
         match = FIGURE.match(line)
         if not match:
             continue
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise SpiceError(f"line {number}: {name} = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise SpiceError(f"line {number}: {name} = {text} is not a finite number")
+        value = number(text, line_number, name=name)
         if name in found:
-            raise SpiceError(f"line {number}: {name} printed twice")
+            raise SpiceError(f"line {line_number}: {name} printed twice")
         found[name] = value
     return found
+
+
+def figure(output, name):
+    """The one 'name = number' line of a run's output."""
+    found = figures(output)
+    if name not in found:
+        raise SpiceError(f"no {name} line")
+    return found[name]

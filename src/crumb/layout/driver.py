@@ -137,9 +137,6 @@ class Block:
     def metal(self, name, x0, y0, x1, y1):
         return self.wiring.metal(name, x0, y0, x1, y1)
 
-    def vias(self, x0, y0, x1, y1, low, high):
-        return self.wiring.vias(box(x0, y0, x1, y1), low, high)
-
     def label(self, metal, text, x, y):
         self.wiring.label(f"{metal}.text", text, x, y)
 

@@ -4,7 +4,6 @@ import argparse
 import hashlib
 import json
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -32,7 +31,6 @@ RPPD_MA_PER_UM = 1.2
 HEAD_PITCH_UM = network.CONTACT_PITCH_UM
 PORTS = ("VDD", "VS", "DP", "DN", "VSS")
 LIMITS = Path("signoff/driver.limits.toml")
-SUPPLY_CURRENT = re.compile(r"^idd_max_ma\s*=\s*(\S+)\s*$", re.MULTILINE)
 # the stack's dropping resistor carries the pout bench's supply current, so the op bench leaves it out
 DROP = "RDROP"
 OUTPUTS = ("OUTP", "OUTN")
@@ -388,25 +386,27 @@ def op_voltages(run, corner, nets):
     return voltages
 
 
-def swings(run, corner, nets):
-    """The RMS of each net's swing at the first step past P1dB from the pout bench's post.log at one corner, V."""
-    log = Path(run) / "spec" / "pout" / corner / "post.log"
+def log_figure(log, name, corner):
+    """The one finite 'name = value' line of a pout post.log."""
     try:
         text = log.read_text()
     except OSError:
         raise PathError(f"{log} missing; the run has no pout figures at {corner}") from None
+    try:
+        return spice.figure(text, name)
+    except spice.SpiceError as error:
+        raise PathError(f"{log}: {error} (benches/pout_post.py prints it)") from None
+
+
+def swings(run, corner, nets):
+    """The RMS of each net's swing at the first step past P1dB from the pout bench's post.log at one corner, V."""
+    log = Path(run) / "spec" / "pout" / corner / "post.log"
     found = {}
     for net in nets:
         name = f"vrms_{net.lower()}_v"
-        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise PathError(f"{log}: {len(values)} {name} lines, not one (benches/pout_post.py prints it)")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise PathError(f"{log}: {name} = {values[0]} is not a number") from None
-        if not math.isfinite(value) or value < 0:
-            raise PathError(f"{log}: {name} = {values[0]} is not an RMS voltage")
+        value = log_figure(log, name, corner)
+        if value < 0:
+            raise PathError(f"{log}: {name} = {value:g} is not an RMS voltage")
         found[net] = value
     return found
 
@@ -710,18 +710,9 @@ def run_current(run, gds, limits=LIMITS):
     found = {}
     for corner in corners(limits):
         log = run / "spec" / "pout" / corner / "post.log"
-        try:
-            values = SUPPLY_CURRENT.findall(log.read_text())
-        except OSError:
-            raise PathError(f"{log} missing; the run has no pout figures at {corner}") from None
-        if len(values) != 1:
-            raise PathError(f"{log}: {len(values)} idd_max_ma lines, not one")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise PathError(f"{log}: idd_max_ma = {values[0]} is not a number") from None
-        if not value > 0 or value == float("inf"):
-            raise PathError(f"{log}: idd_max_ma = {values[0]} is not a supply current")
+        value = log_figure(log, "idd_max_ma", corner)
+        if not value > 0:
+            raise PathError(f"{log}: idd_max_ma = {value:g} is not a supply current")
         found[corner] = value
     corner = max(found, key=found.get)
     return found[corner], corner
