@@ -141,7 +141,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - A capacitance netlist cannot see DC wiring faults such as R22 and R24, so CI stayed green at commit 8603085 with the "rc" Iq at 7.5 mA.
      - high
      - CI runs the op bench on an "rc" extraction at the five corners, and a check of the project's own fails where a corner's "rc" Iq differs from the signed-off "c" Iq by more than 5%, or a stack source sits more than 15 mV above the VSS pin. The replica's source is tied to the stacks' source bars.
-     - ``make check-rc`` (in ``make`` and ``make test``) and src/crumb/rccheck.py, with tests/test_rccheck.py just inside and past each limit, in both orders, and on missing or garbled runs. The fault vss_track_label labels the VSS track again and must fail the check (signoff/driver.toml). On the layout of commit 72fd61a the check passes with -3.87% at worst (ff_cold) and a source rise of 7.17 mV at worst (ff_hot), and a hand sum over the drawn path gives the source rise at tt within 6%. The replica's source rises straight to the TopMetal2 spine that the stacks' source bars feed.
+     - ``make check-rc`` (in ``make`` and ``make test``) and src/crumb/rccheck.py, with tests/test_rccheck.py just inside and past each limit, in both orders, and on missing or garbled runs. The fault vss_track_label labels the VSS track again and must fail the check (signoff/driver.toml). On the layout of commit 72fd61a the check passes with -3.87% at worst (ff_cold) and a source rise of 7.17 mV at worst (ff_hot), and a hand sum over the drawn path gives the source rise at tt within 6%. The replica's source rises straight to the TopMetal2 spine that the stacks' source bars feed, not to a stack's source strap as the fix names, and it sits about 3 mV below the stacks' sources on "rc", so that part stays pending as crumb:review:R27.
    * - R28
      - ROP and RON (0.5 by 2 um) carry about 0.62 mA RMS at the extracted P1dB at ff_cold, 1.25 mA/um against the 1.2 mA/um of rppd.
      - medium
