@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R9), a case raised in a second review of the plan (C1), the faults of the plan found in its schematic study (R10 to R14), the findings of a fresh review of the changed plan (R15 to R17), those of a third review after the schematic steps (R18 to R21), a finding of the first run on the extracted layout (R22), and the findings of the review after the driver's layout (R23 to R30). Each has its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
+This table keeps the findings of the plan's design review (R1 to R9), a case raised in a second review of the plan (C1), the faults of the plan found in its schematic study (R10 to R14), the findings of a fresh review of the changed plan (R15 to R17), those of a third review after the schematic steps (R18 to R21), a finding of the first run on the extracted layout (R22), the findings of the review after the driver's layout (R23 to R30), and a finding on the extracted driver's start-up (R31). Each has its failing case, its fix and the test or run that covers it. A finding whose test is not in place yet has its own row in signoff/pending (crumb:review:ID), which is removed when the test lands.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - With 10 pF on each tap, a 20 ns supply ramp gave M3 about 2.14 V of VDS, because the taps lag while the drain follows VDD.
      - medium
      - Keep the tap time constants far below 1 us (taps under 1 pF).
-     - The taps hold 218 fF fed through 8.9 and 16.1 kohm (time constants of about 1.9 and 3.5 ns). The startup bench runs at every corner, and its worst ratio is 0.651 (ss_cold, commit dfe01d8), reached at the end of the ramp. A 20 ns ramp, run once at commit e3ea71d and reported in doc/driver.rst, gives 0.956 at worst (M3 at ss_cold). With the taps at 489 fF, as first built in step 5, the same ramp gave 1.125, which is why they were cut.
+     - The taps hold 218 fF fed through 8.9 and 16.1 kohm (time constants of about 1.9 and 3.5 ns). The startup bench runs at every corner, and its worst ratio is 0.651 (ss_cold, commit dfe01d8), reached at the end of the ramp. A 20 ns ramp on the schematic, run once at commit e3ea71d, gave 0.956 at worst (M3 at ss_cold); the extracted driver fails it (R31). With the taps at 489 fF, as first built in step 5, the same ramp gave 1.125, which is why they were cut.
    * - R14
      - The differential two-port of the area-limited design gave mu = 1.0003 at 0.1 GHz, so parasitics or another balun model can take it under 1.
      - medium
@@ -167,3 +167,8 @@ This table keeps the findings of the plan's design review (R1 to R9), a case rai
      - low
      - Only the mirror cells use "rc", and the ladders keep "c".
      - signoff/prims.toml extracts mirror_nmos_1x4, mirror_pmos_1x4 and mirror_replica with parasitics = "rc", and the ladders keep "c". ``signoff run signoff/prims.toml -j 3`` on the tree of commit 72fd61a ended SIGNOFF PASS prims. The mirror ratios moved from 4.00000 at every corner ("c") to 4.0045 to 4.0056 for the NMOS mirror and 4.0030 to 4.0040 for the PMOS mirror, within the rows' 3.92 to 4.08 (the user guide's mirror section).
+   * - R31
+     - A 20 ns VDD ramp takes M3 of the extracted driver to 1.005 of its rating at ss_cold; the documents called it held.
+     - low
+     - State the rated rise (1 us or slower); list the case as failing.
+     - doc/driver.rst (Start-up); crumb:crossing:ramp_20ns.

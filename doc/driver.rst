@@ -18,7 +18,7 @@ DN     inout     drain of the negative stack
 OUTP   output    RF output after the series capacitor COP
 OUTN   output    RF output after CON
 VS     output    stack supply behind RDROP, for the joined cold ends of the drain inductors
-VDD    supply    3.3 V rail
+VDD    supply    3.3 V rail, rising from 0 V in 1 us or slower; a faster rise, 20 ns among them, is not covered (Start-up)
 VSS    supply    ground and substrate
 ====== ========= =====================================================================
 
@@ -236,7 +236,7 @@ ff_hot    0.603        1000 ns    0
 
 The worst pair is the drain-source voltage of an M3 device at the end of the ramp, where it reaches its DC value, so no device overshoots during the 1 us ramp. The ladder taps hold 218 fF each and follow the ramp within a few ns.
 
-A 20 ns ramp was run once at commit e3ea71d, with the deck's VDD source changed to ``pwl(0 0 20n {vdd})`` by ``sed`` into build/ramp20/startup.sp and ``signoff sim build/ramp20/ramp20.toml startup --schematic --samples 0`` (a copy of signoff/driver.toml named ramp20 that points at that deck). There the taps lag the drain, and the worst pair is the drain-source voltage of M3 at the end of the ramp: 0.846 at tt, 0.956 at ss_cold (1.577 V), 0.905 at ss_hot, 0.787 at ff_cold and 0.755 at ff_hot, all within the rating. With the taps at 489 fF, as first built in this step, the same ramp gave 1.125 at ss_cold and 1.070 at ss_hot, so CT2 and CT3 were cut to 218 fF (time constants of about 3.5 and 1.9 ns with RF2 and RF3), which moved no row figure by more than 0.02 dB or 0.002 of stress on the attempts' bench runs. The settling figure of the 20 ns run is not meaningful, because the deck still states a 1000 ns ramp.
+The rating is held for a supply that rises from 0 to 3.3 V in 1 us or slower, as on this bench. A faster rise is not covered. During a fast rise the drains follow VS while T3 lags behind RF3 and CT3 and G3 behind RG3 and C3, so M3 holds more than its share at the end of the ramp. With a 20 ns ramp the extracted driver takes an M3 drain-source voltage past its rating at ss_cold, so that case fails: 1.659 V, 1.005 of the rating, the same at the bench's reltol of 1e-4 and in a copy of the deck at 1e-5. The other four corners stay within it, 0.955 at worst (ss_hot). These figures are from ``signoff sim build/ramp20/ramp20.toml startup --corner C --samples 0`` on the layout of commit 8c7bb5c, where build/ramp20/startup.sp is the bench deck with its VDD source changed to ``pwl(0 0 20n {vdd})`` and build/ramp20/ramp20.toml a copy of signoff/driver.toml that points at it. The same command with ``--schematic`` gave 0.956 at ss_cold at commit e3ea71d.
 
 Two tones
 ---------
@@ -298,7 +298,7 @@ no. change                                        P1dB (dBm)   stress        PAE
 33  30 with C2 14.0 um                            11.15 ss_hot 0.942 ff_cold 17.8 ff_hot 15.11     -26.4    16.7       29.0       10.01, 0.990
 === ============================================= ============ ============= =========== ========= ======== ========== ========== ============
 
-The trial match (attempt 2) cost 0.3 dB of OP1dB at ss_hot and brought S11 under -25 dB. A higher drain load (3) raised the gain but took the stress past 1 at ff_cold, and a lower one (4, 5) lost P1dB. A lower current helped P1dB and PAE a little (8, 9), and a higher one hurt both (7). A wider stack at about the same current (12, 13) raised P1dB at ss_hot by 0.5 to 0.9 dB, but retuning the match for the wider gate gave most of it back (14). Lower gate bias resistors (15, 16) cost 1 to 2 dB of gain and bought no P1dB, so a lower Q of the match did not help. RDROP and C3 trade P1dB at ss_hot against stress at ff_cold (17 to 22), and C2 and the split move both as well (19, 20, 32, 33). The wider level-shift feeds (26) cut the split error at ff_hot from 34.3 to 27.6 mV. Attempt 33 met every row and the step's targets at the five corners and held both supply crossings in those runs, OP1dB 10.01 dBm at ss_hot and 3.0 V against the 10 dBm row and stress 0.990 at ff_hot and 3.6 V against 1.0, so both crossing margins were thin. After these attempts RDROP was redrawn 32 um wide and 2.42 um long, with the same resistance, for its head contacts (Devices), the tap capacitors CT2 and CT3 were cut from 489 to 218 fF for a 20 ns supply ramp (Start-up), and C2 was raised from 14.0 to 14.1 um to win back the P1dB that the smaller taps cost at ss_hot and 3.0 V. The crossings of that design (Supply crossings) leave ss_hot at 3.0 V 0.006 dB short of the row.
+The trial match (attempt 2) cost 0.3 dB of OP1dB at ss_hot and brought S11 under -25 dB. A higher drain load (3) raised the gain but took the stress past 1 at ff_cold, and a lower one (4, 5) lost P1dB. A lower current helped P1dB and PAE a little (8, 9), and a higher one hurt both (7). A wider stack at about the same current (12, 13) raised P1dB at ss_hot by 0.5 to 0.9 dB, but retuning the match for the wider gate gave most of it back (14). Lower gate bias resistors (15, 16) cost 1 to 2 dB of gain and bought no P1dB, so a lower Q of the match did not help. RDROP and C3 trade P1dB at ss_hot against stress at ff_cold (17 to 22), and C2 and the split move both as well (19, 20, 32, 33). The wider level-shift feeds (26) cut the split error at ff_hot from 34.3 to 27.6 mV. Attempt 33 met every row and the step's targets at the five corners and held both supply crossings in those runs, OP1dB 10.01 dBm at ss_hot and 3.0 V against the 10 dBm row and stress 0.990 at ff_hot and 3.6 V against 1.0, so both crossing margins were thin. After these attempts RDROP was redrawn 32 um wide and 2.42 um long, with the same resistance, for its head contacts (Devices), the tap capacitors CT2 and CT3 were cut from 489 to 218 fF, which lowered M3's drain-source voltage at the end of a 20 ns supply ramp on the schematic (the block is rated for a rise of 1 us or slower, Start-up), and C2 was raised from 14.0 to 14.1 um to win back the P1dB that the smaller taps cost at ss_hot and 3.0 V. The crossings of that design (Supply crossings) leave ss_hot at 3.0 V 0.006 dB short of the row.
 
 Compression study
 -----------------
@@ -308,7 +308,7 @@ The plan named two ways to keep the devices within their rating at the compressi
 Supply crossings
 ----------------
 
-These cases were run once with ``signoff sim signoff/driver.toml BENCH --schematic --samples 0 --corner C --at vdd=V`` at commit e3ea71d, each with its corner's own resistor and capacitor models. The limits are the rows' (p1db at least 10 dBm, stress at most 1.0, iq at most 25 mA) and the plan's 50 mV budget for the split.
+The cases at 3.0 and 3.6 V were run once with ``signoff sim signoff/driver.toml BENCH --schematic --samples 0 --corner C --at vdd=V`` at commit e3ea71d, each with its corner's own resistor and capacitor models, and have not been run on the extracted driver. The 20 ns ramp row is of the extracted driver at commit 8c7bb5c (Start-up). The limits are the rows' (p1db at least 10 dBm, stress at most 1.0, iq at most 25 mA) and the plan's 50 mV budget for the split.
 
 ========================= ============================================================ ========================= =================
 case                      figures                                                      margin                    state
@@ -319,10 +319,10 @@ ss_hot at 3.0 V, pout     OP1dB 9.994 dBm, stress 0.764, PAE 16.9%              
 ff_hot at 3.6 V, pout     OP1dB 12.51 dBm, stress 0.992 (M2 DS, 1.638 V)                0.008 on stress           holds
 ss_cold at 3.0 V, pout    OP1dB 11.25 dBm, stress 0.853                                 1.25 dB on p1db           holds
 ff_cold at 3.6 V, pout    OP1dB 13.40 dBm, stress 1.034 (M3 DS, 1.706 V)                -0.034 on stress          misses the stress row
-20 ns ramp, startup       worst ratio 0.956 at ss_cold (M3 DS, 1.577 V at 20 ns)        0.044 on stress_startup   holds
+20 ns ramp, startup       worst ratio 1.005 at ss_cold (M3 DS, 1.659 V at 20 ns)        -0.005 on the rating      fails the rating
 ========================= ============================================================ ========================= =================
 
-The plan's crossings are ss_cold and ff_hot at 3.0 V and ff_hot at 3.6 V, with the two passive crossings not run yet. ss_cold at 3.0 V for pout and ff_cold at 3.6 V were added here, because the binding corners of P1dB and stress at 3.3 V are ss_hot and ff_cold. The supply range trades the two against each other through VS, which a resistive dropper moves with VDD, and the built design sits between them with less than 0.01 of margin at ss_hot and 3.0 V and at ff_hot and 3.6 V (attempts 26 to 33 above). The two misses are listed in signoff/pending as crumb:crossing:ss_hot_3v0 and crumb:crossing:ff_cold_3v6.
+The plan's crossings are ss_cold and ff_hot at 3.0 V and ff_hot at 3.6 V, with the two passive crossings not run yet. ss_cold at 3.0 V for pout and ff_cold at 3.6 V were added here, because the binding corners of P1dB and stress at 3.3 V are ss_hot and ff_cold. The supply range trades the two against each other through VS, which a resistive dropper moves with VDD, and the built design sits between them with less than 0.01 of margin at ss_hot and 3.0 V and at ff_hot and 3.6 V (attempts 26 to 33 above). The three failing cases are listed in signoff/pending as crumb:crossing:ss_hot_3v0, crumb:crossing:ff_cold_3v6 and crumb:crossing:ramp_20ns.
 
 Layout
 ------
