@@ -73,7 +73,7 @@ The user guide in doc/user_guide.rst gives the options, ports and limits of ever
 
 ## The driver
 
-The 2.4 GHz driver is an xschem schematic (xschem/driver.sch) built from two merged three-device stacks of 40 fingers, an rppd bias network with a replica, cap_cmim capacitors and a lumped input match whose series inductors are bench elements. `make driver` netlists it into build/driver/driver.spice and draws its layout into build/driver/driver.gds with `crumb block driver`, from that netlist and the primitives above. `signoff run signoff/driver.toml` checks the layout in DRC and LVS, extracts it and runs its benches on the extracted netlist at every corner: operating point and small signal with 40 mismatch samples, a power sweep with the stress of every device, a supply ramp and two tones. The ratings hold for a VDD rise from 0 to 3.3 V in 1 us or slower, as on the supply ramp bench. A faster rise is not covered: with a 20 ns rise the extracted driver takes an M3 device past its rating at ss_cold (doc/driver.rst, Start-up). Every row but the stress row is met after extraction, and the stress row is open in signoff/pending. `make check-coupling` extracts the driver with `signoff extract` and fails where G1 to G3 or a drain to G2 holds more than 5 fF on either side. `make check-rc`, which `make` runs after the sign-off, extracts the driver again with wire resistance ("rc") and fails where its quiescent current at any corner differs from the signed-off one by more than 5% or a stack source sits more than 15 mV above the VSS pin, and `make rc` runs every driver bench on that extraction at tt. Each bench schematic sets its own simulator tolerance, and `python -m crumb.convergence` runs every row figure at that tolerance and at ten times tighter. doc/driver.rst gives the schematic, the device table, the layout with its current-path table, the figures and the convergence record, and doc/compression_study.rst compares the two ways the plan named to keep the devices within their rating.
+The 2.4 GHz driver is an xschem schematic (xschem/driver.sch) built from two merged three-device stacks of 40 fingers, an rppd bias network with a replica, cap_cmim capacitors and a lumped input match whose series inductors are bench elements. `make driver` netlists it into build/driver/driver.spice and draws its layout into build/driver/driver.gds with `crumb block driver`, from that netlist and the primitives above. `signoff run signoff/driver.toml` checks the layout in DRC and LVS, extracts it and runs its benches on the extracted netlist at every corner: operating point and small signal with 40 mismatch samples, a power sweep with the stress of every device, a supply ramp and two tones. The ratings hold for a VDD rise from 0 to 3.3 V in 1 us or slower, as on the supply ramp bench. A faster rise, 20 ns among them, is not covered (doc/driver.rst, Start-up). Every row but the stress row is met after extraction, and the stress row is open in signoff/pending. `make check-coupling` extracts the driver with `signoff extract` and fails where G1 to G3 or a drain to G2 holds more than 5 fF on either side. `make check-rc`, which `make` runs after the sign-off, extracts the driver again with wire resistance ("rc") and fails where its quiescent current at any corner differs from the signed-off one by more than 5% or a stack source sits more than 15 mV above the VSS pin, and `make rc` runs every driver bench on that extraction at tt. Each bench schematic sets its own simulator tolerance, and `python -m crumb.convergence` runs every row figure at that tolerance and at ten times tighter. doc/driver.rst gives the schematic, the device table, the layout with its current-path table, the figures and the convergence record, and doc/compression_study.rst compares the two ways the plan named to keep the devices within their rating.
 
 ## Open items
 
